@@ -1,0 +1,42 @@
+# nunloop: make demo, make test, make bands, make sim BENCH=... CORNER=...
+
+PYTHON  := build/venv/bin/python
+CONFIG  := signoff/nunloop.toml
+BENCH   ?= lock
+CORNER  ?= tt
+AT      ?=
+JOBS    ?= $(shell nproc)
+
+.PHONY: demo test pytest signoff bands sim venv clean
+
+venv: $(PYTHON)
+
+$(PYTHON): requirements.txt
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $(PYTHON)
+
+demo: venv
+	signoff sim $(CONFIG) lock --corner tt --at fref=1.00e9 --out build/demo
+	$(PYTHON) -m nunloop.plot build/demo docs/lock_tt.png
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+bands: venv
+	$(PYTHON) -m nunloop.makebands --jobs $(JOBS)
+
+sim: venv
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT),)
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+* csa_buf: ring levels to CMOS through AC-coupled self-biased inverters
+.subckt csa_buf VDD VSS P1 P2 IBIAS LOP LON CLK
+
+* bias: own diode for the 50 uA from bias_gen, PMOS reference for the heads
+XBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.8 V at 50 uA
+XBM PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 into PMOS diode
+XBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS reference diode
+CPB PB VSS 1f
+
+* front ends
+* Each ring node is coupled through a MIM cap onto a current-starved inverter whose output feeds its own
+* input through a large poly resistor. The resistor holds the input's mean at the output's mean, so the
+* output duty cycle is pulled towards trip point over VDD (about 50 %) whatever the ring's level or shape.
+* Bottom plates (c1) face the ring node. csa_ring carries a copy of one front end on P3.
+XC1 A1 P1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, 10x the inverter input
+XR1 B1 A1 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 95 kohm, RC near 10 ns
+XH11 H1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XH12 H1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XF11 F1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
+XF12 F1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
+XP1 B1 A1 H1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small input, light ring load
+XN1 B1 A1 F1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small input, light ring load
+CA1 A1 VSS 1f
+CB1 B1 VSS 1f
+CH1 H1 VSS 1f
+CF1 F1 VSS 1f
+
+XC2 A2 P2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as P1 side
+XR2 B2 A2 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ as P1 side
+XH21 H2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XH22 H2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XF21 F2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
+XF22 F2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
+XP2 B2 A2 H2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as P1 side
+XN2 B2 A2 F2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as P1 side
+CA2 A2 VSS 1f
+CB2 B2 VSS 1f
+CH2 H2 VSS 1f
+CF2 F2 VSS 1f
+
+* LO pair from P1: LOP in phase with P1, LON its complement
+* The pass gate stands in for one inverter delay, so both outputs see two stages after E1.
+XPE1 E1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ ratio sets LOP duty near 50 %
+XNE1 E1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ B1 edges are slow, so this ratio sets the duty
+XPFP FP E1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fan-out about 3
+XNFP FP E1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fan-out about 3
+XTN FN VDD E1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pass gate, delay matched to FP
+XTP FN VSS E1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pass gate, delay matched to FP
+XPLP LOP FP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drives 15 fF wire and quad gates
+XNLP LOP FP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 fF wire and quad gates
+XPLN LON FN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as LOP driver
+XNLN LON FN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as LOP driver
+CE1 E1 VSS 1f
+CFP FP VSS 1f
+CFN FN VSS 1f
+
+* CLK from P2: inverted P2
+XPE2 E2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ gate area as E1 inverter
+XNE2 E2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ ratio sets CLK duty near 50 %
+XPCK CLK E2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drives inv_4 input
+XNCK CLK E2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives inv_4 input
+CE2 E2 VSS 1f
+.ends csa_buf

@@ -1,0 +1,1 @@
+"""Measurement and bench scripts for the nunloop phase-locked clock oscillator."""

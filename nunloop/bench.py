@@ -1,0 +1,169 @@
+"""Command benches run by signoff: lock, band_fit, vco_supply and free_run.
+
+Each reads its corner from the SIGNOFF_* variables, writes its decks into SIGNOFF_DIR, runs them,
+and prints its figures as `name = number`. A failed simulation exits non-zero.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import bands, deck, lockmeas, spice, waves
+
+TOP = os.path.join("ip", "nunloop.spice")
+TABLE = os.path.join("design", "bands.csv")
+FREE_NS = 30.0
+FREE_FROM_NS = 15.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name, kind=str):
+    value = os.environ.get("SIGNOFF_" + name)
+    if value is None or value == "":
+        raise BenchError(f"SIGNOFF_{name} is not set")
+    try:
+        return kind(value)
+    except ValueError as err:
+        raise BenchError(f"SIGNOFF_{name}={value!r} is not a {kind.__name__}") from err
+
+
+def corner():
+    return {
+        "header": env("HEADER"),
+        "netlist": env("NETLIST"),
+        "dir": env("DIR"),
+        "process": env("PROCESS"),
+        "vdd": env("VDD", float),
+        "temp": env("TEMP", float),
+        "top": os.path.abspath(TOP),
+    }
+
+
+def show(name, value, digits=4):
+    text = "nan" if value is None or not math.isfinite(value) else f"{value:.{digits}g}"
+    print(f"{name} = {text}")
+
+
+def simulate(c, name, text):
+    path = os.path.join(c["dir"], name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    cpu = spice.run(path, os.path.join(c["dir"], name + ".log"))
+    time, vec = waves.read_wrdata(os.path.join(c["dir"], name + ".txt"),
+                                  ["vref", "clk", "isup", "vsup", "vctl"])
+    return cpu, time, vec
+
+
+def free_frequency(c, code, vdd, tag):
+    text = deck.free_deck(c["header"], c["netlist"], c["top"], vdd, code, tstop_ns=FREE_NS,
+                          wave=f"free_{tag}.txt")
+    _cpu, time, vec = simulate(c, f"free_{tag}", text)
+    edges = waves.crossings(time, vec["clk"], vdd / 2, "rise")
+    return waves.frequency(edges, t_from=FREE_FROM_NS * 1e-9)
+
+
+def lock():
+    c = corner()
+    fref = env("FREF", float)
+    table = bands.read_table(TABLE)
+    code = bands.code_at_power_up(table, c["process"], c["temp"], fref)
+    text = deck.lock_deck(c["header"], c["netlist"], c["top"], c["vdd"], code, fref,
+                          wave="lock.txt")
+    cpu, time, vec = simulate(c, "lock", text)
+    result = measure_lock(time, vec, fref, c["vdd"])
+    show("code", code)
+    for name in ("lock_ns", "power_mw", "duty_pct", "final_phase_deg", "f_clk_ghz"):
+        show(name, result[name])
+    show("cpu_s_per_ns", cpu / (time[-1] * 1e9))
+
+
+def measure_lock(time, vec, fref, vdd):
+    ref_edges = waves.crossings(time, vec["vref"], 0.0, "rise")
+    clk_rise = waves.crossings(time, vec["clk"], vdd / 2, "rise")
+    clk_fall = waves.crossings(time, vec["clk"], vdd / 2, "fall")
+    result = {"lock_ns": math.nan, "final_phase_deg": math.nan, "power_mw": math.nan,
+              "duty_pct": math.nan, "f_clk_ghz": math.nan}
+    if len(ref_edges) <= lockmeas.FINAL_CYCLES:
+        raise waves.WaveError(f"only {len(ref_edges)} reference edges: the run is too short")
+    if len(clk_rise) <= lockmeas.FINAL_CYCLES:
+        return result
+    times, errors = lockmeas.phase_errors(ref_edges, clk_rise, 1.0 / fref)
+    t_lock, final = lockmeas.lock_time(times, errors)
+    result["lock_ns"], result["final_phase_deg"] = t_lock * 1e9, final
+    if math.isfinite(t_lock):
+        window = time >= t_lock
+        energy = np.trapezoid(vec["isup"][window] * vec["vsup"][window], time[window])
+        result["power_mw"] = 1e3 * energy / (time[-1] - t_lock)
+        result["duty_pct"] = waves.duty_cycle(clk_rise, clk_fall, lockmeas.FINAL_CYCLES)
+        result["f_clk_ghz"] = waves.frequency(clk_rise, t_from=time[-1] - 40.0 / fref) / 1e9
+    return result
+
+
+def band_fit():
+    c = corner()
+    table = bands.read_table(TABLE)
+    runs = {}
+    worst = 0.0
+    for fref_ghz in bands.REFERENCES_GHZ:
+        for code in bands.codes_running(table, c["process"], c["temp"], fref_ghz * 1e9):
+            if code not in runs:
+                runs[code] = free_frequency(c, code, c["vdd"], f"code{code}") / 1e9
+                show(f"f{code}_ghz", runs[code])
+            worst = max(worst, abs(runs[code] - fref_ghz) / fref_ghz * 100.0)
+    show("err_pct", worst)
+
+
+def vco_supply():
+    c = corner()
+    table = bands.read_table(TABLE)
+    code = bands.code_at_power_up(table, c["process"], c["temp"], 1.00e9)
+    supplies = [1.62, 1.80, 1.98]
+    freqs = [free_frequency(c, code, v, f"v{int(round(v * 100))}") for v in supplies]
+    show("code", code)
+    for v, f in zip(supplies, freqs):
+        show(f"f_{int(round(v * 100))}_ghz", f / 1e9)
+    show("sensitivity", sensitivity(supplies, freqs))
+
+
+def sensitivity(supplies, freqs):
+    """Largest |(df/f) / (dV/V)| between neighbouring supply points, taken at each step's middle."""
+    if len(supplies) != len(freqs) or len(supplies) < 2:
+        raise BenchError("need two or more supply points, each with a frequency")
+    worst = 0.0
+    for (v0, f0), (v1, f1) in zip(zip(supplies, freqs), zip(supplies[1:], freqs[1:])):
+        if v1 == v0 or not (math.isfinite(f0) and math.isfinite(f1)) or f0 <= 0 or f1 <= 0:
+            raise BenchError(f"unusable supply point: {v0} V {f0} Hz, {v1} V {f1} Hz")
+        vmid, fmid = (v0 + v1) / 2, (f0 + f1) / 2
+        worst = max(worst, abs(((f1 - f0) / fmid) / ((v1 - v0) / vmid)))
+    return worst
+
+
+def free_run():
+    c = corner()
+    for code in bands.CODES:
+        show(f"f{code}_ghz", free_frequency(c, code, c["vdd"], f"code{code}") / 1e9, digits=5)
+
+
+COMMANDS = {"lock": lock, "band_fit": band_fit, "vco_supply": vco_supply, "free_run": free_run}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: python -m nunloop.bench {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[1]]()
+    except (BenchError, bands.BandTableError, spice.SimulationError, waves.WaveError,
+            FileNotFoundError) as err:
+        print(f"{argv[1]}: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,96 @@
+"""Decks for the whole circuit: a lock run from power-up, and a free-running run."""
+
+import os
+
+REF_SOURCE_OHM = 100.0
+REF_EDGE_PS = 50.0
+REF_SWING_V = 0.4          # peak to peak on each pin
+REF_CM_V = 0.9
+BAND_PIN_OHM = 1000.0
+RAMP_NS = 20.0
+LOAD_CELL = "sky130_fd_sc_hd__inv_4"
+LOAD_FF = 20.0
+
+SAVED = ["vref", "clk", "isup", "vsup", "vctl"]
+
+
+def _common(vdd, code, ref_lines, supply_line, kick):
+    band0, band1 = code & 1, code >> 1
+    lines = [
+        "* supplies: the IP through 1 ohm, the load inverter on its own",
+        supply_line,
+        "Rsup sup vdd 1",
+        supply_line.replace("Vsup sup", "Vload vload"),
+        "",
+        "* reference, each pin through its source resistance",
+        *ref_lines,
+        "",
+        "* band pins follow the supply through 1 kohm",
+        f"Rb0 {'vdd' if band0 else '0'} band0 {BAND_PIN_OHM:g}",
+        f"Rb1 {'vdd' if band1 else '0'} band1 {BAND_PIN_OHM:g}",
+        "",
+        "Xdut vdd 0 refp refn band0 band1 clk nunloop",
+        "",
+        "* next stage",
+        f"Xload clk 0 0 vload vload clkb {LOAD_CELL}",
+        f"Cload clkb 0 {LOAD_FF:g}f",
+    ]
+    if kick:
+        lines += ["", "* start kick on the ring", ".ic v(xdut.p1)=0.2 v(xdut.p2)=0.7"]
+    return lines
+
+
+def _control(tstop_ns, step_ps, wave):
+    return [
+        ".control",
+        "set num_threads=1",
+        "save v(refp) v(refn) v(clk) i(vsup) v(sup) v(xdut.vcp) v(xdut.vcn)",
+        f"tran {step_ps:g}p {tstop_ns:g}n",
+        "let vref = v(refp) - v(refn)",
+        "let isup = -i(vsup)",
+        "let vsup = v(sup)",
+        "let vctl = v(xdut.vcp) - v(xdut.vcn)",
+        "set wr_singlescale=false",
+        f"wrdata {wave} vref v(clk) isup vsup vctl",
+        ".endc",
+    ]
+
+
+def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=300.0, step_ps=5.0,
+              wave="wave.txt"):
+    """Power-up from 0 V over RAMP_NS with the reference running from t = 0."""
+    period_ps = 1e12 / fref_hz
+    half = period_ps / 2 - REF_EDGE_PS
+    low, high = REF_CM_V - REF_SWING_V / 2, REF_CM_V + REF_SWING_V / 2
+    ref = [
+        f"Vrp rp 0 PULSE({low:g} {high:g} 0 {REF_EDGE_PS:g}p {REF_EDGE_PS:g}p {half:g}p {period_ps:g}p)",
+        f"Vrn rn 0 PULSE({high:g} {low:g} 0 {REF_EDGE_PS:g}p {REF_EDGE_PS:g}p {half:g}p {period_ps:g}p)",
+        f"Rrp rp refp {REF_SOURCE_OHM:g}",
+        f"Rrn rn refn {REF_SOURCE_OHM:g}",
+    ]
+    supply = f"Vsup sup 0 PWL(0 0 {RAMP_NS:g}n {vdd:g})"
+    body = _common(vdd, code, ref, supply, kick=False)
+    return _assemble("nunloop lock from power-up", header, netlist, top, body,
+                     _control(tstop_ns, step_ps, wave))
+
+
+def free_deck(header, netlist, top, vdd, code, tstop_ns=30.0, step_ps=5.0, wave="wave.txt"):
+    """Supply steady at vdd, reference parked at its common mode, ring started by .ic."""
+    ref = [
+        f"Vrp rp 0 {REF_CM_V:g}",
+        f"Vrn rn 0 {REF_CM_V:g}",
+        f"Rrp rp refp {REF_SOURCE_OHM:g}",
+        f"Rrn rn refn {REF_SOURCE_OHM:g}",
+    ]
+    supply = f"Vsup sup 0 {vdd:g}"
+    body = _common(vdd, code, ref, supply, kick=True)
+    return _assemble("nunloop free-running, reference parked", header, netlist, top, body,
+                     _control(tstop_ns, step_ps, wave))
+
+
+def _assemble(title, header, netlist, top, body, control):
+    for path in (header, netlist, top):
+        if not os.path.exists(path):
+            raise FileNotFoundError(path)
+    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
+                      f".include {top}", "", *body, "", *control, ".end", ""])
