@@ -10,7 +10,7 @@ CXM XM VSS 1f
 * stage 1: P3 in, P1 out
 XS11 X1 ICTL VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1:1 with master
 XS12 P1 ICTL X1 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1:1 with master
-XIN1 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8 w=47 l=0.15 nf=4 ad=6.815 as=10.22 pd=48.16 ps=72.24 $ 4x load, gain about 3; gate C sets 1 GHz
+XIN1 P1 P3 VSS VSS sky130_fd_pr__nfet_01v8 w=46.6 l=0.15 nf=4 ad=6.757 as=10.14 pd=47.76 ps=71.64 $ 4x load, gain about 3; gate C sets 1 GHz
 XLD1 P1 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ high level about 0.82 V at 300 uA
 CX1 X1 VSS 1f
 CP1 P1 VSS 3f
@@ -18,7 +18,7 @@ CP1 P1 VSS 3f
 * stage 2: P1 in, P2 out
 XS21 X2 ICTL VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1:1 with master
 XS22 P2 ICTL X2 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1:1 with master
-XIN2 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=47 l=0.15 nf=4 ad=6.815 as=10.22 pd=48.16 ps=72.24 $ as stage 1
+XIN2 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=46.6 l=0.15 nf=4 ad=6.757 as=10.14 pd=47.76 ps=71.64 $ as stage 1
 XLD2 P2 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as stage 1
 CX2 X2 VSS 1f
 CP2 P2 VSS 3f
@@ -26,7 +26,7 @@ CP2 P2 VSS 3f
 * stage 3: P2 in, P3 out
 XS31 X3 ICTL VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1:1 with master
 XS32 P3 ICTL X3 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1:1 with master
-XIN3 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=47 l=0.15 nf=4 ad=6.815 as=10.22 pd=48.16 ps=72.24 $ as stage 1
+XIN3 P3 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=46.6 l=0.15 nf=4 ad=6.757 as=10.14 pd=47.76 ps=71.64 $ as stage 1
 XLD3 P3 P3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as stage 1
 CX3 X3 VSS 1f
 CP3 P3 VSS 3f
