@@ -145,6 +145,8 @@ def sensitivity(supplies, freqs):
 
 def free_run():
     c = corner()
+    show("temp_c", c["temp"])
+    show("vdd_v", c["vdd"])
     for code in bands.CODES:
         show(f"f{code}_ghz", free_frequency(c, code, c["vdd"], f"code{code}") / 1e9, digits=5)
 

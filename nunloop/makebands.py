@@ -6,7 +6,6 @@ passives), each swept over the temperatures and supplies below.
 """
 
 import argparse
-import csv
 import glob
 import math
 import os
@@ -33,26 +32,39 @@ def sweep(jobs):
 
 
 def read_points(folder):
-    found = glob.glob(os.path.join(folder, "**", "values.csv"), recursive=True)
-    if len(found) != 1:
-        raise SystemExit(f"expected one values.csv under {folder}, found {len(found)}")
+    """Free-running points from each run's command.log under folder/spec/free_run/CORNER_..."""
     process_of = {corner: process for process, corner in CORNERS.items()}
     points = []
-    with open(found[0], newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row.get("bench") != "free_run":
-                continue
-            name = row["figure"]
-            if not (name.startswith("f") and name.endswith("_ghz")):
-                continue
-            code = int(name[1:-4])
-            value = float(row["value"]) if row["value"] not in ("", "nan") else math.nan
-            points.append((process_of[row["corner"]], float(row["temp"]), float(row["vdd"]),
-                           code, value))
+    runs = sorted(glob.glob(os.path.join(folder, "spec", "free_run", "*", "command.log")))
+    for log in runs:
+        run = os.path.basename(os.path.dirname(log))
+        corner = next((c for c in process_of if run.startswith(c + "_")), None)
+        if corner is None:
+            raise SystemExit(f"{log}: run folder names no known corner")
+        figures = read_figures(log)
+        for key in ["temp_c", "vdd_v"] + [f"f{code}_ghz" for code in bands.CODES]:
+            if key not in figures:
+                raise SystemExit(f"{log}: no figure {key}")
+        for code in bands.CODES:
+            points.append((process_of[corner], figures["temp_c"], figures["vdd_v"], code,
+                           figures[f"f{code}_ghz"]))
     expected = len(CORNERS) * len(TEMPS_C) * len(SUPPLIES_V) * len(bands.CODES)
     if len(points) != expected:
-        raise SystemExit(f"{found[0]}: {len(points)} free-running points, expected {expected}")
+        raise SystemExit(f"{folder}: {len(points)} free-running points, expected {expected}")
     return points
+
+
+def read_figures(log):
+    figures = {}
+    with open(log) as handle:
+        for line in handle:
+            name, sep, value = line.partition(" = ")
+            if sep and name.strip().isidentifier():
+                try:
+                    figures[name.strip()] = float(value)
+                except ValueError as err:
+                    raise SystemExit(f"{log}: unreadable figure line {line.strip()!r}") from err
+    return figures
 
 
 def main(argv):
