@@ -27,9 +27,12 @@ VRNB RNB RNA PWL(0 {-vref_a} {tref} {-vref_a} {tref+tedge} 0)
 RRP RPB REFP 100
 RRN RNB REFN 100
 
-* LO: complementary CMOS from the buffer, delayed by the phase
-VLP LPS 0 PULSE(0 {vdd} {tref+phase/360*per} {tedge} {tedge} {per/2-tedge} {per})
-VLN LNS 0 PULSE({vdd} 0 {tref+phase/360*per} {tedge} {tedge} {per/2-tedge} {per})
+* LO: complementary CMOS from the buffer, delayed by the phase, 0..VDD from the first edge on;
+* before it both pins sit at VDD/2, so the detector's LO coupling caps start at the mean
+VLPA LPA 0 PULSE(0 {vdd} {tref+phase/360*per} {tedge} {tedge} {per/2-tedge} {per})
+VLPB LPS LPA PWL(0 {vdd/2} {tref+phase/360*per} {vdd/2} {tref+phase/360*per+tedge} 0)
+VLNA LNA 0 PULSE({vdd} 0 {tref+phase/360*per} {tedge} {tedge} {per/2-tedge} {per})
+VLNB LNS LNA PWL(0 {-vdd/2} {tref+phase/360*per} {-vdd/2} {tref+phase/360*per+tedge} 0)
 RLP LPS LOP 50
 RLN LNS LON 50
 CLP LOP 0 15f
@@ -57,8 +60,8 @@ save v(OUTP) v(OUTN) i(VMP) i(VMN) i(VMS)
 set degs = ( 0 45 80 90 100 135 180 )
 foreach p $degs
   alterparam phase = $p
-  * pre-charge the filter near the expected output (Kpd about 0.24 V/rad, zero near 102 deg)
-  let vguess = 0.24 * ($p - 102) * 3.14159265 / 180
+  * pre-charge the filter near the expected output (Kpd about 0.23 V/rad, zero near 91 deg)
+  let vguess = 0.23 * ($p - 91) * 3.14159265 / 180
   if vguess > 0.28
     let vguess = 0.28
   end

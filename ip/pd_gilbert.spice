@@ -1,37 +1,73 @@
-* pd_gilbert: Gilbert-cell phase detector
+* pd_gilbert: Gilbert-cell phase detector, two cores on shared loads with the ports swapped
 * OUTP - OUTN rises with the lag of LO behind REF (Kpd > 0): negative with LO in phase, positive
-* at 180 deg. The schematic's zero sits about 12 deg past quadrature at tt (charge of the quad
-* source nodes at REF edges), which is still open.
+* at 180 deg.
+* A switching Gilbert core delays its lower-pair port against its quad port: at each lower-pair
+* edge the quad source node moves about 0.3 V, and that charge passes through the quad. Core A
+* takes REF on the lower pair and LO on the quad, core B the reverse, each with half the tail,
+* so the two delays enter the mean output with opposite signs. Both ports reach both cores
+* AC-coupled at the same gate swing (about 0.4 Vpp per pin), lower pairs biased near 1.0 V
+* from IBIAS, quads from TOP (VDD - 0.25 V), so the two cores switch alike.
 .subckt pd_gilbert VDD VSS REFP REFN LOP LON IBIAS OUTP OUTN
 
-* bias diode under a level shift; IBIAS sits at the REF gate bias (about 0.99 V at tt)
-* 6 kohm keeps the tail about 0.3 V above its Vdsat; L 2 for the 1:6 ratio at unequal Vds
+* bias diode under a level shift; IBIAS sits at the lower-pair gate bias (about 0.98 V at tt)
+* 6 kohm keeps the tails about 0.3 V above their Vdsat; L 2 for the 1:3 ratios at unequal Vds
 XRSH IBIAS GB VSS sky130_fd_pr__res_high_po w=0.69 l=11.6
 XMD GB GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* tail 6 x 50 uA
-XMT1 TAIL GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMT2 TAIL GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMT3 TAIL GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMT4 TAIL GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMT5 TAIL GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMT6 TAIL GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* core A tail, 3 x 50 uA
+XMT1 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMT2 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMT3 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* core B tail, 3 x 50 uA
+XMT4 TB GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMT5 TB GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMT6 TB GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* REF coupling, 0.4 pF each, and 20 kohm gate bias (8 ns)
-XCCP REFP GP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCCN REFN GN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* REF coupling, 0.4 pF each, 20 kohm gate bias (8 ns); bottom plates (c1) on the pins
+* into core A lower pair, bias from IBIAS
+XCCP GP REFP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCCN GN REFN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XRBP IBIAS GP VSS sky130_fd_pr__res_high_po w=0.35 l=19
 XRBN IBIAS GN VSS sky130_fd_pr__res_high_po w=0.35 l=19
+* into core B quad, bias from TOP
+XCQP GQP REFP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCQN GQN REFN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XRQP TOP GQP VSS sky130_fd_pr__res_high_po w=0.35 l=19
+XRQN TOP GQN VSS sky130_fd_pr__res_high_po w=0.35 l=19
 
-* REF pair, 2 um2; small drains, since their charge at REF edges moves the zero
-XM1 SA GP TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 SB GN TAIL VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* LO coupling: 40 fF series over 145 fF shunt, 1.8 V to about 0.39 Vpp, as REF at the gates
+* into core B lower pair, bias from IBIAS
+XCLP GLP LOP sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XCLN GLN LON sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XCDP GLP VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCDN GLN VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XRLBP IBIAS GLP VSS sky130_fd_pr__res_high_po w=0.35 l=19
+XRLBN IBIAS GLN VSS sky130_fd_pr__res_high_po w=0.35 l=19
+* into core A quad, bias from TOP
+XCKP GKP LOP sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XCKN GKN LON sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XCEP GKP VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XCEN GKN VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+XRKP TOP GKP VSS sky130_fd_pr__res_high_po w=0.35 l=19
+XRKN TOP GKN VSS sky130_fd_pr__res_high_po w=0.35 l=19
 
-* LO quad, 2 um2, Vgs about 0.9 V at 0.3 mA
-XQ1 OUTP LOP SA VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ2 OUTN LON SA VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ3 OUTN LOP SB VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ4 OUTP LON SB VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* core A: REF pair, 2 um2, small drains
+XM1 SA GP TA VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 SB GN TA VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* core A: LO quad, 2 um2
+XQ1 OUTP GKP SA VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQ2 OUTN GKN SA VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQ3 OUTN GKP SB VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQ4 OUTP GKN SB VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* core B: LO pair, as core A REF pair
+XM3 SC GLP TB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 SD GLN TB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* core B: REF quad, as core A LO quad; OUTP takes REFP.LOP and REFN.LON in both cores
+XQ5 OUTP GQP SC VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQ6 OUTN GQN SC VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQ7 OUTN GQP SD VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQ8 OUTP GQN SD VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * loads RL 1.3 kohm; RCM 0.85 kohm sets the output CM near VDD - 0.45 V
 XRLP TOP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=4.45
@@ -40,10 +76,19 @@ XRCM VDD TOP VSS sky130_fd_pr__res_high_po w=2.85 l=6.2
 
 * wire loads
 CW1 GB VSS 1f
-CW2 TAIL VSS 1f
-CW3 GP VSS 1f
-CW4 GN VSS 1f
-CW5 SA VSS 1f
-CW6 SB VSS 1f
-CW7 TOP VSS 1f
+CW2 TA VSS 1f
+CW3 TB VSS 1f
+CW4 GP VSS 1f
+CW5 GN VSS 1f
+CW6 GQP VSS 1f
+CW7 GQN VSS 1f
+CW8 GLP VSS 1f
+CW9 GLN VSS 1f
+CW10 GKP VSS 1f
+CW11 GKN VSS 1f
+CW12 SA VSS 1f
+CW13 SB VSS 1f
+CW14 SC VSS 1f
+CW15 SD VSS 1f
+CW16 TOP VSS 1f
 .ends

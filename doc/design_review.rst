@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second reading of the plan and the specification
+followed. Each finding below is a failing case worked through the plan. The table gives its severity, the fix
+that went into the design (or why there is none yet) and the run or test that shows its state now. Figures are
+from the schematic unless marked otherwise, and name the run that made them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state and the run that shows it
+   * - R1
+     - Detector output common mode at VDD - 0.2 V leaves the V-I output in triode at ss_cold, 1.62 V.
+     - high
+     - One shared res_high_po Rcm above both loads puts the common mode at VDD - 0.43 V; the V-I is folded
+       through a PMOS cascode into an NMOS output mirror.
+     - R1_STATE
+   * - R2
+     - Four codes of 12 % cannot cover the free-running spread over process and temperature.
+     - high
+     - Geometric band legs on the whole of ICTL (0.82, 1.00, 1.22, 1.40), one bias reference for the V-I and
+       the detector, a reference current made flat over temperature.
+     - R2_STATE
+   * - R3
+     - No pull-in from a 10 % offset at the lowest loop gain.
+     - high
+     - Kpd and Kvco come from one reference. The loop bench that prints K at every corner and code is not
+       built yet.
+     - R3_STATE
+   * - R4
+     - The host's switch-over temperature is never tested and the bench cannot pick a code at 27 C.
+     - medium
+     - The host's rule (cold below 25 C, hot from 25 C, 5 C of hysteresis) is in nunloop/bands.py; the lock
+       bench applies it and stops on a missing entry; band_fit runs at -40, 25 (both codes) and 85 C.
+     - Fixed. pytest ``test_lookup_fails_on_a_missing_entry`` and ``test_hysteresis_band_allows_both_codes``.
+   * - R5
+     - A start-up figure that passes a wrong or dead state.
+     - high
+     - settle_ns is taken after VDD reaches 90 %, against a final value 500 ns after the ramp that must match
+       the operating point, from all nodes at 0 V, worst of 20 ns and 10 us ramps. The start-up leg is off
+       once running.
+     - R5_STATE
+   * - R6
+     - A model of gain and offset alone cannot track lock time.
+     - medium
+     - The model integrates the nonlinear phase equation from the detector's measured curve.
+     - Open: the model is not built yet (signoff/pending).
+   * - R7
+     - The bench plan may overrun CI's 30 minutes.
+     - medium
+     - One run per distinct code, free-running runs from .ic over 30 ns, filter pre-charged in pd_offset.
+     - R7_STATE
+   * - R8
+     - A PMOS-pair buffer has no tail headroom at ss_cold.
+     - medium
+     - csa_buf uses AC-coupled self-biased inverters (MIM coupling, res_high_po feedback), no PMOS pair.
+     - R8_STATE
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state and the run that shows it
+   * - S1
+     - The host reads only temperature, so it cannot tell which process row of the band table fits its part.
+       The sign-off corners move R and C with the transistors, so a part with typical transistors and
+       passives 15 % high is never simulated.
+     - high
+     - A production step that counts CLK with the reference parked at a stated code and temperature and stores
+       the part's row; each row's frequency limits published and checked with passives crossed against
+       transistors.
+     - Open, listed in signoff/pending (band_process_key, passive_crossings).
+   * - S2
+     - Mismatch in the free-running frequency has no budget: bias, V-I and ring mismatch add several percent
+       at 3 sigma on top of the table's error and the detector offset.
+     - high
+     - A project row for the 3 sigma free-running spread over seeded samples of bias, V-I and ring, with table
+       error plus spread plus detector offset held inside the control and pull-in ranges at the lowest K.
+     - Open, listed in signoff/pending (f_free_mismatch).
+   * - S3
+     - The ring slows 10-25 % once extracted, which pushes slow parts past the top band.
+     - high
+     - Raise the schematic ring-node loads to the expected layout slowdown before the ring current and band
+       legs are sized, and replace them with extracted parasitics once drawn.
+     - S3_STATE
