@@ -4,6 +4,12 @@
 * bias diode, 50 uA in, 12.5 uA per 4 um
 XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
+* NMOS cascode gate NK, about 1.0 V: 12.5 uA sink into a PMOS diode, copied into a narrow diode
+XMBK VPK IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12.5 uA, uncascoded: no off state
+XMPK VPK VPK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
+XMPK2 NK VPK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
+XMNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow: Vgs about 1.0 V
+
 * split tails, 37.5 uA each
 XMT1 SP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XMT2 SN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
@@ -15,12 +21,13 @@ XM2 XN VCN SN VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.5
 * degeneration, 3.9 kohm: 0.45 mA/V at ICTL with the 4x output
 XRD SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=15.9
 
-* PMOS source bias, 37.5 uA
-XMBP VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+* PMOS source bias, 37.5 uA, cascoded: VBP follows VDD, the sink's drain does not
+XMKP VBP NK KBP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode, MBP Vds about 0.25 V
+XMBP KBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 XMPB VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* fold source, 3.3x: 112 uA at its 0.45 V drop
-XMPS XN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=66 l=0.5 nf=12 ad=9.57 as=11.16 pd=69.48 ps=81.06
+* fold source, 3.5x: 112 uA at its 0.45 V drop (MBP at low Vds gives a little less)
+XMPS XN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=70.8 l=0.5 nf=12 ad=10.266 as=11.977 pd=74.28 ps=86.66
 
 * cascode bias, 25 uA: 0.45 V across RB (18 kohm) sets the fold source's drop
 XMBC VBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -58,4 +65,7 @@ CWNSD NSD VSS 1f
 CWNS0 NS0 VSS 1f
 CWNS1 NS1 VSS 1f
 CWNS2 NS2 VSS 1f
+CWVPK VPK VSS 1f
+CWNK NK VSS 1f
+CWKBP KBP VSS 1f
 .ends
