@@ -1,37 +1,29 @@
-* vi_conv output headroom at DC: detector stand-in, loop filter and converter, control at both ends
+* vi_conv output headroom: detector, filter and V-I at DC, ring master as the load, control at both ends
 VDD VDD 0 {vdd}
 
-* detector stand-in at DC (static LO): NMOS pair, 300 uA tail (1:6 from 50 uA), RL 1.3k, shared Rcm 1.0k (CM VDD - 0.45 V at tt)
-IREFD VDD DT 50u
-XDT DT DT 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTL0 TAIL DT 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTL1 TAIL DT 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTL2 TAIL DT 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTL3 TAIL DT 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTL4 TAIL DT 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTL5 TAIL DT 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-VGCM GCM 0 1.1
-VGD GP GN 0
-RGP GP GCM 100k
-RGN GN GCM 100k
-XDP DON GP TAIL 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XDN DOP GN TAIL 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XRCM VDD TOP 0 sky130_fd_pr__res_high_po w=1.41 l=3.13
-XRLP TOP DOP 0 sky130_fd_pr__res_high_po w=1.41 l=4.43
-XRLN TOP DON 0 sky130_fd_pr__res_high_po w=1.41 l=4.43
-
-* loop filter into the converters
-XLF DOP DON VCP VCN 0 loop_filter
-
-* bias: one 50 uA reference, PMOS mirror to each converter's IBIAS
+* bias: one 50 uA bench reference, PMOS mirror into each block's own diode
 IREF PB 0 50u
 XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XPBD IBD PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XPB0 IB0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XPB1 IB1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XPB2 IB2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XPB3 IB3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 
-* band pins through 1 kohm: codes 0..3
+* detector at DC: REF parked at its common mode through 100 ohm, LO at static CMOS levels through 50 ohm
+VREF RC 0 0.9
+RRP RC REFP 100
+RRN RC REFN 100
+RLP VDD LOP 50
+RLN 0 LON 50
+XPD VDD 0 REFP REFN LOP LON IBD OUTP OUTN pd_gilbert
+
+* the detector's own steering stands in as a differential current between its outputs; the sweep
+* carries the control from one end of its range to the other
+IST OUTN OUTP 0
+
+* loop filter into the converters, one a band code
+XLF OUTP OUTN VCP VCN 0 loop_filter
 RB00 B00 0 1k
 RB01 B01 0 1k
 RB10 VDD B10 1k
@@ -40,29 +32,27 @@ RB20 B20 0 1k
 RB21 VDD B21 1k
 RB30 VDD B30 1k
 RB31 VDD B31 1k
-
 XVI0 VDD 0 VCP VCN B00 B01 IB0 C0 vi_conv
 XVI1 VDD 0 VCP VCN B10 B11 IB1 C1 vi_conv
 XVI2 VDD 0 VCP VCN B20 B21 IB2 C2 vi_conv
 XVI3 VDD 0 VCP VCN B30 B31 IB3 C3 vi_conv
 
-* ring master stand-in: PMOS diode, ICTL node 0.5-1.3 V over corners
+* each converter sinks from its own ring, whose master sets the ICTL node
 VA0 M0 C0 0
 VA1 M1 C1 0
 VA2 M2 C2 0
 VA3 M3 C3 0
-XM0 M0 M0 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM1 M1 M1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM2 M2 M2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-XM3 M3 M3 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-CW0 M0 0 5f
-CW1 M1 0 5f
-CW2 M2 0 5f
-CW3 M3 0 5f
-
+XR0 VDD 0 M0 R0A R0B R0C csa_ring
+XR1 VDD 0 M1 R1A R1B R1C csa_ring
+XR2 VDD 0 M2 R2A R2B R2C csa_ring
+XR3 VDD 0 M3 R3A R3B R3C csa_ring
+CW0 M0 0 11f
+CW1 M1 0 11f
+CW2 M2 0 11f
+CW3 M3 0 11f
 .control
 set num_threads=1
-save v(tail) v(vcp) v(vcn) v(m0) v(m1) v(m2) v(m3) i(va1)
+save v(vcp) v(vcn) v(m0) v(m1) v(m2) v(m3) i(va1)
 save v(xvi0.nd) v(xvi1.nd) v(xvi2.nd) v(xvi3.nd)
 save @m.xvi0.xmo0.msky130_fd_pr__nfet_01v8[vth]
 save @m.xvi1.xmo0.msky130_fd_pr__nfet_01v8[vth] @m.xvi1.xmo1.msky130_fd_pr__nfet_01v8[vth]
@@ -70,7 +60,7 @@ save @m.xvi2.xmo0.msky130_fd_pr__nfet_01v8[vth] @m.xvi2.xmo2.msky130_fd_pr__nfet
 save @m.xvi3.xmo0.msky130_fd_pr__nfet_01v8[vth] @m.xvi3.xmo1.msky130_fd_pr__nfet_01v8[vth]
 save @m.xvi3.xmo2.msky130_fd_pr__nfet_01v8[vth]
 
-dc vgd -0.4 0.4 0.005
+dc ist -150u 150u 1u
 let vd = v(vcp) - v(vcn)
 let vcm = (v(vcp) + v(vcn)) / 2
 
@@ -108,7 +98,7 @@ meas dc ictl_hi_ua find ictl1 when vd=0.15
 meas dc vnode_min_v find v(m3) when vd=0.15
 meas dc vtn_v find t1 when vd=0.15
 meas dc vcm_v find vcm when vd=0
-meas dc vtail_v find v(tail) when vd=0
+
 let margin_v = (margin_lo_v + margin_hi_v - abs(margin_lo_v - margin_hi_v)) / 2
 print margin_v
 .endc
