@@ -37,7 +37,7 @@ XRV VC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 95 kohm: VC low wi
 * pulls PG and VC down, once the core runs S sits at VSS and both pull-downs are off
 * MSD is a third of MN1 (same L): it lets go only once MN1 carries real current
 XMSU S VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, well under 1 uA
-XMSD S N1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/3 of MN1, about 8 uA running
+XMSD S N1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/3 of MN1: lets go only with real core current
 XMSP PG S VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSC VC S VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

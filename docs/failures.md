@@ -7,12 +7,16 @@ schematic in ngspice at the corner named.
 
 - **Master drain too low at ss_cold.** A 40/0.25 self-cascode PMOS master left the ICTL node at 0.33 V at
   ss_cold, where the V-I output needs about 0.35 V. Cause: pfet_01v8's |Vt| rises steeply with L. Fix:
-  master widened to 80/0.25, now 0.41 V. Still short of the 0.5 V aimed for; open with the corners.
+  master widened to 80/0.25, now 0.41 V. The vi_headroom row holds there with 0.12 V of margin.
 - **Supply sensitivity 0.17 with ICTL held.** Cause: the self-cascode master's output resistance (about
-  30 kohm), so the stage currents move about 10 %/V with VDD. Open: a true cascode with a resistor between
-  the gates fixes it but costs ICTL headroom.
-- **Free-running spread over process at fixed ICTL is -13 % (ss_cold) to +39 % (ff_hot),** wider than the
-  +-20 % the band plan assumes. Open with the corners.
+  30 kohm), so the stage currents moved about 10 %/V with VDD. Fix: a wide-swing cascode master, L 0.5
+  cascodes biased from a 1:10 replica leg, each cascode body on its own source: 0.074 (ring_free, tt),
+  at the same ICTL node voltage.
+- **Shorter cascodes were worse.** L 0.25 cascodes gave 0.112 against 0.103 for L 0.5 (DIBL mismatch).
+  Tying the cascode bodies to their sources raised f to 1.04 GHz, so the input device went to W 50.
+- **Free-running spread over process at fixed ICTL is -13 % (ss_cold) to +39 % (ff_hot).** With the
+  threshold-difference bias the whole circuit's spread at one code is now within the band plan (design/
+  free_running.csv), so this is carried by the bias rather than the ring.
 
 ## csa_buf
 
@@ -36,9 +40,24 @@ schematic in ngspice at the corner named.
 - **Wide-swing cascode near triode at ss_cold** (0.09-0.12 V across the mirror device). Cause: I RC shrinks
   with the lower current. Fix: RC raised to 12 kohm; still tight at 1.46 V, which is why the 10 us ramp at
   ss_cold settles only after 167 ns.
-- **Output current +40 % from -40 to 85 C at tt** (40.6 to 57.4 uA), which carries the whole circuit's
+- **Output current +40 % from -40 to 85 C at tt** (40.6 to 57.4 uA), which carried the whole circuit's
   free-running frequency from 0.73 to 1.07 GHz at one code, while the ring alone at fixed ICTL moves 3 %.
-  Cause: a constant-gm reference gives I ~ 1/(mu R^2), and res_high_po rises 0.05 %/K.
+  Cause: a constant-gm reference gives I ~ 1/(mu R^2), and res_high_po rises 0.05 %/K. Fix: the current
+  is set by the threshold difference between a short (L 0.15) and a long (L 1) NMOS across RB, which rises
+  with temperature about as fast as RB does: 48.8, 49.6 and 49.8 uA at -40, 27 and 85 C.
+- **A Vgs/R current added across the core diode** made the current rise faster with temperature, since it
+  takes current from the diode whose voltage sets the reference; below about 56 kohm it also held the
+  start-up on. Dropped.
+- **Supply sensitivity of the output current 0.35.** Causes: the short cascode above MN1 carried the whole
+  supply change, the cascode gate did not track VDD, and MN2's drain followed VDD while only 57 mV sits
+  across RB. Fix: an NMOS cascode on MN2 from its own gate node (NK, about 0.96 V), L 0.5 PMOS cascodes
+  and replica: 0.022.
+- **MN2 cascode gated from N1 left MN2 in triode** (Vds 0.05 V, 30 uA, sensitivity 5.4). Fix: the separate
+  NK diode above.
+- **Slow-ramp start-up stuck starved at ss_cold** (1 uA at the end of the 10 us ramp, later 273 ns).
+  Causes: the L 0.5 cascodes need their gate about 1.05 V below the supply, a VC-NK-MN3 loop, and a
+  start-up sensor that let go at 1 uA. Fix: MN3 copies MN1, the sensor is a third of MN1 at the same L,
+  and 95 kohm pulls VC low: 33 ns at ss_cold.
 
 ## pd_gilbert
 
@@ -48,7 +67,13 @@ schematic in ngspice at the corner named.
   nodes, which move 0.26 V at each REF edge and shift the effective edge by about 60 ps. Attempts: quad area
   0.3 to 8 um2, a 25 uA bleed on the quad sources, LO low level 0, 0.6 and 0.9 V, 20 ps edges and REF
   amplitude 0.1 to 0.4 V per pin all left it at 20-28 deg; a smaller REF pair brought it to 14 deg
-  (W10/L0.3) and 12 deg (W10/L0.2). Open.
+  (W10/L0.3) and 12 deg (W10/L0.2). Neutralising caps from the opposite REF gate onto the quad sources
+  gave 7.8 deg at 40 fF and would need about 110 fF on the REF gates. Fix: two cores on shared loads,
+  one with REF on the lower pair and the other with LO there, so the lower-pair port's delay enters the
+  mean output with opposite signs. With LO still full swing on one quad the cores were unequal (+17.1
+  and -11.6 deg alone, +3 deg together); with LO brought to REF's gate swing by a MIM divider on both
+  cores it is +0.6 deg mean and 1.98 deg at 3 sigma (pd_offset, tt, 30 samples). The divider loads each LO
+  pin with about 69 fF.
 
 ## vi_conv
 
@@ -60,11 +85,21 @@ schematic in ngspice at the corner named.
 - **First sizing low** (ICTL 237 uA, 0.33 mA/V at tt). Cause: channel-length modulation in the fold source,
   the output mirror ratio, and body effect multiplying the degeneration by about 1.25. Fix: fold source
   3.3x, 0.45 V across RB, degeneration 5.8 to 3.9 kohm.
-- **ICTL rises 3.8 % from 1.62 to 1.98 V** at tt. Cause: two NMOS mirrors whose drains follow the supply.
+- **ICTL rose 3.8 % from 1.62 to 1.98 V** at tt. Cause: two NMOS mirrors whose drains follow the supply.
+  Fix: the sink that biases the fold source is cascoded from its own gate node: 0.043 with the ICTL node
+  held. Cascoding the tails as well made it worse (0.059), since their rise was cancelling another term.
+- **ICTL rises 2.2-2.8 % as its node goes from 0.55 to 0.92 V** (output conductance), about 0.11 of the
+  whole circuit's 0.22 supply sensitivity. Longer output legs and switches changed it little. Open; a
+  cascode would cost the headroom that vi_headroom guards at ss_cold.
 
 ## Whole loop
 
-- **No lock at 0.97 GHz at tt.** The table gives code 0 for 0.97 GHz in the hot range, chosen for its
-  worst error over 20-85 C; at 27 C and 1.8 V that code runs free at 0.83 GHz, 14 % low, and the loop beats
+- **No lock at 0.97 GHz at tt.** The table gave code 0 for 0.97 GHz in the hot range, chosen for its
+  worst error over 20-85 C; at 27 C and 1.8 V that code ran free at 0.83 GHz, 14 % low, and the loop beat
   at 140 MHz with the control's mean near zero (no pull-in). Cause: the bias current's temperature drift
-  above, which makes the table's worst errors 17-31 % at tt and ss.
+  above, which made the table's worst errors 17-31 % at tt and ss and up to 68 % at ff. Fix: the flat
+  bias; the table's worst errors are now 3.9-12.7 %, tt takes code 1 for all three references, and the
+  loop locks at each.
+- **Whole-circuit supply sensitivity 0.77** against the 0.3 limit. Shares, found by swinging one block's
+  supply at a time: bias 0.30, V-I 0.27, ring with the V-I output 0.25, detector common mode -0.07. Fix:
+  the bias, V-I and ring changes above: 0.22 at tt, 0.26 at ss_cold, 0.24 at ff_hot.
