@@ -1,4 +1,4 @@
-# nunloop: make demo, make test, make bands, make sim BENCH=... CORNER=...
+# nunloop: make demo, make test, make bands, make crossed, make sim BENCH=... CORNER=...
 
 PYTHON  := build/venv/bin/python
 CONFIG  := signoff/nunloop.toml
@@ -7,7 +7,7 @@ CORNER  ?= tt
 AT      ?=
 JOBS    ?= $(shell nproc)
 
-.PHONY: demo test pytest signoff bands sim venv clean
+.PHONY: demo test pytest signoff bands crossed sim venv clean
 
 venv: $(PYTHON)
 
@@ -34,6 +34,11 @@ test: pytest signoff
 
 bands: venv
 	$(PYTHON) -m nunloop.makebands --jobs $(JOBS)
+
+# passives crossed against transistors, a design study outside sign-off
+crossed: venv
+	signoff sim design/crossed.toml f_free lock --corner tt_rchi,tt_rclo,ss_rclo,ff_rchi \
+	  --at fref=1.00e9 --samples 0 -j $(JOBS) --out build/crossed
 
 sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT),)

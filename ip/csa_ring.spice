@@ -1,6 +1,11 @@
 * csa_ring: three-stage current-steering ring with its PMOS cascode master
 .subckt csa_ring VDD VSS ICTL P1 P2 P3
 
+* CP1-CP3 are first estimates of the drawn ring's node loads. Before the ring current and the band legs
+* are sized for the drawn ring, raise them until they give the slowdown expected from layout, then
+* replace them with the extracted parasitics: 45 fF more on each node makes the ring 23 % slower, which
+* leaves ss_cold's top code 11 % under 1.03 GHz.
+
 * master: wide-swing cascode diode, ICTL is its drain and the source devices' gate
 * the cascodes' gate G2 sits one cascode Vsg plus I*RG below VDD, so every source device runs at
 * Vsd = I*RG whatever its drain does: the master and the stages match at any supply

@@ -1,4 +1,4 @@
-"""Command benches run by signoff: lock, band_fit, vco_supply and free_run.
+"""Command benches run by signoff: lock, band_fit, vco_supply, free_run and f_free.
 
 Each reads its corner from the SIGNOFF_* variables, writes its decks into SIGNOFF_DIR, runs them,
 and prints its figures as `name = number`. A failed simulation exits non-zero.
@@ -143,6 +143,16 @@ def sensitivity(supplies, freqs):
     return worst
 
 
+def f_free():
+    """Free-running frequency of the code the host's rule gives for 1.00 GHz, at the corner's supply.
+    Run once for each mismatch sample: the spread of review case f_free_mismatch."""
+    c = corner()
+    table = bands.read_table(TABLE)
+    code = bands.code_at_power_up(table, c["process"], c["temp"], 1.00e9)
+    show("code", code)
+    show("f_ghz", free_frequency(c, code, c["vdd"], f"code{code}") / 1e9, digits=5)
+
+
 def free_run():
     c = corner()
     show("temp_c", c["temp"])
@@ -151,7 +161,8 @@ def free_run():
         show(f"f{code}_ghz", free_frequency(c, code, c["vdd"], f"code{code}") / 1e9, digits=5)
 
 
-COMMANDS = {"lock": lock, "band_fit": band_fit, "vco_supply": vco_supply, "free_run": free_run}
+COMMANDS = {"lock": lock, "band_fit": band_fit, "vco_supply": vco_supply, "free_run": free_run,
+            "f_free": f_free}
 
 
 def main(argv):
