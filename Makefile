@@ -35,7 +35,8 @@ test: pytest signoff
 bands: venv
 	$(PYTHON) -m nunloop.makebands --jobs $(JOBS)
 
-# passives crossed against transistors, a design study outside sign-off
+# passives crossed against transistors, a design study outside sign-off; it exits non-zero while a
+# crossed corner does not lock (band_process_key in signoff/pending)
 crossed: venv
 	signoff sim design/crossed.toml f_free lock --corner tt_rchi,tt_rclo,ss_rclo,ff_rchi \
 	  --at fref=1.00e9 --samples 0 -j $(JOBS) --out build/crossed

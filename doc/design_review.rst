@@ -23,19 +23,21 @@ First review
      - high
      - One shared res_high_po Rcm above both loads puts the common mode at VDD - 0.43 V; the V-I is folded
        through a PMOS cascode into an NMOS output mirror.
-     - R1_STATE
+     - Fixed. vi_headroom (project row, at least 0.1 V): 0.122 V at ss_cold, 0.383 V tt, 0.641 V ff_hot, run2.
    * - R2
      - Four codes of 12 % cannot cover the free-running spread over process and temperature.
      - high
      - Geometric band legs on the whole of ICTL (0.82, 1.00, 1.22, 1.40), one bias reference for the V-I and
        the detector, a reference current made flat over temperature.
-     - R2_STATE
+     - Partly. Every corner locks at all three references (lock_time, run2), but band_fit is 12.7 % at tt,
+       -40 C, 1.62 V, 5 of 18 points over 10 % (run2); open in signoff/pending.
    * - R3
      - No pull-in from a 10 % offset at the lowest loop gain.
      - high
      - Kpd and Kvco come from one reference. The loop bench that prints K at every corner and code is not
        built yet.
-     - R3_STATE
+     - Open: no loop bench yet (loop_stability and loop_bench in signoff/pending). The lock runs pull in
+       from power-up at all nine corner and reference points (run2).
    * - R4
      - The host's switch-over temperature is never tested and the bench cannot pick a code at 27 C.
      - medium
@@ -48,7 +50,8 @@ First review
      - settle_ns is taken after VDD reaches 90 %, against a final value 500 ns after the ramp that must match
        the operating point, from all nodes at 0 V, worst of 20 ns and 10 us ramps. The start-up leg is off
        once running.
-     - R5_STATE
+     - Fixed. bias_startup 21.7 to 33.3 ns, worst ss_cold (run2); the fault startup_leg_cut, which cuts the
+       start-up leg, is caught by bias_startup (run2, faults).
    * - R6
      - A model of gain and offset alone cannot track lock time.
      - medium
@@ -58,12 +61,14 @@ First review
      - The bench plan may overrun CI's 30 minutes.
      - medium
      - One run per distinct code, free-running runs from .ic over 30 ns, filter pre-charged in pd_offset.
-     - R7_STATE
+     - Met for now. A 300 ns lock run takes 0.21 to 0.25 CPU s per simulated ns; run2 took 200 s on 8
+       threads, ``make bands`` 11 CPU minutes (docs/runs.md).
    * - R8
      - A PMOS-pair buffer has no tail headroom at ss_cold.
      - medium
      - csa_buf uses AC-coupled self-biased inverters (MIM coupling, res_high_po feedback), no PMOS pair.
-     - R8_STATE
+     - Fixed. duty_cycle 50.2 to 52.7 % over the nine lock runs, and ss_cold at 1.62 V locks at all three
+       references (run2).
 
 Second review
 -------------
@@ -85,17 +90,23 @@ Second review
      - A production step that counts CLK with the reference parked at a stated code and temperature and stores
        the part's row; each row's frequency limits published and checked with passives crossed against
        transistors.
-     - Open, listed in signoff/pending (band_process_key, passive_crossings).
+     - Open, listed in signoff/pending (band_process_key). With the 1.00 GHz code, tt with R and C high
+       runs free at 0.833 GHz, ss_cold with them low at 1.180 GHz and ff_hot with them high at 0.827 GHz,
+       and none of the three locks (``make crossed``, schematic).
    * - S2
      - Mismatch in the free-running frequency has no budget: bias, V-I and ring mismatch add several percent
        at 3 sigma on top of the table's error and the detector offset.
      - high
      - A project row for the 3 sigma free-running spread over seeded samples of bias, V-I and ring, with table
        error plus spread plus detector offset held inside the control and pull-in ranges at the lowest K.
-     - Open, listed in signoff/pending (f_free_mismatch).
+     - Open, listed in signoff/pending (f_free_mismatch): 0.126 sigma/mean over 30 samples at tt, 0.71 to
+       1.21 GHz (run2, schematic), nearly all from the bias core; three attempts at the core in
+       docs/failures.md.
    * - S3
      - The ring slows 10-25 % once extracted, which pushes slow parts past the top band.
      - high
      - Raise the schematic ring-node loads to the expected layout slowdown before the ring current and band
        legs are sized, and replace them with extracted parasitics once drawn.
-     - S3_STATE
+     - Open, listed in signoff/pending (ring_layout_slowdown). With 45 fF more on each ring node the ring
+       runs 23 % slower and ss_cold's top code gives 0.915 GHz, 11 % under 1.03 GHz (free_run on a scratch
+       copy, schematic); the rule is written at the head of ip/csa_ring.spice.

@@ -103,3 +103,38 @@ schematic in ngspice at the corner named.
 - **Whole-circuit supply sensitivity 0.77** against the 0.3 limit. Shares, found by swinging one block's
   supply at a time: bias 0.30, V-I 0.27, ring with the V-I output 0.25, detector common mode -0.07. Fix:
   the bias, V-I and ring changes above: 0.22 at tt, 0.26 at ss_cold, 0.24 at ff_hot.
+
+## Cases of the plan's second review
+
+- **Passives crossed against transistors do not lock.** The sign-off corners move R and C with the
+  transistors, so the band table never meets a part whose passives sit at the other end. With the 1.00 GHz
+  code the free-running frequency was 0.939 GHz at tt, 0.833 at tt with R and C high, 1.082 with them low,
+  1.180 at ss_cold with them low (0.903 at ss_cold) and 0.827 at ff_hot with them high (1.054 at ff_hot)
+  (`make crossed`, build/crossed, schematic). tt_rchi, ss_rclo and ff_rchi did not lock at 1.00 GHz within
+  300 ns; tt_rclo locked in 90 ns. Cause: the table's process key is the transistors' corner, which the host
+  cannot read, and the ring's frequency goes as the bias current over its node capacitance, both of which
+  follow the passives. State: open (band_process_key in signoff/pending). The fix needs a per-part step at
+  production test (count CLK at a stated code and temperature and store the part's row), an architecture
+  change not made yet.
+- **Free-running frequency mismatch 12.6 % sigma.** f_free with the 1.00 GHz code, 30 seeded samples at tt,
+  ran from 0.71 to 1.21 GHz (f_free_mismatch, run2, schematic). bias_gen alone with its real loads gives 13.7 %
+  sigma in IVI (37-67 uA, a scratch operating-point deck at tt, 30 samples), so the bias core carries nearly
+  all of it. Cause: the threshold-difference core sets I RB = dVt + Vov1 - Vov2, and a Vt offset between
+  MN1 and MN2 moves I by about dVt_off / (dVt + (Vov1 - Vov2)/2), with dVt near 0.12 V and MN1 only
+  3 x 0.15 um. Attempts, each in the same scratch deck and not taken into ip/: (1) MN1 widened to W 30
+  (10 fingers) at the same current: 34.4 %, worse, since Vov1 fell and the two branch curves cross at a
+  shallower angle; (2) the core made of 4 units in each branch (MN1 4 x W3, MN2 16 x W4, PMOS units 4x, RB
+  four in parallel, core 338 uA instead of 191 uA): 6.8 % (tt), 8.0 % (ff_hot); (3) 16 units (core 0.97
+  mA, 1.7 mW more): 4.8 % (tt), 5.3 % (ff_hot), no longer falling as 1/sqrt(area), since the output
+  mirror's two units and the V-I and ring then take over. None comes near the row's 0.8 %. State: open
+  (f_free_mismatch in signoff/pending). A per-part frequency trim at production test, the fix of the
+  process-key case, would take up this spread too; without it the bias core needs another kind of
+  reference.
+- **Ring slowdown after layout pushes ss_cold past the top band.** With 20 fF more on each ring node the
+  ring ran 11.7 % slower (tt, code for 1.00 GHz: 0.829 GHz; ss_cold top code 1.048 GHz, still above
+  1.03 GHz); with 45 fF more it ran 23 % slower and ss_cold's top code gave 0.915 GHz, 11.2 % under
+  1.03 GHz (free_run at tt and ss_cold on scratch copies with CP1-CP3 raised, schematic). Cause: the codes
+  cover about +-23 % and the schematic spread already takes most of it, so there is no room for the 10-25 %
+  slowdown the plan expects. State: open (ring_layout_slowdown in signoff/pending); the rule is written at
+  the head of ip/csa_ring.spice: raise CP1-CP3 to the expected slowdown before the ring current and band legs
+  are sized.
