@@ -110,7 +110,7 @@ schematic in ngspice at the corner named.
   transistors, so the band table never meets a part whose passives sit at the other end. With the 1.00 GHz
   code the free-running frequency was 0.939 GHz at tt, 0.833 at tt with R and C high, 1.082 with them low,
   1.180 at ss_cold with them low (0.903 at ss_cold) and 0.827 at ff_hot with them high (1.054 at ff_hot)
-  (`make crossed`, build/crossed, schematic). tt_rchi, ss_rclo and ff_rchi did not lock at 1.00 GHz within
+  (crossed corners from `make crossed`, sign-off corners from the f_free_corners run, both schematic). tt_rchi, ss_rclo and ff_rchi did not lock at 1.00 GHz within
   300 ns; tt_rclo locked in 90 ns. Cause: the table's process key is the transistors' corner, which the host
   cannot read, and the ring's frequency goes as the bias current over its node capacitance, both of which
   follow the passives. State: open (band_process_key in signoff/pending). The fix needs a per-part step at
