@@ -19,7 +19,7 @@ $(PYTHON): requirements.txt
 
 demo: venv
 	signoff sim $(CONFIG) lock --corner tt --at fref=1.00e9 --out build/demo
-	$(PYTHON) -m nunloop.plot build/demo docs/lock_tt.png
+	$(PYTHON) -m nunloop.plot build/demo doc/lock_tt.png
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

@@ -62,7 +62,7 @@ First review
      - medium
      - One run per distinct code, free-running runs from .ic over 30 ns, filter pre-charged in pd_offset.
      - Met for now. A 300 ns lock run takes 0.21 to 0.25 CPU s per simulated ns; run2 took 200 s on 8
-       threads, ``make bands`` 11 CPU minutes (docs/runs.md).
+       threads, ``make bands`` 11 CPU minutes (doc/runs.md).
    * - R8
      - A PMOS-pair buffer has no tail headroom at ss_cold.
      - medium
@@ -101,7 +101,7 @@ Second review
        error plus spread plus detector offset held inside the control and pull-in ranges at the lowest K.
      - Open, listed in signoff/pending (f_free_mismatch): 0.126 sigma/mean over 30 samples at tt, 0.71 to
        1.21 GHz (run2, schematic), nearly all from the bias core; three attempts at the core in
-       docs/failures.md.
+       doc/failures.md.
    * - S3
      - The ring slows 10-25 % once extracted, which pushes slow parts past the top band.
      - high
