@@ -27,11 +27,12 @@ XBR pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd
 XBO ibias_m pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 Vmbias ibias_m ibias 0
 
-* ring and buffer, 5 fF wire on each inter-block net (csa_ring matches it on P3)
+* ring and buffer, 5 fF wire on each inter-block net
 Xring vdd_ring 0 ictl p1 p2 p3 csa_ring
-Xbuf vdd_buf 0 p1 p2 ibias lop lon clk csa_buf
+Xbuf vdd_buf 0 p1 p2 p3 ibias lop lon clk csa_buf
 Cwp1 p1 0 5f
 Cwp2 p2 0 5f
+Cwp3 p3 0 5f
 Cwictl ictl 0 5f
 Cwclk clk 0 5f
 

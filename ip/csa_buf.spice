@@ -1,5 +1,5 @@
 * csa_buf: ring levels to CMOS through AC-coupled self-biased inverters
-.subckt csa_buf VDD VSS P1 P2 IBIAS LOP LON CLK
+.subckt csa_buf VDD VSS P1 P2 P3 IBIAS LOP LON CLK
 
 * bias: own diode for the 50 uA from bias_gen, PMOS reference for the heads
 XBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.8 V at 50 uA
@@ -11,7 +11,8 @@ CPB PB VSS 1f
 * Each ring node is coupled through a MIM cap onto a current-starved inverter whose output feeds its own
 * input through a large poly resistor. The resistor holds the input's mean at the output's mean, so the
 * output duty cycle is pulled towards trip point over VDD (about 50 %) whatever the ring's level or shape.
-* Bottom plates (c1) face the ring node. csa_ring carries a copy of one front end on P3.
+* Bottom plates (c1) face the ring node. All three ring nodes get the same front end, so they carry
+* equal loads; the one on P3 drives only a copy of the next inverter.
 XC1 A1 P1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, 10x the inverter input
 XR1 B1 A1 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 95 kohm, RC near 10 ns
 XH11 H1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
@@ -37,6 +38,24 @@ CA2 A2 VSS 1f
 CB2 B2 VSS 1f
 CH2 H2 VSS 1f
 CF2 F2 VSS 1f
+
+XC3 A3 P3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as P1 side
+XR3 B3 A3 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ as P1 side
+XH31 H3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XH32 H3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XF31 F3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
+XF32 F3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
+XP3 B3 A3 H3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as P1 side
+XN3 B3 A3 F3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as P1 side
+CA3 A3 VSS 1f
+CB3 B3 VSS 1f
+CH3 H3 VSS 1f
+CF3 F3 VSS 1f
+
+* P3 side: a copy of the next inverter, so P3 sees what P1 and P2 see
+XPE3 E3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as E1 inverter
+XNE3 E3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as E1 inverter
+CE3 E3 VSS 1f
 
 * LO pair from P1: LOP in phase with P1, LON its complement
 * The pass gate stands in for one inverter delay, so both outputs see two stages after E1.

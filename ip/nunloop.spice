@@ -15,7 +15,7 @@ xvi VDD VSS vcp vcn BAND0 BAND1 ivi ictl vi_conv
 xring VDD VSS ictl p1 p2 p3 csa_ring
 
 * buffer: LO for the detector, CLK for the next stage
-xbuf VDD VSS p1 p2 ibuf lop lon CLK csa_buf
+xbuf VDD VSS p1 p2 p3 ibuf lop lon CLK csa_buf
 
 * wire loads
 * bias lines, about 50 um each
@@ -30,7 +30,7 @@ cw_vcp vcp VSS 9f
 cw_vcn vcn VSS 9f
 * V-I to ring master, 30 um
 cw_ictl ictl VSS 11f
-* ring to buffer, 10 um; P3 carries the same run so the three nodes match
+* ring to buffer, 10 um each
 cw_p1 p1 VSS 7f
 cw_p2 p2 VSS 7f
 cw_p3 p3 VSS 7f
