@@ -56,9 +56,8 @@ save v(vcp) v(vcn) v(m0) v(m1) v(m2) v(m3) i(va1)
 save v(xvi0.nd) v(xvi1.nd) v(xvi2.nd) v(xvi3.nd)
 save @m.xvi0.xmo0.msky130_fd_pr__nfet_01v8[vth]
 save @m.xvi1.xmo0.msky130_fd_pr__nfet_01v8[vth] @m.xvi1.xmo1.msky130_fd_pr__nfet_01v8[vth]
-save @m.xvi2.xmo0.msky130_fd_pr__nfet_01v8[vth] @m.xvi2.xmo2.msky130_fd_pr__nfet_01v8[vth]
+save @m.xvi2.xmo0.msky130_fd_pr__nfet_01v8[vth]
 save @m.xvi3.xmo0.msky130_fd_pr__nfet_01v8[vth] @m.xvi3.xmo1.msky130_fd_pr__nfet_01v8[vth]
-save @m.xvi3.xmo2.msky130_fd_pr__nfet_01v8[vth]
 
 dc ist -150u 150u 1u
 let vd = v(vcp) - v(vcn)
@@ -69,14 +68,10 @@ let t0 = @m.xvi0.xmo0.msky130_fd_pr__nfet_01v8[vth]
 let a1 = @m.xvi1.xmo0.msky130_fd_pr__nfet_01v8[vth]
 let b1 = @m.xvi1.xmo1.msky130_fd_pr__nfet_01v8[vth]
 let t1 = (a1 + b1 - abs(a1 - b1)) / 2
-let a2 = @m.xvi2.xmo0.msky130_fd_pr__nfet_01v8[vth]
-let b2 = @m.xvi2.xmo2.msky130_fd_pr__nfet_01v8[vth]
-let t2 = (a2 + b2 - abs(a2 - b2)) / 2
+let t2 = @m.xvi2.xmo0.msky130_fd_pr__nfet_01v8[vth]
 let a3 = @m.xvi3.xmo0.msky130_fd_pr__nfet_01v8[vth]
 let b3 = @m.xvi3.xmo1.msky130_fd_pr__nfet_01v8[vth]
-let c3 = @m.xvi3.xmo2.msky130_fd_pr__nfet_01v8[vth]
-let ab3 = (a3 + b3 - abs(a3 - b3)) / 2
-let t3 = (ab3 + c3 - abs(ab3 - c3)) / 2
+let t3 = (a3 + b3 - abs(a3 - b3)) / 2
 
 * margin Vtn - Vgd at each code
 let g0 = t0 - (v(xvi0.nd) - v(m0))

@@ -1,4 +1,4 @@
-* vi_conv: degenerated NMOS pair, folded cascode, switched NMOS output legs
+* vi_conv: degenerated NMOS pair, folded cascode, band-switched NMOS output mirror
 .subckt vi_conv VDD VSS VCP VCN BAND0 BAND1 IBIAS ICTL
 
 * bias diode, 50 uA in, 12.5 uA per 4 um
@@ -37,21 +37,35 @@ XMCB VBC VBC XB XB sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.
 * fold cascode, MCB's density at 75 uA; short L for low Vsg
 XMC ND VBC XN XN sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-* output mirror diode, 75 uA at mid control (37..112), dummy switch
+* band ratios
+* The codes scale the whole of ICTL geometrically, 1 : g : g^2 : g^3 with g = 1.175 in current (about 1.14
+* in frequency, f going as I^0.81). BAND0 adds an output leg of (g - 1); BAND1 drops a diode leg of
+* (g^2 - 1), so the two ratios multiply. Every diode and output leg has a series switch of its own width,
+* so the switch drops match: 5.3 : 1 base ratio, 4.5 at code 1.
+
+* BAND1 inverted for the diode leg
+XBIP B1N BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBIN B1N BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* output mirror diode, 75 uA at mid control (37..112); dummy switch always on
 XMND ND ND NSD VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMSD NSD VDD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* base leg, 0.82 x 4; switches as wide as their legs, a few mV
-XMO0 ICTL ND NS0 VSS sky130_fd_pr__nfet_01v8 w=26.24 l=1 nf=8 ad=3.805 as=4.756 pd=28.36 ps=35.46
-XMS0 NS0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=26.24 l=0.15 nf=8 ad=3.805 as=4.756 pd=28.36 ps=35.46
+* diode leg g^2 - 1 = 0.381, on while BAND1 is low
+XMNX ND ND NSX VSS sky130_fd_pr__nfet_01v8 w=3.05 l=1 ad=0.8845 as=0.8845 pd=6.68 ps=6.68
+XMSX NSX B1N VSS VSS sky130_fd_pr__nfet_01v8 w=3.05 l=0.15 ad=0.8845 as=0.8845 pd=6.68 ps=6.68
 
-* BAND0 leg, 0.18 x 4
-XMO1 ICTL ND NS1 VSS sky130_fd_pr__nfet_01v8 w=5.76 l=1 nf=1 ad=1.67 as=1.67 pd=12.1 ps=12.1
-XMS1 NS1 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=5.76 l=0.15 nf=1 ad=1.67 as=1.67 pd=12.1 ps=12.1
+* base leg, 5.3 x the diode; switch always on
+XMO0 ICTL ND NS0 VSS sky130_fd_pr__nfet_01v8 w=42.4 l=1 nf=8 ad=6.148 as=7.685 pd=44.72 ps=55.9
+XMS0 NS0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=42.4 l=0.15 nf=8 ad=6.148 as=7.685 pd=44.72 ps=55.9
 
-* BAND1 leg, 0.40 x 4
-XMO2 ICTL ND NS2 VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=4 ad=1.856 as=2.784 pd=14.12 ps=21.18
-XMS2 NS2 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=4 ad=1.856 as=2.784 pd=14.12 ps=21.18
+* BAND0 leg, g - 1 = 0.175 of the base
+XMO1 ICTL ND NS1 VSS sky130_fd_pr__nfet_01v8 w=7.42 l=1 nf=2 ad=1.076 as=2.152 pd=8.0 ps=16.0
+XMS1 NS1 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=7.42 l=0.15 nf=2 ad=1.076 as=2.152 pd=8.0 ps=16.0
+
+* PMOS gate nodes held to VDD, so a fast supply step leaves their Vsg alone
+XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF; bottom plate on VDD
+XCBC VBC VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF; bottom plate on VDD
 
 * wire loads
 CWSP SP VSS 1f
@@ -64,7 +78,8 @@ CWND ND VSS 1f
 CWNSD NSD VSS 1f
 CWNS0 NS0 VSS 1f
 CWNS1 NS1 VSS 1f
-CWNS2 NS2 VSS 1f
+CWNSX NSX VSS 1f
+CWB1N B1N VSS 1f
 CWVPK VPK VSS 1f
 CWNK NK VSS 1f
 CWKBP KBP VSS 1f

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import bands, deck, lockmeas, spice, waves
+from . import bands, deck, disturb, lockmeas, spice, waves
 
 TOP = os.path.join("ip", "nunloop.spice")
 TABLE = os.path.join("design", "bands.csv")
@@ -161,8 +161,30 @@ def free_run():
         show(f"f{code}_ghz", free_frequency(c, code, c["vdd"], f"code{code}") / 1e9, digits=5)
 
 
+def supply_step():
+    """Lock at 1.00 GHz, then a supply step and, in a second run, supply ripple (review T6)."""
+    c = corner()
+    fref = 1.00e9
+    table = bands.read_table(TABLE)
+    code = bands.code_at_power_up(table, c["process"], c["temp"], fref)
+    show("code", code)
+    for name, lines in (("step", disturb.step_supply(c["vdd"], deck.RAMP_NS)),
+                        ("ripple", disturb.ripple_supply(c["vdd"], deck.RAMP_NS))):
+        text = deck.lock_deck(c["header"], c["netlist"], c["top"], c["vdd"], code, fref,
+                              tstop_ns=disturb.STOP_NS, wave=f"{name}.txt")
+        plain = f"Vsup sup 0 PWL(0 0 {deck.RAMP_NS:g}n {c['vdd']:g})"
+        if plain not in text:
+            raise BenchError("the lock deck's supply line has changed: cannot disturb it")
+        text = text.replace(plain, "\n".join(lines), 1)
+        cpu, time, vec = simulate(c, name, text)
+        t_lock, deviation = disturb.measure(time, vec, fref, c["vdd"])
+        show(f"{name}_lock_ns", t_lock * 1e9)
+        show(f"{name}_deg", deviation)
+        show(f"{name}_cpu_s", cpu)
+
+
 COMMANDS = {"lock": lock, "band_fit": band_fit, "vco_supply": vco_supply, "free_run": free_run,
-            "f_free": f_free}
+            "f_free": f_free, "supply_step": supply_step}
 
 
 def main(argv):
