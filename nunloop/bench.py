@@ -1,7 +1,12 @@
-"""Command benches run by signoff: lock, band_fit, vco_supply, free_run and f_free.
+"""Command benches run by signoff: lock, band_fit, vco_supply, f_free and free_run.
 
 Each reads its corner from the SIGNOFF_* variables, writes its decks into SIGNOFF_DIR, runs them,
-and prints its figures as `name = number`. A failed simulation exits non-zero.
+and prints its figures as `name = number`, with cpu_s, the CPU seconds of all its ngspice runs. A
+failed simulation exits non-zero.
+
+Every bench that needs a band code first runs the production count on the same part (the header's
+process, passives and mismatch draw, at the count's own temperature and supply) and applies the
+host's rule to its f_test; none reads the corner's name.
 """
 
 import math
@@ -16,6 +21,14 @@ TOP = os.path.join("ip", "nunloop.spice")
 TABLE = os.path.join("design", "bands.csv")
 FREE_NS = 30.0
 FREE_FROM_NS = 15.0
+
+# production count: code 1, 1.80 V, 25 C, reference parked, 20 cycles after 15 ns
+COUNT_CODE = 1
+COUNT_VDD = 1.80
+COUNT_TEMP_C = 25.0
+COUNT_SETTLE_NS = 15.0
+COUNT_CYCLES = 20
+COUNT_NS = 45.0            # 20 cycles fit down to 0.67 GHz
 
 
 class BenchError(RuntimeError):
@@ -37,10 +50,10 @@ def corner():
         "header": env("HEADER"),
         "netlist": env("NETLIST"),
         "dir": env("DIR"),
-        "process": env("PROCESS"),
         "vdd": env("VDD", float),
         "temp": env("TEMP", float),
         "top": os.path.abspath(TOP),
+        "cpu": 0.0,
     }
 
 
@@ -54,9 +67,23 @@ def simulate(c, name, text):
     with open(path, "w") as handle:
         handle.write(text)
     cpu = spice.run(path, os.path.join(c["dir"], name + ".log"))
+    c["cpu"] += cpu
     time, vec = waves.read_wrdata(os.path.join(c["dir"], name + ".txt"),
                                   ["vref", "clk", "isup", "vsup", "vctl"])
     return cpu, time, vec
+
+
+def production_count(c):
+    """f_test in Hz, as the host stores it with the part."""
+    text = deck.free_deck(c["header"], c["netlist"], c["top"], COUNT_VDD, COUNT_CODE,
+                          tstop_ns=COUNT_NS, wave="count.txt", temp_c=COUNT_TEMP_C)
+    _cpu, time, vec = simulate(c, "count", text)
+    return measure_count(time, vec["clk"])
+
+
+def measure_count(time, clk):
+    edges = waves.crossings(time, clk, COUNT_VDD / 2, "rise")
+    return waves.count_frequency(edges, COUNT_SETTLE_NS * 1e-9, COUNT_CYCLES)
 
 
 def free_frequency(c, code, vdd, tag):
@@ -71,7 +98,9 @@ def lock():
     c = corner()
     fref = env("FREF", float)
     table = bands.read_table(TABLE)
-    code = bands.code_at_power_up(table, c["process"], c["temp"], fref)
+    f_test = production_count(c)
+    show("f_test_ghz", f_test / 1e9, digits=5)
+    code = bands.code_at_power_up(table, f_test, c["temp"], fref)
     text = deck.lock_deck(c["header"], c["netlist"], c["top"], c["vdd"], code, fref,
                           wave="lock.txt")
     cpu, time, vec = simulate(c, "lock", text)
@@ -80,6 +109,7 @@ def lock():
     for name in ("lock_ns", "power_mw", "duty_pct", "final_phase_deg", "f_clk_ghz"):
         show(name, result[name])
     show("cpu_s_per_ns", cpu / (time[-1] * 1e9))
+    show("cpu_s", c["cpu"])
 
 
 def measure_lock(time, vec, fref, vdd):
@@ -107,27 +137,33 @@ def measure_lock(time, vec, fref, vdd):
 def band_fit():
     c = corner()
     table = bands.read_table(TABLE)
+    f_test = production_count(c)
+    show("f_test_ghz", f_test / 1e9, digits=5)
     runs = {}
     worst = 0.0
     for fref_ghz in bands.REFERENCES_GHZ:
-        for code in bands.codes_running(table, c["process"], c["temp"], fref_ghz * 1e9):
+        for code in bands.codes_running(table, f_test, c["temp"], fref_ghz * 1e9):
             if code not in runs:
                 runs[code] = free_frequency(c, code, c["vdd"], f"code{code}") / 1e9
                 show(f"f{code}_ghz", runs[code])
             worst = max(worst, abs(runs[code] - fref_ghz) / fref_ghz * 100.0)
     show("err_pct", worst)
+    show("cpu_s", c["cpu"])
 
 
 def vco_supply():
     c = corner()
     table = bands.read_table(TABLE)
-    code = bands.code_at_power_up(table, c["process"], c["temp"], 1.00e9)
+    f_test = production_count(c)
+    show("f_test_ghz", f_test / 1e9, digits=5)
+    code = bands.code_at_power_up(table, f_test, c["temp"], 1.00e9)
     supplies = [1.62, 1.80, 1.98]
     freqs = [free_frequency(c, code, v, f"v{int(round(v * 100))}") for v in supplies]
     show("code", code)
     for v, f in zip(supplies, freqs):
         show(f"f_{int(round(v * 100))}_ghz", f / 1e9)
     show("sensitivity", sensitivity(supplies, freqs))
+    show("cpu_s", c["cpu"])
 
 
 def sensitivity(supplies, freqs):
@@ -144,21 +180,22 @@ def sensitivity(supplies, freqs):
 
 
 def f_free():
-    """Free-running frequency of the code the host's rule gives for 1.00 GHz, at the corner's supply.
-    Run once for each mismatch sample: the spread of review case f_free_mismatch."""
+    """The production count itself: code 1 at 25 C and 1.80 V, whatever the corner's temperature
+    and supply. Run once for each mismatch sample, it gives the spread of f_test
+    (f_free_mismatch), which no code choice can inflate."""
     c = corner()
-    table = bands.read_table(TABLE)
-    code = bands.code_at_power_up(table, c["process"], c["temp"], 1.00e9)
-    show("code", code)
-    show("f_ghz", free_frequency(c, code, c["vdd"], f"code{code}") / 1e9, digits=5)
+    show("f_ghz", production_count(c) / 1e9, digits=5)
+    show("cpu_s", c["cpu"])
 
 
 def free_run():
+    """Every code free-running at the corner's temperature and supply, for `make bands`."""
     c = corner()
     show("temp_c", c["temp"])
     show("vdd_v", c["vdd"])
     for code in bands.CODES:
         show(f"f{code}_ghz", free_frequency(c, code, c["vdd"], f"code{code}") / 1e9, digits=5)
+    show("cpu_s", c["cpu"])
 
 
 COMMANDS = {"lock": lock, "band_fit": band_fit, "vco_supply": vco_supply, "free_run": free_run,

@@ -74,8 +74,10 @@ def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=300.0, step_ps=
                      _control(tstop_ns, step_ps, wave))
 
 
-def free_deck(header, netlist, top, vdd, code, tstop_ns=30.0, step_ps=5.0, wave="wave.txt"):
-    """Supply steady at vdd, reference parked at its common mode, ring started by .ic."""
+def free_deck(header, netlist, top, vdd, code, tstop_ns=30.0, step_ps=5.0, wave="wave.txt",
+              temp_c=None):
+    """Supply steady at vdd, reference parked at its common mode, ring started by .ic; at the
+    header's temperature, or at temp_c where given."""
     ref = [
         f"Vrp rp 0 {REF_CM_V:g}",
         f"Vrn rn 0 {REF_CM_V:g}",
@@ -85,12 +87,14 @@ def free_deck(header, netlist, top, vdd, code, tstop_ns=30.0, step_ps=5.0, wave=
     supply = f"Vsup sup 0 {vdd:g}"
     body = _common(vdd, code, ref, supply, kick=True)
     return _assemble("nunloop free-running, reference parked", header, netlist, top, body,
-                     _control(tstop_ns, step_ps, wave))
+                     _control(tstop_ns, step_ps, wave), temp_c)
 
 
-def _assemble(title, header, netlist, top, body, control):
+def _assemble(title, header, netlist, top, body, control, temp_c=None):
     for path in (header, netlist, top):
         if not os.path.exists(path):
             raise FileNotFoundError(path)
-    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}",
+    # a second .temp after the header's overrides it; .options temp= would not
+    conditions = [] if temp_c is None else [f".temp {temp_c:g}"]
+    return "\n".join([f"* {title}", f".include {header}", *conditions, f".include {netlist}",
                       f".include {top}", "", *body, "", *control, ".end", ""])

@@ -55,6 +55,16 @@ def frequency(edges, t_from=None):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def count_frequency(edges, t_from, cycles):
+    """The production count: `cycles` whole cycles from the first rising edge after t_from."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= t_from]
+    if len(edges) < cycles + 1:
+        raise WaveError(f"CLK gave {len(edges)} rising edges after {t_from * 1e9:g} ns; "
+                        f"a count of {cycles} cycles needs {cycles + 1}")
+    return cycles / (edges[cycles] - edges[0])
+
+
 def duty_cycle(rises, falls, cycles):
     """Mean high time over period of the last `cycles` whole cycles, in percent."""
     rises = np.asarray(rises, dtype=float)

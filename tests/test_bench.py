@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from nunloop import bench, lockmeas
+from nunloop import bench, lockmeas, waves
 
 
 def locked_run(fref=1e9, lag_deg=30.0, current=2e-3, vdd=1.8, duty=0.5, stop=120e-9, step=5e-12):
@@ -62,3 +62,22 @@ def test_sensitivity_rejects_a_dead_point():
 
 def test_lock_window_constant_is_the_specifications():
     assert lockmeas.LOCK_WINDOW_DEG == 5.0 and lockmeas.FINAL_CYCLES == 40
+
+
+def test_production_count_on_a_known_clock():
+    # the count's window: 20 cycles after 15 ns, within the count deck's 45 ns
+    for freq in (0.70e9, 0.85e9, 1.20e9):
+        time = np.arange(0.0, bench.COUNT_NS * 1e-9, 2e-12)
+        clk = np.where((time * freq + 0.3) % 1.0 < 0.5, bench.COUNT_VDD, 0.0)
+        assert bench.measure_count(time, clk) == pytest.approx(freq, rel=1e-4)
+
+
+def test_production_count_of_a_dead_clock_fails():
+    time = np.arange(0.0, bench.COUNT_NS * 1e-9, 5e-12)
+    with pytest.raises(waves.WaveError):
+        bench.measure_count(time, np.zeros_like(time))
+
+
+def test_production_count_conditions_are_the_plans():
+    assert (bench.COUNT_CODE, bench.COUNT_VDD, bench.COUNT_TEMP_C) == (1, 1.80, 25.0)
+    assert (bench.COUNT_SETTLE_NS, bench.COUNT_CYCLES) == (15.0, 20)

@@ -74,3 +74,31 @@ def test_read_wrdata_fails_on_bad_input(case):
     path = f"tests/cases/{case}"
     with pytest.raises(waves.WaveError):
         waves.read_wrdata(path, ["a", "b"])
+
+
+def test_count_of_a_known_clock():
+    time, value = square(0.85e9, 0.5, 45e-9, step=2e-12)
+    f = waves.count_frequency(waves.crossings(time, value, 0.9, "rise"), 15e-9, 20)
+    assert f == pytest.approx(0.85e9, rel=1e-4)
+
+
+def test_count_ignores_the_settling_edges():
+    # 0.5 GHz for the first 15 ns, 1.1 GHz after: the count sees only the second
+    step = 1e-12
+    time = np.arange(0.0, 45e-9, step)
+    phase = np.where(time < 15e-9, 0.5e9 * time, 0.5e9 * 15e-9 + 1.1e9 * (time - 15e-9))
+    value = np.where(phase % 1.0 < 0.5, 1.8, 0.0)
+    f = waves.count_frequency(waves.crossings(time, value, 0.9, "rise"), 15e-9, 20)
+    assert f == pytest.approx(1.1e9, rel=1e-4)
+
+
+def test_count_of_a_dead_clock_fails():
+    time = np.arange(0.0, 45e-9, 5e-12)
+    with pytest.raises(waves.WaveError):
+        waves.count_frequency(waves.crossings(time, np.full_like(time, 1.8), 0.9, "rise"), 15e-9, 20)
+
+
+def test_count_of_a_clock_too_slow_for_its_window_fails():
+    time, value = square(0.6e9, 0.5, 45e-9)
+    with pytest.raises(waves.WaveError, match="20 cycles"):
+        waves.count_frequency(waves.crossings(time, value, 0.9, "rise"), 15e-9, 20)
