@@ -32,11 +32,13 @@ signoff: venv
 
 test: pytest signoff
 
+# the band table from its population (design/crossed.toml); about 17 minutes on 3 jobs
+BAND_JOBS ?= 3
 bands: venv
-	$(PYTHON) -m nunloop.makebands --jobs $(JOBS)
+	$(PYTHON) -m nunloop.makebands --jobs $(BAND_JOBS)
 
-# passives crossed against transistors, a design study outside sign-off; it exits non-zero while a
-# crossed corner does not lock (band_process_key in signoff/pending)
+# passives crossed against transistors, a design study outside sign-off: each crossed part counted,
+# its code looked up, and locked at 1.00 GHz
 crossed: venv
 	signoff sim design/crossed.toml f_free lock --corner tt_rchi,tt_rclo,ss_rclo,ff_rchi \
 	  --at fref=1.00e9 --samples 0 -j $(JOBS) --out build/crossed
