@@ -138,3 +138,21 @@ schematic in ngspice at the corner named.
   slowdown the plan expects. State: open (ring_layout_slowdown in signoff/pending); the rule is written at
   the head of ip/csa_ring.spice: raise CP1-CP3 to the expected slowdown before the ring current and band legs
   are sized.
+
+## Production count and band table
+
+- **The table drawn from the counted population misses the 8 % target.** With the f_test-keyed table
+  (bands1, schematic) the worst error over the 17 parts is 22.5 % (tt_sample_2, f_test 0.693 GHz, code 3,
+  cold range at 1.03 GHz); the other parts lie between 6.8 % (ss_cold) and 14.4 % (tt_sample_5), and the
+  error of a part at a threshold, from the windows, is 13.5 to 16.3 %. Cause: each code's window is 15.5 to
+  26.8 % peak to peak against the plan's 6 % (+-3 %), and it is each part's own drift that sets it: code 1
+  alone moves 13.6 % over the cold range and both supplies at tt, 7.4 to 16.8 % over the parts, slowest at
+  -40 C and 1.62 V; and the population's f_test spread (0.693 to 1.129 GHz, a ratio of 1.63) leaves
+  tt_sample_2 below what code 3 reaches (its cold window tops at 1.349, so 0.935 GHz at best). The band
+  legs are still additive (code centres 1 : 1.13 : 1.32 : 1.47 in the cold range). Fix: the bias core's
+  temperature slope and matching and the cascaded band ratios, which are being changed in ip/; `make
+  bands` redraws the table on whatever circuit is there. State: open; the figure stands until the
+  circuit changes land.
+- **Three crossed parts did not lock, now they do.** The process-keyed table gave tt_rchi, ss_rclo and
+  ff_rchi a code 17-18 % off at 1.00 GHz (band_process_key). Fix: the production count and the f_test
+  table; with them all four crossed parts lock at 1.00 GHz in 82 to 118 ns (crossed2, schematic).

@@ -19,3 +19,20 @@ CPU s a run.
 Scratch runs, made on copies of the project and not kept: the ring with 20 fF and 45 fF more on each of
 CP1-CP3 (`signoff sim signoff/nunloop.toml free_run --corner tt,ss_cold`), and an operating-point deck of
 bias_gen with its real loads, 30 mismatch samples at tt, for the core's three attempts in doc/failures.md.
+
+## Production count and band table
+
+Runs of the production count, the f_test-keyed band table and the benches that use it, on the schematic of
+every block (ip/ as at commit 8dac1f3), one ngspice thread a run. The machine was shared with other
+simulations (load average 6 to 9 on 8 threads), so wall times are long for their CPU time.
+
+| run | command | at | time | what it gave |
+|---|---|---|---|---|
+| bands1 | `make bands` (BAND_JOBS=3: four `signoff sim design/crossed.toml` calls, f_free and free_run, 7 corners and 10 samples at tt, free_run at -40, 20, 30, 85 C and 1.62, 1.98 V) | sources of commit d121bfa | 20.0 min wall on 3 jobs, 55.3 CPU min | design/bands.csv and design/population.csv (commit 9893aa7); f_test 0.693 to 1.129 GHz over the 17 parts; code windows (f / f_test) 15.5 to 26.8 % peak to peak; worst error over the population 22.5 % (tt_sample_2), 6.8 % at best (ss_cold) |
+| count_draw | `signoff sim design/crossed.toml f_free --corner tt --samples 2 --at temp=-40,85 -j 1 --out build/count_draw_a`, then `signoff sim design/crossed.toml free_run --corner tt --samples 2 --at temp=25 --at vdd=1.8 -j 1 --out build/count_draw_b` | commit 9893aa7 | 1.5 min | the count runs at its own 25 C under a header at -40 or 85 C (each count log: "Doing analysis at TEMP = 25"), and gives the same f_test under both: 0.82262 GHz (sample 1), 0.69334 GHz (sample 2); the free run of code 1 from a header at 25 C, 1.80 V (another deck, the same devices) gives 0.82229 and 0.69290 GHz, and over the same 15-30 ns window the count's waveform gives 0.82229 and 0.69290 too: the same mismatch draw, while the two samples differ by 17 % |
+| check_lock | `signoff sim signoff/nunloop.toml lock --corner tt --at fref=1.00e9 -j 1 --out build/check_lock` | commit 9893aa7 | 62 s wall, 61.1 CPU s (count and lock) | f_test 0.85126 GHz, code 2, lock in 89.0 ns, 5.08 mW, duty 50.3 %, final phase 102.8 deg; 0.175 CPU s per simulated ns |
+| check_benches | `signoff sim signoff/nunloop.toml band_fit vco_supply f_free --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/check_benches` | commit 9893aa7 | 3.4 min wall, 6.6 CPU min | band_fit 3.3 to 10.99 % over 18 points, worst ff_hot at 85 C, 1.62 V (code 1 at 0.917 GHz for 1.03 GHz), 3 over 10 %; vco_supply 0.242 (tt, code 2), 0.331 (ss_cold, code 2), 0.247 (ff_hot, code 1); f_free (f_test) 0.85126 (tt), 0.86758 (ss_cold), 0.96963 GHz (ff_hot); cpu_s 13.4 to 20.8 a band_fit run, 24.7 to 25.9 a vco_supply run, 7.9 to 8.2 a count |
+| crossed2 | `make crossed JOBS=2` | commit 9893aa7 | 2.3 min wall, 4.6 CPU min | with the count, every crossed part locks at 1.00 GHz: tt_rchi (f_test 0.7554 GHz, code 3) 90.0 ns, tt_rclo (0.98187, code 1) 82.0 ns, ss_rclo (1.1287, code 0) 116 ns, ff_rchi (0.78674, code 3) 118 ns |
+
+The count costs 7.9 to 9.3 CPU s a run (45 ns simulated); each code-using bench pays it once and reuses its
+own f_test for its several codes.
