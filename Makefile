@@ -32,7 +32,7 @@ signoff: venv
 
 test: pytest signoff
 
-# the band table from its population (design/crossed.toml); about 17 minutes on 3 jobs
+# the band table from its population (design/crossed.toml): 55 CPU minutes, 20 minutes on 3 jobs
 BAND_JOBS ?= 3
 bands: venv
 	$(PYTHON) -m nunloop.makebands --jobs $(BAND_JOBS)
