@@ -1,4 +1,4 @@
-"""Command benches run by signoff: lock, band_fit, vco_supply, f_free and free_run.
+"""Command benches run by signoff: lock, band_fit, vco_supply, f_free, free_run and supply_step.
 
 Each reads its corner from the SIGNOFF_* variables, writes its decks into SIGNOFF_DIR, runs them,
 and prints its figures as `name = number`, with cpu_s, the CPU seconds of all its ngspice runs. A
@@ -203,7 +203,9 @@ def supply_step():
     c = corner()
     fref = 1.00e9
     table = bands.read_table(TABLE)
-    code = bands.code_at_power_up(table, c["process"], c["temp"], fref)
+    f_test = production_count(c)
+    show("f_test_ghz", f_test / 1e9, digits=5)
+    code = bands.code_at_power_up(table, f_test, c["temp"], fref)
     show("code", code)
     for name, lines in (("step", disturb.step_supply(c["vdd"], deck.RAMP_NS)),
                         ("ripple", disturb.ripple_supply(c["vdd"], deck.RAMP_NS))):
@@ -218,6 +220,7 @@ def supply_step():
         show(f"{name}_lock_ns", t_lock * 1e9)
         show(f"{name}_deg", deviation)
         show(f"{name}_cpu_s", cpu)
+    show("cpu_s", c["cpu"])
 
 
 COMMANDS = {"lock": lock, "band_fit": band_fit, "vco_supply": vco_supply, "free_run": free_run,
