@@ -50,11 +50,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/csa_ring.gds build/layout/csa_ring_lvs.spice
 
+# magic exits 0 after a script error, so its log is read too
 build/layout/csa_ring.gds: layout/csa_ring.tcl
 	mkdir -p build/layout
-	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_ring.tcl > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	test -s $@
+	rm -f $@
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/csa_ring.tcl \
+	  < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@if grep -q '^Error' build/layout/magic.log || ! test -s $@; then \
+	  grep '^Error' build/layout/magic.log; echo "layout: $@ not written" >&2; rm -f $@; exit 1; fi
 
 build/layout/csa_ring_lvs.spice: ip/csa_ring.spice
 	mkdir -p build/layout

@@ -16,15 +16,11 @@ set repl  {w 8    l 0.5  nf 1}   ;# XGP
 set rg_l  17                     ;# XRG, res_high_po 0.69 um wide
 set mim   10                     ;# XCI, XCG, square side
 
-# floor plan: stage column pitch, row centres
+# floor plan: stage column pitch and the right-hand column; the rows follow the widths below
 set pitch_col 9.4
 set x_col0 5.0
-set y_n 5.0
-set y_c 19.0
-set y_p 33.0
 set x_mim 50.0
 set x_rg 43.5
-set y_rg 21.5
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
@@ -91,6 +87,16 @@ set c_mim   [device sky130_fd_pr__cap_mim_m3_1 {} w $mim l $mim]
 load csa_ring
 box values 0 0 0 0
 
+# rows, bottom up: NMOS row in a tap ring from y 0.8, seven tracks, cascode tiles (n-well 0.92 past
+# their rows), the array's n-well 1.5 um above theirs (NW.2a is 1.27)
+set y_n [expr {0.8 + max([p $inp w], [p $load w]) / 2.0 + 1.075}]
+set y_ring_n [expr {2 * $y_n - 0.8}]
+set track_pitch 0.55
+foreach n {S0 1 S1 2 S2 3 S3} i {0 1 2 3 4 5 6} { set yt($n) [expr {$y_ring_n - 0.05 + $i * $track_pitch}] }
+set y_c [expr {$yt(S3) + 0.63 + [p $cas w] / 2.0 + 0.92}]
+set h_arr [expr {[p $src w] / 2.0 + 1.3}]
+set y_p [expr {$y_c + [p $cas w] / 2.0 + 0.92 + 1.515 + $h_arr + 0.265}]
+
 set ncol 4                        ;# stage columns 1-3, master column 4
 for {set k 1} {$k <= $ncol} {incr k} { set xc($k) [expr {$x_col0 + ($k - 1) * $pitch_col}] }
 set x_mid [expr {($xc(1) + $xc(4)) / 2.0}]
@@ -117,13 +123,8 @@ place $c_copy $x_copy $y_small
 place $c_repl $x_repl $y_small
 
 # array buses (metal 2 over the rows)
-set yb(VDD) [expr {$y_p + 4.0}]
-set yb(M)   [expr {$y_p + 2.8}]
-set yb(1)   [expr {$y_p + 1.6}]
-set yb(2)   [expr {$y_p + 0.4}]
-set yb(3)   [expr {$y_p - 0.8}]
-set yb(VDD2) [expr {$y_p - 3.4}]
-set y_low [expr {$y_p - 2.0}]     ;# copy and replica drains
+foreach n {VDD M 1 2 3 VDD2} f {0.4 0.28 0.16 0.04 -0.08 -0.34} { set yb($n) [expr {$y_p + $f * [p $src w]}] }
+set y_low [expr {$y_p - 0.2 * [p $src w]}]     ;# copy and replica drains
 set x_arr0 [expr {$x_dl - $w_dummy / 2.0 - 0.7}]
 set x_arr1 [expr {$x_repl + 1.24}]
 wire m2 $x_arr0 $yb(VDD) [expr {$x_mim + $mim / 2.0 + 0.87}] $yb(VDD) 0.5
@@ -164,9 +165,9 @@ via1 [row_x $repl $x_repl 0] $yb(VDD)
 via1 [row_x $repl $x_repl 1] $y_low
 wire m2 [row_x $repl $x_repl 1] $y_low $x_rg $y_low 0.32
 # n-well and VDD tap ring round the array
-box values ${x_arr0}um [expr {$y_p - 6.3}]um ${x_arr1}um [expr {$y_p + 6.3}]um
+box values ${x_arr0}um [expr {$y_p - $h_arr}]um ${x_arr1}um [expr {$y_p + $h_arr}]um
 sky130::nwell_draw
-set y_vdd [expr {$y_p + 6.3}]
+set y_vdd [expr {$y_p + $h_arr}]
 rect mcon [expr {$x_arr0 + 0.5}] [expr {$y_vdd - 0.085}] [expr {$x_arr1 - 0.5}] [expr {$y_vdd + 0.085}]
 rect m1 [expr {$x_arr0 + 0.4}] [expr {$y_vdd - 0.17}] [expr {$x_arr1 - 0.4}] [expr {$y_vdd + 0.17}]
 for {set x [expr {$x_arr0 + 1.0}]} {$x < $x_arr1 - 0.9} {set x [expr {$x + 2.0}]} { via1 $x $y_vdd }
@@ -175,8 +176,8 @@ wire m2 [expr {$x_arr0 + 0.25}] $yb(VDD) [expr {$x_arr0 + 0.25}] $y_vdd 0.5
 wire m2 [expr {$x_arr1 - 0.25}] $yb(VDD) [expr {$x_arr1 - 0.25}] $y_vdd 0.5
 
 # ---- PMOS cascodes: one n-well each, body on source ------------------------------------------------
-set y_cs [expr {$y_c + 3.0}]      ;# source bus
-set y_cd [expr {$y_c - 3.5}]      ;# drain bus
+set y_cs [expr {$y_c + 0.3 * [p $cas w]}]      ;# source bus
+set y_cd [expr {$y_c - 0.35 * [p $cas w]}]     ;# drain bus
 set y_g2 [expr {[pad_y $cas $y_c p 1] + 0.055}]
 set x_g2 [expr {$xc(4) + 5.8}]
 for {set k 1} {$k <= $ncol} {incr k} {
@@ -206,14 +207,12 @@ via2 $x_ictl $y_cd
 wire m3 $x_ictl $y_cd $x_ictl [expr {$y_gt + 0.055}] 0.34
 
 # ---- NMOS row ------------------------------------------------------------------------------------
-set y_vss_bus [expr {$y_n - 2.3}]
-set y_pbus [expr {$y_n + 2.4}]
+set w_n [expr {min([p $inp w], [p $load w])}]
+set y_vss_bus [expr {$y_n - $w_n / 2.0 + 0.45}]
+set y_pbus [expr {$y_n + $w_n / 2.0 - 0.45}]
 set y_it [expr {[pad_y $inp $y_n n 0] + 0.055}]
 set y_ib [expr {2 * $y_n - $y_it}]
 # ring tracks between the NMOS and cascode rows, each between VSS shields, all of one length
-set y_track0 9.15
-set track_pitch 0.55
-foreach n {S0 1 S1 2 S2 3 S3} i {0 1 2 3 4 5 6} { set yt($n) [expr {$y_track0 + $i * $track_pitch}] }
 set x_track0 [expr {$xc(1) - 3.7}]
 set x_track1 [expr {$xc(3) + 1.3}]
 for {set k 1} {$k <= 3} {incr k} {
@@ -255,11 +254,13 @@ foreach n {S0 S1 S2 S3} { wire m2 0.45 $yt($n) [expr {$x_track1 + 0.4}] $yt($n) 
 # G2 sink pair: XGN1 diode on G2B, XGN2 drain on G2
 set x_gn1 [expr {$xc(4) - 1.2}]
 set x_gn2 [expr {$x_gn1 + 6.2}]
-set y_gn [expr {$y_n - 0.3}]
+# rows start 0.3 under the VSS bus
+set y_sink0 [expr {$y_vss_bus - 0.3}]
+set y_gn [expr {$y_sink0 + [p $sink w] / 2.0 + 0.155}]
 place $c_sink $x_gn1 $y_gn
 place $c_sink $x_gn2 $y_gn
-set y_g2b_bus [expr {$y_n - 0.5}]
-set y_g2_bus [expr {$y_n + 0.6}]
+set y_g2b_bus [expr {$y_sink0 + [p $sink w] / 2.0}]
+set y_g2_bus [expr {$y_sink0 + [p $sink w] - 0.4}]
 set y_gng [expr {[pad_y $sink $y_gn n 1] + 0.055}]
 foreach x [list $x_gn1 $x_gn2] {
     foreach j {0 2 4} { via1 [row_x $sink $x $j] $y_vss_bus }
@@ -278,7 +279,7 @@ wire m3 $x_g2 $y_g2_bus $x_g2 $y_g2 0.34
 # VSS tap ring round the NMOS row, VSS bus and rail, shields joined at the left
 set x_n0 0.45
 set x_n1 [expr {$x_gn2 + 3.4}]
-box values ${x_n0}um 0.8um ${x_n1}um 9.2um
+box values ${x_n0}um 0.8um ${x_n1}um ${y_ring_n}um
 sky130::subconn_guard_draw
 rect mcon [expr {$x_n0 + 0.5}] 0.715 [expr {$x_n1 - 0.5}] 0.885
 rect m1 [expr {$x_n0 + 0.4}] 0.63 [expr {$x_n1 - 0.4}] 0.97
@@ -288,9 +289,10 @@ wire m2 $x_n0 $y_vss_bus [expr {$x_n1 - 0.5}] $y_vss_bus 0.5
 wire m2 [expr {$x_n0 + 0.2}] 0.8 [expr {$x_n0 + 0.2}] $yt(S3) 0.4
 
 # ---- G2 resistor and MIMs ------------------------------------------------------------------------
+# the resistor's heads sit 1 um past its body
+set y_rg [expr {$y_low - $rg_l / 2.0 - 1.0}]
 place $c_rg $x_rg $y_rg
-set y_rg_top [expr {$y_rg + ($rg_l / 2.0) + 1.0}]
-set y_rg_bot [expr {$y_rg - ($rg_l / 2.0) - 1.0}]
+set y_rg_bot [expr {$y_rg - $rg_l / 2.0 - 1.0}]
 via1 $x_rg $y_low
 via1 $x_rg $y_rg_bot
 wire m2 $x_g2 $y_rg_bot $x_rg $y_rg_bot 0.32
@@ -301,7 +303,7 @@ place $c_mim $x_mim $y_mi
 place $c_mim $x_mim $y_mg
 # bottom plates on VDD: the plates' tab edge, joined, fed from the VDD bus
 set x_tab [expr {$x_mim + $mim / 2.0 + 0.67}]
-rect m3 [expr {$x_tab - 0.24}] [expr {$y_mg + 5.0}] [expr {$x_tab + 0.24}] [expr {$y_mi - 5.0}]
+rect m3 [expr {$x_tab - 0.24}] [expr {$y_mg + $mim / 2.0}] [expr {$x_tab + 0.24}] [expr {$y_mi - $mim / 2.0}]
 via2 $x_tab $yb(VDD)
 # top plates: ICTL and G2 on metal 4
 set x_top [expr {$x_mim - $mim / 2.0 + 0.1}]
