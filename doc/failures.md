@@ -138,3 +138,32 @@ schematic in ngspice at the corner named.
   slowdown the plan expects. State: open (ring_layout_slowdown in signoff/pending); the rule is written at
   the head of ip/csa_ring.spice: raise CP1-CP3 to the expected slowdown before the ring current and band legs
   are sized.
+
+## csa_ring layout
+
+Met while drawing the ring with layout/csa_ring.tcl (Magic 8.3.629, the kit's device generators) and signing it
+off with signoff/csa_ring.toml.
+
+- **Tap ring over the end dummy.** Magic's full DRC flagged licon.1, diff/tap.3 and overlapping subcells at the
+  array's left end. Cause: the n-tap ring was placed 0.7 um from the dummy's centre, not from its diffusion edge.
+  Fix: the ring sits 0.7 um outside the dummy's diffusion.
+- **Array bus short of its end contacts.** met2.2 at the master's first half: the XM bus started at the half's
+  centre while its drain contact lies 0.54 um to the left. Fix: every drain bus runs 1.1 um past the end halves.
+- **LVS refused the schematic.** signoff's LVS stops on the 14 estimated wire loads of ip/csa_ring.spice (ideal
+  C elements). Fix: LVS compares against a copy without the C lines, written by `make layout`, until the
+  C lines leave ip/csa_ring.spice (the whole circuit's benches still use them on the schematic ring).
+- **ring_free judged unmet with the buffer as a cell.** With csa_buf listed in csa_ring.toml with layout = "",
+  the row failed: "csa_buf has no layout yet; met on the schematic". Fix: the buffer is the bench's load and
+  enters by [spice] include, not as a cell of the configuration.
+- **Rows at fixed heights.** The first script placed rows and buses at fixed heights; with the load wider than
+  the input device (7 against 5 um) the load's gate contacts fell on the tap ring (licon.14, overlapping
+  subcells). Fix: the rows and buses follow the device widths; Magic's full DRC is clean with the widths at
+  8/12/7.5/5/5 um and 12/8/5/7/3.5 um (source half, cascode, input, load, sink finger), scratch runs.
+- **A script error left the old layout in place.** magic exits 0 after a Tcl error and leaves the last GDS.
+  Fix: `make layout` deletes the GDS first and fails on an error line in magic's log or a missing GDS.
+- **Ring nodes heavier than estimated (open).** Extracted, P1-P3 carry 35.0 to 35.4 fF of wiring each, against
+  the 20 fF estimate: 20 fF to VSS (the input and load devices' drain rows between source rows, the track's
+  shields), 9 fF to the stage's cascode source, 3 fF to G2, 1.2 fF to each other ring node. ring_free at
+  300 uA is 8 to 9 % slower extracted than on the schematic (layout1, ring_free_schematic in doc/runs.md).
+  Without the shields the nodes lose about 2.5 fF and their spread grows from 1.2 to 2 % (scratch). State: the
+  ring current or the band legs are to be trimmed on the extraction (ring_layout_slowdown).
