@@ -27,9 +27,9 @@ Runs of the drawn ring, on the 8-thread machine with two jobs at most. The layou
 
 | run | command | at | time | what it gave |
 |---|---|---|---|---|
-| layout1 | `rm -rf build/layout; make layout && signoff run signoff/csa_ring.toml -j 2` | commit a1fe397 | 153 s wall, 3.8 CPU min (spec 149 s) | SIGNOFF PASS: DRC no violation in the KLayout deck (one thread) and Magic's full rules; LVS 21 devices and 6 ports match (netgen: circuits match uniquely); area 2172.7 um2 (55.6 x 39.1 um); ring_free sens 0.0645 tt, 0.0747 ss_cold, 0.0749 ff_hot (at most 0.1), extracted; fault ring_layout_crossed caught by LVS |
-| extract1 | `signoff extract signoff/csa_ring.toml csa_ring` | commit a1fe397 | 1.4 s wall, 1.8 s user CPU | build/extracted/csa_ring.spice; wiring per node: P1 34.97, P2 35.06, P3 35.40 fF (1.2 % apart), ICTL 53.8 fF, G2 52.7 fF (each besides its 10 x 10 um MIM), X1-X3 45.6-46.3 fF, XM 48.1 fF; 373.4 fF of wiring in all |
-| ring_free_schematic | `signoff sim signoff/nunloop.toml ring_free --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/ring_free_schematic` | commit 0388a4a (ip/csa_ring.spice as at a1fe397) | 62 s wall | schematic ring with its 20 fF node estimates |
+| layout1 | `rm -rf build/layout; make layout && signoff run signoff/csa_ring.toml -j 2` | commit c8e2f64 | 148 s wall, 3.7 CPU min (spec 145 s) | SIGNOFF PASS: DRC no violation in the KLayout deck (one thread) and Magic's full rules; LVS 21 devices and 6 ports match (netgen: circuits match uniquely); area 2172.7 um2 (bounding box 55.6 x 39.0 um); ring_free sens 0.0645 tt, 0.0747 ss_cold, 0.0749 ff_hot (at most 0.1), extracted; fault ring_layout_crossed caught by LVS |
+| extract1 | `signoff extract signoff/csa_ring.toml csa_ring` | commit c8e2f64 | 1.3 s wall, 1.6 s user CPU (Magic's extraction and netgen) | build/extracted/csa_ring.spice; wiring per node: P1 34.97, P2 35.06, P3 35.40 fF (1.2 % apart), ICTL 53.8 fF, G2 52.7 fF (each besides its 10 x 10 um MIM), X1-X3 45.6-46.3 fF, XM 48.1 fF; 373.4 fF of wiring in all |
+| ring_free_schematic | `signoff sim signoff/nunloop.toml ring_free --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/ring_free_schematic` | commit 0388a4a (ip/csa_ring.spice as at c8e2f64) | 62 s wall | schematic ring with its 20 fF node estimates |
 
 ring_free at ICTL 300 uA, schematic (ring_free_schematic) against extracted (layout1):
 
