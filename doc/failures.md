@@ -164,6 +164,6 @@ off with signoff/csa_ring.toml.
 - **Ring nodes heavier than estimated (open).** Extracted, P1-P3 carry 35.0 to 35.4 fF of wiring each, against
   the 20 fF estimate: 20 fF to VSS (the input and load devices' drain rows between source rows, the track's
   shields), 9 fF to the stage's cascode source, 3 fF to G2, 1.2 fF to each other ring node. ring_free at
-  300 uA is 8 to 9 % slower extracted than on the schematic (layout1, ring_free_schematic in doc/runs.md).
+  300 uA is 8 to 9 % slower extracted than on the schematic (runs layout1 and ring_free_schematic, Runs, section csa_ring layout).
   Without the shields the nodes lose about 2.5 fF and their spread grows from 1.2 to 2 % (scratch). State: the
   ring current or the band legs are to be trimmed on the extraction (ring_layout_slowdown).
