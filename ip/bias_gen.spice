@@ -1,73 +1,63 @@
-* bias_gen: threshold-difference beta-multiplier reference and cascoded PMOS outputs
+* bias_gen: Vgs/R reference with source-degenerated PMOS mirrors
 .subckt bias_gen VDD VSS IPD IVI IBUF
 
-* core PMOS mirror, wide-swing cascoded
-* 25 uA a unit; L 0.25 for a lower Vsg than L 0.5 (ss_cold headroom)
-* cascodes at L 0.5: little DIBL, so the units' Vsd stay equal whatever their drains do
-XMP1 A1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC1 N1 VC A1 A1 sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long: supply rejection
-XMP2 A2 PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC2 PG VC A2 A2 sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long: supply rejection
+* core: MN1's Vgs across RB sets I = Vgs1 / RB, 50 uA in the RB branch
+* a Vt offset in MN1 moves I by dVt / Vgs1 (0.85 V), a mismatch in RB moves it one for one
+* MN1 at W/L 2 and 25 uA sits just below its zero-temperature-coefficient point: Vgs1 falls a little
+* faster with T than RB rises, so I falls about 8 % from -40 to 85 C against the V-I's and ring's rise
+XMN1 D1 X VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 32 um2: 0.6 mV sigma
+XRB1 X R1 VSS sky130_fd_pr__res_high_po w=2.85 l=49 $ RB 17 kohm in three: 420 um2, 0.1 % sigma
+XRB2 R1 R2 VSS sky130_fd_pr__res_high_po w=2.85 l=49
+XRB3 R2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=49
 
-* core NMOS: threshold-difference beta multiplier
-* diode at L 0.15 (halo: Vt about 0.12 V above L 1), K side at L 1, 4 units
-* V(RB) = dVt + Vov1 - Vov2: dVt rises with T about as fast as RB, so I stays flat
-* MN2 is cascoded: its drain sits at about 0.25 V whatever VDD does (1 mV on RB is 2 %)
-XMN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short, high Vt
-XMN2A D2 N1 NR VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, low Vt
-XMN2B D2 N1 NR VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2C D2 N1 NR VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2D D2 N1 NR VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMK2 PG NK D2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, MN2 Vds about 0.2 V
-XRB NR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.9 $ about 2.1 kohm, 50 uA out at tt
+* loop: MP1 (one unit) feeds MN1; what MN1 does not take goes into the diode MN3 and is copied
+* by MN2 into PG's diode MPD (half a unit), so MN1 carries half a unit at the operating point
+* MN3 keeps D1 a low-impedance node: with a bare high-gain D1 the loop rang without end
+XMN3 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 25 uA; 32 um2: its offset against MN2 reaches MN1
+XMN2 PG D1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 1:1 with MN3
 
-* NMOS cascode gate NK: one unit into a narrow diode, about 0.95 V
-XMPK AK PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit
-XMCK NK VC AK AK sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as core cascode
-XMNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow: Vgs about 0.95 V
+* PMOS mirror: a 50 uA unit is W100/L1 over 6 kohm (0.3 V)
+* degeneration: a Vt offset moves the current by dVt / (I Rs + I / gm), about 0.3 % a mV
+* against 2 % bare; the 600 um2 resistors keep their own mismatch near 0.1 %
+* no cascodes: every PMOS drain sits at a diode or Vgs level, so all Vsd follow VDD alike
+XRS2 VDD S2 VDD sky130_fd_pr__res_high_po w=5.73 l=104 $ 6 kohm
+XMP2 X PG S2 VDD sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ unit: RB branch
+XRS1 VDD S1 VDD sky130_fd_pr__res_high_po w=5.73 l=104 $ 6 kohm
+XMP1 D1 PG S1 VDD sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ unit: MN1 and MN3
+XRSD VDD SD VDD sky130_fd_pr__res_high_po w=2.85 l=104 $ 12 kohm
+XMPD PG PG SD VDD sky130_fd_pr__pfet_01v8 W=50 L=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ half unit: PG diode
 
-* PMOS cascode gate VC: replica diode plus I*RC, main devices at about 0.25 V Vsd
-* MN3 copies MN1, so VC falls with the core current (a copy of MNK held VC up in a starved state)
-XMP3 DC DC VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of cascodes
-XRC DC VC VSS sky130_fd_pr__res_high_po w=0.69 l=24.4 $ 12 kohm
-XMN3 VC N1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of MN1
-XRV VC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 95 kohm: VC low with no core current
+* PG held to VDD, so a fast supply step leaves every Vsg alone; a series RC damps the loop
+XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.5 pF, bottom plate on VDD: dominant pole
+XRF PG PF VSS sky130_fd_pr__res_high_po w=0.35 l=5 $ about 5 kohm
+XCF PF VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, bottom plate on VDD
 
-* start-up: weak pull-up on S against a copy of the core current; while N1 is low S
-* pulls PG and VC down, once the core runs S sits at VSS and both pull-downs are off
-* MSD is a third of MN1 (same L): it lets go only once MN1 carries real current
-XMSU S VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, well under 1 uA
-XMSD S N1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/3 of MN1: lets go only with real core current
-XMSP PG S VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSC VC S VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up: pull-up on S against a sensor on X; while RB carries no current S pulls PG down,
+* once X passes the sensor's threshold (about half the final current) S sits at VSS
+XMSU S VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA
+XMSD S X VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSP PG S VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* outputs, 2 x 25 uA units each, same cascode as the core
-XMPOA1 OA PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPOA2 OA PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOA1 IPD VC OA OA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOA2 IPD VC OA OA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPOB1 OB PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPOB2 OB PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOB1 IVI VC OB OB sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOB2 IVI VC OB OB sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPOC1 OC PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPOC2 OC PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOC1 IBUF VC OC OC sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOC2 IBUF VC OC OC sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* outputs: one unit each, as MP2
+XRSA VDD SA VDD sky130_fd_pr__res_high_po w=5.73 l=104
+XMPA IPD PG SA VDD sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XRSB VDD SB VDD sky130_fd_pr__res_high_po w=5.73 l=104
+XMPB IVI PG SB VDD sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XRSC VDD SC VDD sky130_fd_pr__res_high_po w=5.73 l=104
+XMPC IBUF PG SC VDD sky130_fd_pr__pfet_01v8 W=100 L=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 * wire loads
-CW1 A1 VSS 1f
-CW2 A2 VSS 1f
-CW3 N1 VSS 1f
-CW4 PG VSS 1f
-CW5 NR VSS 1f
-CW6 DC VSS 1f
-CW7 VC VSS 1f
-CW8 S VSS 1f
-CW9 OA VSS 1f
-CW10 OB VSS 1f
-CW11 OC VSS 1f
-CW12 D2 VSS 1f
-CW13 AK VSS 1f
-CW14 NK VSS 1f
+CW1 X VSS 1f
+CW2 D1 VSS 1f
+CW3 PG VSS 1f
+CW4 R1 VSS 1f
+CW5 R2 VSS 1f
+CW6 S1 VSS 1f
+CW7 S2 VSS 1f
+CW8 SD VSS 1f
+CW9 S VSS 1f
+CW10 SA VSS 1f
+CW11 SB VSS 1f
+CW12 SC VSS 1f
+CW13 PF VSS 1f
 .ends
