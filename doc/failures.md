@@ -58,6 +58,23 @@ schematic in ngspice at the corner named.
   Causes: the L 0.5 cascodes need their gate about 1.05 V below the supply, a VC-NK-MN3 loop, and a
   start-up sensor that let go at 1 uA. Fix: MN3 copies MN1, the sensor is a third of MN1 at the same L,
   and 95 kohm pulls VC low: 33 ns at ss_cold.
+- **Threshold-difference core replaced by a Vgs/R core; three loop attempts.** The old core gave 13.66 %
+  sigma in IVI (base_bias30). The new core sets I = Vgs(MN1) / RB with MN1 at W/L 2 near its
+  zero-temperature-coefficient point and every PMOS a W100/L1 unit over 6 kohm of degeneration.
+  (1) MN1's drain driving MN2 straight into PG: 0.27 % sigma (new1_mc), supply sensitivity 0.0017 at tt
+  and 0.014 at ss_cold, but the loop rang for over 400 ns after start-up (scratch transients): the
+  direct path PG - MP1 - high-impedance D1 is positive feedback and wins above the RB pole. A Miller
+  capacitor D1-PG and an RC filter on MP1's gate did not stop it. (2) A diode MN3 on D1 with MN2 copying
+  it makes D1 a low-impedance node: the loop settles (bias_startup 41.6 ns at tt, 38.1 at ff_hot, 41.9
+  on the fast ramp at ss_cold, new_su3), but the start-up overshoot to about 85-120 uA has to relax
+  through PG's 2.5 pF MIM and the units' gates against MPD's 14 kohm, so there is no margin left under
+  50 ns. MN3 and MN2 at W8/L1 gave 0.50 % sigma (new_bias30), at W16/L2 0.35 % (new_bias30b).
+  (3) Degeneration cut to 4 kohm for headroom: ss_cold's slow ramp still 521 ns and tt's fast ramp
+  58 ns (new_su2); reverted. State: open. With the MN3 loop the core is not regulated at ss_cold and
+  1.62 V: the 10 us ramp at ss_cold settles only 833 ns after its 90 % point, and IVI's supply
+  sensitivity is 0.95 at ss_cold and 0.24 at tt (new_bias), where attempt (1) gave 0.014 and 0.0017.
+  The likely cause is MN2's drain (PG, one degeneration drop and one Vsg below VDD) leaving
+  saturation at the low supply; not yet measured node by node.
 
 ## pd_gilbert
 

@@ -19,3 +19,28 @@ CPU s a run.
 Scratch runs, made on copies of the project and not kept: the ring with 20 fF and 45 fF more on each of
 CP1-CP3 (`signoff sim signoff/nunloop.toml free_run --corner tt,ss_cold`), and an operating-point deck of
 bias_gen with its real loads, 30 mismatch samples at tt, for the core's three attempts in doc/failures.md.
+
+## bias_gen
+
+Runs of the bias core's rework, all on the schematic, one ngspice thread a run, in the bias worktree's build/.
+Commit 8dac1f3 is the threshold-difference core; 846d16a the first Vgs/R core; new_bias30b, new_su3 and
+new_bias ran on the working tree of 846d16a with MN2/MN3 at W16/L2 (the committed core).
+
+| run | command | at | what it gave |
+|---|---|---|---|
+| base_drift | `signoff sim signoff/nunloop.toml free_run --corner tt,ss_cold,ff_hot --at temp=-40,25,85 -j 2` | 8dac1f3 | code 1 at -40/25/85 C: tt 0.7915/0.8512/0.8857 GHz, ss_cold 0.8188/0.8487/0.8548, ff_hot 0.9978/0.9925/0.9613 |
+| base_bias | `signoff sim signoff/nunloop.toml bias --corner tt,ss_cold,ff_hot -j 1` | 8dac1f3 plus the bias bench | IVI at -40..85 C: tt 48.8 to 49.8 uA (+2.0 %), ss_cold -5.2 %, ff_hot +11.7 %; sensitivity 0.023 (tt) |
+| base_bias30 | as base_bias, `--corner tt --samples 30` | same | IVI sigma/mean 13.66 % (37.0 to 67.0 uA) |
+| vi_drift | `signoff sim signoff/nunloop.toml vi_match --corner tt,ss_cold,ff_hot --at temp=-40,27,85 -j 1` | same | ICTL at a fixed 50 uA bias, code 1, mid control: tt 275.9/290.2/297.0 uA, ss_cold 272.4/287.9/295.3, ff_hot 277.2/292.2/299.2 |
+| vi_match30 | `signoff sim signoff/nunloop.toml vi_match --corner tt --samples 30 -j 1` | same | ICTL sigma/mean 3.54 % (270.1 to 309.2 uA) |
+| ring_match30 | `signoff sim signoff/nunloop.toml ring_free --corner tt --samples 30 -j 1` | 8dac1f3 | f_ghz sigma/mean 1.27 % (0.867 to 0.916 GHz), from the 30 run folders |
+| new1_mc | bias, tt, 30 samples, on a scratch copy with core attempt (1) | scratch | IVI 0.27 % sigma; slope -8.0 % (tt), -8.6 % (ss_cold), -6.9 % (ff_hot); sensitivity 0.0017 (tt) |
+| new_bias30 | bias, tt, 30 samples | 846d16a | IVI 0.50 % sigma (MN2/MN3 W8/L1) |
+| new_bias30b | bias, tt, 30 samples | MN2/MN3 W16/L2 | IVI 0.35 %, IPD and IBUF alike |
+| new_bias | bias at tt, ss_cold, ff_hot | MN2/MN3 W16/L2 | IVI 50.1, 41.3, 57.6 uA; -40 to 85 C: -7.3 % (tt), +1.0 % (ss_cold, 4.0 % span), -6.3 % (ff_hot); sensitivity 0.24 (tt), 0.95 (ss_cold), 0.13 (ff_hot) |
+| new_su3 | `signoff sim signoff/nunloop.toml startup --corner tt,ss_cold,ff_hot -j 1` | MN2/MN3 W16/L2 | settle_ns 41.6 (tt), 833 (ss_cold, the 10 us ramp; 41.9 on the 20 ns ramp), 38.1 (ff_hot) |
+| new_ffree30 | `signoff sim signoff/nunloop.toml f_free --corner tt --samples 30 -j 1` | MN2/MN3 W16/L2 | f_free_mismatch 0.0310 (0.796 to 0.936 GHz), against 12.6 % with the old core |
+| fault_su | startup at tt, ss_cold, ff_hot on a copy with tests/faults/startup_leg_cut.patch applied | same | settle_ns has no value at all three corners: bias_startup catches the fault |
+
+The sigma/mean figures of benches with no row (bias, vi_match, ring_free) were computed from the `name =
+value` lines in each sample's run folder, since spec/values.csv lists rows only.
