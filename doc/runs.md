@@ -23,8 +23,8 @@ bias_gen with its real loads, 30 mismatch samples at tt, for the core's three at
 ## bias_gen
 
 Runs of the bias core's rework, all on the schematic, one ngspice thread a run, in the bias worktree's build/.
-Commit 8dac1f3 is the threshold-difference core; 846d16a the first Vgs/R core; new_bias30b, new_su3 and
-new_bias ran on the working tree of 846d16a with MN2/MN3 at W16/L2 (the committed core).
+Commit 8dac1f3 is the threshold-difference core, 846d16a the Vgs/R core with MN2 and MN3 at W16/L2; new_bias30
+ran on the working tree before that commit, with MN2 and MN3 at W8/L1.
 
 | run | command | at | what it gave |
 |---|---|---|---|
