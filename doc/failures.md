@@ -70,11 +70,49 @@ schematic in ngspice at the corner named.
   through PG's 2.5 pF MIM and the units' gates against MPD's 14 kohm, so there is no margin left under
   50 ns. MN3 and MN2 at W8/L1 gave 0.50 % sigma (new_bias30), at W16/L2 0.35 % (new_bias30b).
   (3) Degeneration cut to 4 kohm for headroom: ss_cold's slow ramp still 521 ns and tt's fast ramp
-  58 ns (new_su2); reverted. State: open. With the MN3 loop the core is not regulated at ss_cold and
+  58 ns (new_su2); reverted. State: replaced by the ratioed core of the next entries. With the MN3 loop the core is not regulated at ss_cold and
   1.62 V: the 10 us ramp at ss_cold settles only 833 ns after its 90 % point, and IVI's supply
   sensitivity is 0.95 at ss_cold and 0.24 at tt (new_bias), where attempt (1) gave 0.014 and 0.0017.
   The likely cause is MN2's drain (PG, one degeneration drop and one Vsg below VDD) leaving
   saturation at the low supply; not yet measured node by node.
+
+- **MN2 in triode at ss_cold, 1.62 V** (Vds 0.07 V against Vdsat 0.13, commit 846d16a, measured with the
+  operating point of the startup loads). Cause: PG sits one 0.3 V degeneration drop and one W100/L1 Vsg
+  (1.28 V at ss, -40 C, with body effect) below VDD. Fix: units W200/L0.5 (pfet_01v8's |Vt| rises with L)
+  with each body on its own source, 0.2 V of degeneration (4 kohm): Vsg 1.12 V, PG at 0.30 V, MN2 margin
+  0.23 V (op_fin). IVI's supply sensitivity went from 0.95 to 0.021 at ss_cold (bias_fin).
+- **Ratioed loop instead of the half-unit diode.** MN3 became two devices and MN2 one, and MPD an eighth of
+  a unit, so the loop ratio is 4 and MN1 carries three quarters of a unit; errors of MN2/MN3 and MPD reach
+  MN1 divided by three, and the loop gain rose (sensitivity 0.016 at tt, was 0.24). With MN1 at W7.5/L4
+  the loop rang (1 uA into X: 35 % overshoot, 59 ns, scratch); MN1 at W3.5/L2 (a quarter of the gate on X)
+  and the PG MIM at 35 um square: 0.3 % and 28 ns (bias_fin).
+- **Second, high-current operating point** at ff, 85 C, 1.62 V (134 uA; scratch operating points started
+  from PG = 0.1 V), also reached by the bias bench's supply sweep (sensitivity 8.4). Cause: with RB's top
+  near VDD, MP2 is in triode, MN1 (a long, weak device at Vgs 1.33 V) cannot take MP1's current, and MN2
+  holds PG low against MPD. Attempts: an undegenerated MPD gave several operating points; a clamp of two
+  stacked NMOS from X to PG left the state at small MN1; a single NMOS clamp from VDD with its gate on X
+  and its source on PG removes it. At W1/L1 it leaked enough at ss_cold (X - PG = 0.7 V in normal use) to
+  raise the sensitivity to 0.032; at W0.5/L2 it carries 30 nA there and the sensitivity stays 0.021.
+- **Start-up kick overshoot** (IVI to 100-120 uA, then 80-110 ns of recovery through MPD's eighth unit).
+  Cause: the pull-down on PG was released by RB's top, which lags the units' current by RB's pole, while
+  PG fell about 0.1 V/ns. A stronger clamp, a D1 sensor beside the X sensor, a weaker pull-up on S and an
+  RC on MP1's gate left 60-100 ns (scratch). Fix: a small replica unit (MSK, W8/L0.5 on PG) into a long
+  NMOS load releases the kick at about a third of the final current with no delay: 30.9 / 16.3 / 31.8 ns
+  (su_fin, tt / ss_cold / ff_hot). The replica leg and the X sensor leg draw about 6 uA each in use.
+- **Supply step: IVI moves 4.2 % at the 1 ns edge and 0.63 % for some 20 ns after it** (bias_fin, tt; the
+  aim is 0.5 % at the peak). Open. The edge peak is the output unit's own channel charge: with gate and
+  source held to VDD the drain takes a displacement current, and it scales with the device: a quarter-size
+  MPB gave about half the peak current (scratch). Three attempts: the PG MIM at 70 um square (peak 4.4 %,
+  tail 1.3 %), the output bodies on VDD (7.5 %), the output unit drawn with 2 fingers instead of 10
+  (4.27 %). The tail is the L 0.5 units' output conductance (about 0.23 in raw sensitivity), which the loop
+  corrects in its 28 ns; output cascodes from an ideal bench bias made the tail larger (2.6 %, scratch),
+  so a cascode leg needs its own design at the 0.3 V PG of ss_cold. Best: 3.25 % peak (ff_hot), 0.62 %
+  tail (ss_cold).
+- **Matching margin is thin.** IVI sigma/mean 0.41 % (bias_fin30); the same circuit with its start-up
+  devices in another order drew 0.47 % (mc4), against 0.5 %. Shares from scratch runs with one part made
+  ideal or very large: MN1 about 0.26 %, MN2/MN3 0.17 %, the PMOS units about 0.35 %, the degeneration
+  resistors and RB nothing measurable. Larger MN1 or MN2/MN3, or W300 units, each brought the loop's
+  overshoot back to 8-34 %.
 
 ## pd_gilbert
 

@@ -41,6 +41,13 @@ ran on the working tree before that commit, with MN2 and MN3 at W8/L1.
 | new_su3 | `signoff sim signoff/nunloop.toml startup --corner tt,ss_cold,ff_hot -j 1` | MN2/MN3 W16/L2 | settle_ns 41.6 (tt), 833 (ss_cold, the 10 us ramp; 41.9 on the 20 ns ramp), 38.1 (ff_hot) |
 | new_ffree30 | `signoff sim signoff/nunloop.toml f_free --corner tt --samples 30 -j 1` | MN2/MN3 W16/L2 | f_free_mismatch 0.0310 (0.796 to 0.936 GHz), against 12.6 % with the old core |
 | fault_su | startup at tt, ss_cold, ff_hot on a copy with tests/faults/startup_leg_cut.patch applied | same | settle_ns has no value at all three corners: bias_startup catches the fault |
+| ffree30_fe84 | `signoff sim signoff/nunloop.toml f_free --corner tt --samples 30 -j 2 --out build/ffree30_fe84` | fe84d1f (ratioed Vgs/R core) | f_free_mismatch 0.0295 (0.830 to 0.934 GHz, sigma 0.0259 GHz), 116 s wall |
+| bias_fin | `signoff sim signoff/nunloop.toml bias --corner tt,ss_cold,ff_hot -j 2 --out build/bias_fin` | 441c9c6 | IVI 50.79 / 44.95 / 60.27 uA (tt / ss_cold / ff_hot); IVI at -40, 0, 25, 60, 85 C: tt 51.39, 51.12, 50.82, 50.25, 49.76 uA (-3.22 %); ss_cold 44.95, 44.57, 44.21, 43.57, 43.04 (-4.34 %); ff_hot 61.11, 61.12, 60.97, 60.60, 60.27 (-1.38 %, span 1.40 %); sensitivity over 1.62-1.98 V 0.0162 / 0.0212 / 0.0141 at the corner's temperature, worst over the five temperatures 0.0230 / 0.0212 / 0.0289; 50 mV supply step with 1 ns edges through 1 ohm: IVI peak 4.22 / 5.18 / 3.25 % (during the edge), from 5 ns after the edge 0.63 / 0.62 / 0.63 %; 1 uA step into X: overshoot 0.3 / 2.4 / 0.0 %, 5 % settling 28.3 / 23.2 / 34.0 ns; supply 278 / 242 / 335 uA |
+| bias_fin30 | as bias_fin, `--corner tt --samples 30 --out build/bias_fin30` | 441c9c6 | IVI sigma/mean 0.41 % (sigma 0.206 uA, 50.35 to 51.23 uA); IPD 0.52 %, IBUF 0.51 %; slope -3.31 to -3.14 % |
+| su_fin | `signoff sim signoff/nunloop.toml startup --corner tt,ss_cold,ff_hot -j 2 --out build/su_fin` | 441c9c6 | bias_startup 30.9 ns (tt), 16.3 (ss_cold), 31.8 (ff_hot), each on the 20 ns ramp; the 10 us ramp settles by its 90 % point (0 ns) at all three |
+| fault_fin | startup at tt, ss_cold, ff_hot on a copy of 441c9c6 with tests/faults/startup_leg_cut.patch applied (`--out build/fault_fin`) | 441c9c6 plus the patch | settle_ns has no value at all three corners: bias_startup catches the fault |
+| op_fin | operating point of ip/bias_gen.spice with the startup.sp loads at ss_cold, 1.62 V, -40 C (scratch deck with `show m`) | 441c9c6 | Vds - Vdsat: MN1 0.40 V, MN2 0.23, MN3 0.61, MP1 0.69, MP2 0.39, MPD 1.06, outputs MPA (IPD) 0.34, MPB (IVI) 0.59, MPC (IBUF) 0.53; PG at 0.30 V; clamp 30 nA; start-up pull-down off (S at 3 mV) |
+| mc4 | bias, tt, 30 samples, scratch copy of the same circuit with the start-up devices in another order | before fe84d1f | IVI sigma/mean 0.47 %: the draw follows device order, so the 30-sample figure moves by about this much between equal netlists |
 
 The sigma/mean figures of benches with no row (bias, vi_match, ring_free) were computed from the `name =
 value` lines in each sample's run folder, since spec/values.csv lists rows only.
