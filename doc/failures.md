@@ -99,6 +99,8 @@ schematic in ngspice at the corner named.
   RC on MP1's gate left 60-100 ns (scratch). Fix: a small replica unit (MSK, W8/L0.5 on PG) into a long
   NMOS load releases the kick at about a third of the final current with no delay: 30.9 / 16.3 / 31.8 ns
   (su_fin, tt / ss_cold / ff_hot). The replica leg and the X sensor leg draw about 6 uA each in use.
+  Off the sign-off corners the 20 ns ramp took 12-42 ns, and 52 ns at ss, -40 C, 1.98 V (scratch
+  transients at tt, ss and ff with -40/85 C and 1.62/1.98 V): the kick overshoots to 54 uA at the high supply.
 - **Supply step: IVI moves 4.2 % at the 1 ns edge and 0.63 % for some 20 ns after it** (bias_fin, tt; the
   aim is 0.5 % at the peak). Open. The edge peak is the output unit's own channel charge: with gate and
   source held to VDD the drain takes a displacement current, and it scales with the device: a quarter-size
