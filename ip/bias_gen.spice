@@ -2,7 +2,7 @@
 .subckt bias_gen VDD VSS IPD IVI IBUF
 
 * reference: MN1's Vgs across RB sets the RB branch (MP2) at 50 uA
-* a Vt offset in MN1 moves I by dVt / Vgs1 (0.97 V); 7 um2 gives about 0.25 % sigma
+* a Vt offset in MN1 moves I by dVt / Vgs1 (about 0.95 V); 7 um2 gives about 0.25 % sigma
 * slope knob: MN1's W/L (1.75 at L 2); at 37 uA it sits just above its zero-temperature-coefficient
 * point, so Vgs1 rises a little with T against RB's rise: I falls about 3 % from -40 to 85 C (tt);
 * a larger W/L makes the slope more negative (W 4: -5 %), a smaller one flatter (W 3: -1 %)
@@ -31,12 +31,12 @@ XRSD VDD SD VDD sky130_fd_pr__res_high_po w=0.69 l=67 $ 32 kohm
 XMPD PG PG SD SD sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ eighth unit
 
 * PG held to VDD; with the unit gates this is the loop's dominant pole (about 4.7 pF against
-* MPD's 38 kohm): a 1 uA step into X settles in about 30 ns with 3 % overshoot at most
+* MPD's 38 kohm): a 1 uA step into X settles to 5 % in 23-34 ns, overshoot 2.4 % at most
 XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.5 pF, bottom plate on VDD
 
 * start-up: S high pulls PG down hard until a small replica unit (MSK) sees current in the units,
-* or RB's top passes MSD's threshold; the replica acts with no delay of RB's pole, so the kick lets go
-* at about a third of the final current and the loop takes the rest without overshoot
+* or RB's top passes MSD's threshold; the replica sees PG with no delay of RB's pole, so the kick lets
+* go as the units' current appears, with PG already near its final level
 XMSU S VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA
 XMSD S X VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSK SENSE PG VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -97,7 +97,8 @@ schematic in ngspice at the corner named.
   Cause: the pull-down on PG was released by RB's top, which lags the units' current by RB's pole, while
   PG fell about 0.1 V/ns. A stronger clamp, a D1 sensor beside the X sensor, a weaker pull-up on S and an
   RC on MP1's gate left 60-100 ns (scratch). Fix: a small replica unit (MSK, W8/L0.5 on PG) into a long
-  NMOS load releases the kick at about a third of the final current with no delay: 30.9 / 16.3 / 31.8 ns
+  NMOS load releases the kick as the units' current appears (25-45 uA), with no delay of RB's pole, and
+  PG is then near its final level: 30.9 / 16.3 / 31.8 ns
   (su_fin, tt / ss_cold / ff_hot). The replica leg and the X sensor leg draw about 6 uA each in use.
   Off the sign-off corners the 20 ns ramp took 12-42 ns, and 52 ns at ss, -40 C, 1.98 V (scratch
   transients at tt, ss and ff with -40/85 C and 1.62/1.98 V): the kick overshoots to 54 uA at the high supply.
