@@ -1,73 +1,74 @@
-* bias_gen: threshold-difference beta-multiplier reference and cascoded PMOS outputs
+* bias_gen: Vgs/R reference, I = Vgs(MN1) / RB, with a ratioed NMOS loop and source-degenerated PMOS units
 .subckt bias_gen VDD VSS IPD IVI IBUF
 
-* core PMOS mirror, wide-swing cascoded
-* 25 uA a unit; L 0.25 for a lower Vsg than L 0.5 (ss_cold headroom)
-* cascodes at L 0.5: little DIBL, so the units' Vsd stay equal whatever their drains do
-XMP1 A1 PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC1 N1 VC A1 A1 sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long: supply rejection
-XMP2 A2 PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMC2 PG VC A2 A2 sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long: supply rejection
+* reference: MN1's Vgs across RB sets the RB branch (MP2) at 50 uA
+* a Vt offset in MN1 moves I by dVt / Vgs1 (about 0.95 V); 7 um2 gives about 0.25 % sigma
+* slope knob: MN1's W/L (1.75 at L 2); at 37 uA it sits just above its zero-temperature-coefficient
+* point, so Vgs1 rises a little with T against RB's rise: I falls about 3 % from -40 to 85 C (tt);
+* a larger W/L makes the slope more negative (W 4: -5 %), a smaller one flatter (W 3: -1 %)
+* small gate area keeps X fast (RB times the load on X is the loop's second pole)
+XMN1 D1 X VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=2 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XRB1 X R1 VSS sky130_fd_pr__res_high_po w=2.85 l=56.5 $ RB about 19 kohm in three
+XRB2 R1 R2 VSS sky130_fd_pr__res_high_po w=2.85 l=56.5
+XRB3 R2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=56.5
 
-* core NMOS: threshold-difference beta multiplier
-* diode at L 0.15 (halo: Vt about 0.12 V above L 1), K side at L 1, 4 units
-* V(RB) = dVt + Vov1 - Vov2: dVt rises with T about as fast as RB, so I stays flat
-* MN2 is cascoded: its drain sits at about 0.25 V whatever VDD does (1 mV on RB is 2 %)
-XMN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ short, high Vt
-XMN2A D2 N1 NR VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, low Vt
-XMN2B D2 N1 NR VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2C D2 N1 NR VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2D D2 N1 NR VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMK2 PG NK D2 VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, MN2 Vds about 0.2 V
-XRB NR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=7.9 $ about 2.1 kohm, 50 uA out at tt
+* loop: MP1 (one unit) feeds D1; what MN1 does not take goes into the diode MN3 (two devices),
+* MN2 (one device) copies half of it into PG's diode MPD (an eighth of a unit)
+* loop ratio a = 8 x 1/2 = 4: MN1 carries 3/4 of a unit; an error in MN2/MN3 or MPD reaches
+* MN1's current divided by a - 1 = 3
+XMN3A D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 32 um2 each
+XMN3B D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN2A PG D1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ Vds 0.30 V at ss_cold, 1.62 V
 
-* NMOS cascode gate NK: one unit into a narrow diode, about 0.95 V
-XMPK AK PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit
-XMCK NK VC AK AK sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as core cascode
-XMNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ narrow: Vgs about 0.95 V
+* PMOS unit: 50 uA in W200/L0.5 over 4 kohm (0.2 V)
+* L 0.5 and body on its own source keep Vsg near 1.12 V at ss_cold, so PG sits 0.3 V above VSS
+* at 1.62 V; the degeneration brings a Vt offset down to about 0.4 % of current a mV
+XRS2 VDD S2 VDD sky130_fd_pr__res_high_po w=5.73 l=69
+XMP2 X PG S2 S2 sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ RB branch
+XRS1 VDD S1 VDD sky130_fd_pr__res_high_po w=5.73 l=69
+XMP1 D1 PG S1 S1 sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ MN1 and MN3
+XRSD VDD SD VDD sky130_fd_pr__res_high_po w=0.69 l=67 $ 32 kohm
+XMPD PG PG SD SD sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ eighth unit
 
-* PMOS cascode gate VC: replica diode plus I*RC, main devices at about 0.25 V Vsd
-* MN3 copies MN1, so VC falls with the core current (a copy of MNK held VC up in a starved state)
-XMP3 DC DC VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ replica of cascodes
-XRC DC VC VSS sky130_fd_pr__res_high_po w=0.69 l=24.4 $ 12 kohm
-XMN3 VC N1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of MN1
-XRV VC VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 95 kohm: VC low with no core current
+* PG held to VDD; with the unit gates this is the loop's dominant pole (about 4.7 pF against
+* MPD's 38 kohm): a 1 uA step into X settles to 5 % in 23-34 ns, overshoot 2.4 % at most
+XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.5 pF, bottom plate on VDD
 
-* start-up: weak pull-up on S against a copy of the core current; while N1 is low S
-* pulls PG and VC down, once the core runs S sits at VSS and both pull-downs are off
-* MSD is a third of MN1 (same L): it lets go only once MN1 carries real current
-XMSU S VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, well under 1 uA
-XMSD S N1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/3 of MN1: lets go only with real core current
-XMSP PG S VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSC VC S VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up: S high pulls PG down hard until a small replica unit (MSK) sees current in the units,
+* or RB's top passes MSD's threshold; the replica sees PG with no delay of RB's pole, so the kick lets
+* go as the units' current appears, with PG already near its final level
+XMSU S VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA
+XMSD S X VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSK SENSE PG VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSL SENSE VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load, 7 uA
+XMSR S SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSP PG S VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kick
 
-* outputs, 2 x 25 uA units each, same cascode as the core
-XMPOA1 OA PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPOA2 OA PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOA1 IPD VC OA OA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOA2 IPD VC OA OA sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPOB1 OB PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPOB2 OB PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOB1 IVI VC OB OB sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOB2 IVI VC OB OB sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPOC1 OC PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMPOC2 OC PG VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOC1 IBUF VC OC OC sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCOC2 IBUF VC OC OC sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* clamp: with RB's top near VDD (MP2 in triode) MN1 cannot take MP1's current and a second,
+* high-current state holds (ff, 85 C, 1.62 V: 134 uA); the clamp pulls PG up there and is off
+* in normal use (X - PG at most 0.7 V, at ss_cold)
+XMCL VDD X PG VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* outputs: one unit each, as MP2
+XRSA VDD SA VDD sky130_fd_pr__res_high_po w=5.73 l=69
+XMPA IPD PG SA SA sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
+XRSB VDD SB VDD sky130_fd_pr__res_high_po w=5.73 l=69
+XMPB IVI PG SB SB sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
+XRSC VDD SC VDD sky130_fd_pr__res_high_po w=5.73 l=69
+XMPC IBUF PG SC SC sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 
 * wire loads
-CW1 A1 VSS 1f
-CW2 A2 VSS 1f
-CW3 N1 VSS 1f
-CW4 PG VSS 1f
-CW5 NR VSS 1f
-CW6 DC VSS 1f
-CW7 VC VSS 1f
-CW8 S VSS 1f
-CW9 OA VSS 1f
-CW10 OB VSS 1f
-CW11 OC VSS 1f
-CW12 D2 VSS 1f
-CW13 AK VSS 1f
-CW14 NK VSS 1f
+CW1 X VSS 1f
+CW2 D1 VSS 1f
+CW3 PG VSS 1f
+CW4 R1 VSS 1f
+CW5 R2 VSS 1f
+CW6 S1 VSS 1f
+CW7 S2 VSS 1f
+CW8 SD VSS 1f
+CW9 S VSS 1f
+CW10 SA VSS 1f
+CW11 SB VSS 1f
+CW12 SC VSS 1f
+CW13 SENSE VSS 1f
 .ends

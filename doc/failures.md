@@ -58,6 +58,64 @@ schematic in ngspice at the corner named.
   Causes: the L 0.5 cascodes need their gate about 1.05 V below the supply, a VC-NK-MN3 loop, and a
   start-up sensor that let go at 1 uA. Fix: MN3 copies MN1, the sensor is a third of MN1 at the same L,
   and 95 kohm pulls VC low: 33 ns at ss_cold.
+- **Threshold-difference core replaced by a Vgs/R core; three loop attempts.** The old core gave 13.66 %
+  sigma in IVI (base_bias30). The new core sets I = Vgs(MN1) / RB with MN1 at W/L 2 near its
+  zero-temperature-coefficient point and every PMOS a W100/L1 unit over 6 kohm of degeneration.
+  (1) MN1's drain driving MN2 straight into PG: 0.27 % sigma (new1_mc), supply sensitivity 0.0017 at tt
+  and 0.014 at ss_cold, but the loop rang for over 400 ns after start-up (scratch transients): the
+  direct path PG - MP1 - high-impedance D1 is positive feedback and wins above the RB pole. A Miller
+  capacitor D1-PG and an RC filter on MP1's gate did not stop it. (2) A diode MN3 on D1 with MN2 copying
+  it makes D1 a low-impedance node: the loop settles (bias_startup 41.6 ns at tt, 38.1 at ff_hot, 41.9
+  on the fast ramp at ss_cold, new_su3), but the start-up overshoot to about 85-120 uA has to relax
+  through PG's 2.5 pF MIM and the units' gates against MPD's 14 kohm, so there is no margin left under
+  50 ns. MN3 and MN2 at W8/L1 gave 0.50 % sigma (new_bias30), at W16/L2 0.35 % (new_bias30b).
+  (3) Degeneration cut to 4 kohm for headroom: ss_cold's slow ramp still 521 ns and tt's fast ramp
+  58 ns (new_su2); reverted. State: replaced by the ratioed core of the next entries. With the MN3 loop the core is not regulated at ss_cold and
+  1.62 V: the 10 us ramp at ss_cold settles only 833 ns after its 90 % point, and IVI's supply
+  sensitivity is 0.95 at ss_cold and 0.24 at tt (new_bias), where attempt (1) gave 0.014 and 0.0017.
+  The likely cause is MN2's drain (PG, one degeneration drop and one Vsg below VDD) leaving
+  saturation at the low supply; not yet measured node by node.
+
+- **MN2 in triode at ss_cold, 1.62 V** (Vds 0.07 V against Vdsat 0.13, commit 846d16a, measured with the
+  operating point of the startup loads). Cause: PG sits one 0.3 V degeneration drop and one W100/L1 Vsg
+  (1.28 V at ss, -40 C, with body effect) below VDD. Fix: units W200/L0.5 (pfet_01v8's |Vt| rises with L)
+  with each body on its own source, 0.2 V of degeneration (4 kohm): Vsg 1.12 V, PG at 0.30 V, MN2 margin
+  0.23 V (op_fin). IVI's supply sensitivity went from 0.95 to 0.021 at ss_cold (bias_fin).
+- **Ratioed loop instead of the half-unit diode.** MN3 became two devices and MN2 one, and MPD an eighth of
+  a unit, so the loop ratio is 4 and MN1 carries three quarters of a unit; errors of MN2/MN3 and MPD reach
+  MN1 divided by three, and the loop gain rose (sensitivity 0.016 at tt, was 0.24). With MN1 at W7.5/L4
+  the loop rang (1 uA into X: 35 % overshoot, 59 ns, scratch); MN1 at W3.5/L2 (a quarter of the gate on X)
+  and the PG MIM at 35 um square: 0.3 % and 28 ns (bias_fin).
+- **Second, high-current operating point** at ff, 85 C, 1.62 V (134 uA; scratch operating points started
+  from PG = 0.1 V), also reached by the bias bench's supply sweep (sensitivity 8.4). Cause: with RB's top
+  near VDD, MP2 is in triode, MN1 (a long, weak device at Vgs 1.33 V) cannot take MP1's current, and MN2
+  holds PG low against MPD. Attempts: an undegenerated MPD gave several operating points; a clamp of two
+  stacked NMOS from X to PG left the state at small MN1; a single NMOS clamp from VDD with its gate on X
+  and its source on PG removes it. At W1/L1 it leaked enough at ss_cold (X - PG = 0.7 V in normal use) to
+  raise the sensitivity to 0.032; at W0.5/L2 it carries 30 nA there and the sensitivity stays 0.021.
+- **Start-up kick overshoot** (IVI to 100-120 uA, then 80-110 ns of recovery through MPD's eighth unit).
+  Cause: the pull-down on PG was released by RB's top, which lags the units' current by RB's pole, while
+  PG fell about 0.1 V/ns. A stronger clamp, a D1 sensor beside the X sensor, a weaker pull-up on S and an
+  RC on MP1's gate left 60-100 ns (scratch). Fix: a small replica unit (MSK, W8/L0.5 on PG) into a long
+  NMOS load releases the kick as the units' current appears (25-45 uA), with no delay of RB's pole, and
+  PG is then near its final level: 30.9 / 16.3 / 31.8 ns
+  (su_fin, tt / ss_cold / ff_hot). The replica leg and the X sensor leg draw about 6 uA each in use.
+  Off the sign-off corners the 20 ns ramp took 12-42 ns, and 52 ns at ss, -40 C, 1.98 V (scratch
+  transients at tt, ss and ff with -40/85 C and 1.62/1.98 V): the kick overshoots to 54 uA at the high supply.
+- **Supply step: IVI moves 4.2 % at the 1 ns edge and 0.63 % for some 20 ns after it** (bias_fin, tt; the
+  aim is 0.5 % at the peak). Open. The edge peak is the output unit's own channel charge: with gate and
+  source held to VDD the drain takes a displacement current, and it scales with the device: a quarter-size
+  MPB gave about half the peak current (scratch). Three attempts: the PG MIM at 70 um square (peak 4.4 %,
+  tail 1.3 %), the output bodies on VDD (7.5 %), the output unit drawn with 2 fingers instead of 10
+  (4.27 %). The tail is the L 0.5 units' output conductance (about 0.23 in raw sensitivity), which the loop
+  corrects in its 28 ns; output cascodes from an ideal bench bias made the tail larger (2.6 %, scratch),
+  so a cascode leg needs its own design at the 0.3 V PG of ss_cold. Best: 3.25 % peak (ff_hot), 0.62 %
+  tail (ss_cold).
+- **Matching margin is thin.** IVI sigma/mean 0.41 % (bias_fin30); the same circuit with its start-up
+  devices in another order drew 0.47 % (mc4), against 0.5 %. Shares from scratch runs with one part made
+  ideal or very large: MN1 about 0.26 %, MN2/MN3 0.17 %, the PMOS units about 0.35 %, the degeneration
+  resistors and RB nothing measurable. Larger MN1 or MN2/MN3, or W300 units, each brought the loop's
+  overshoot back to 8-34 %.
 
 ## pd_gilbert
 
