@@ -7,7 +7,7 @@ CORNER  ?= tt
 AT      ?=
 JOBS    ?= $(shell nproc)
 
-.PHONY: demo test pytest signoff bands crossed sim venv clean layout layout-png
+.PHONY: demo test pytest signoff bands crossed crossings sim venv clean layout layout-png
 
 venv: $(PYTHON)
 
@@ -27,7 +27,7 @@ pytest: venv
 signoff: venv layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 test: pytest signoff
@@ -42,6 +42,12 @@ bands: venv
 crossed: venv
 	signoff sim design/crossed.toml f_free lock --corner tt_rchi,tt_rclo,ss_rclo,ff_rchi \
 	  --at fref=1.00e9 --samples 0 -j $(JOBS) --out build/crossed
+
+# each block's shortest bench once at the crossings of design/crossings.toml (recorded in doc/runs.md)
+crossings: venv layout
+	signoff sim design/crossings.toml startup vi_headroom ring_free bias pd_gain filter_ac \
+	  --corner ss_cold_rnom,ff_hot_low,ss_rclo,ff_rchi,tt_rchi,tt_rclo --samples 0 -j $(JOBS) \
+	  --out build/crossings
 
 sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT),)

@@ -56,7 +56,7 @@ def _control(tstop_ns, step_ps, wave):
     ]
 
 
-def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=300.0, step_ps=5.0,
+def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=260.0, step_ps=5.0,
               wave="wave.txt"):
     """Power-up from 0 V over RAMP_NS with the reference running from t = 0."""
     period_ps = 1e12 / fref_hz

@@ -145,6 +145,7 @@ def netlists(folder, cells):
     views = {}
     for path in glob.glob(os.path.join(folder, "*", "netlists", "*.spice")):
         cell, _, view = os.path.basename(path)[:-len(".spice")].partition(".")
+        view = view or "extracted"      # a drawn cell's netlist is its extraction, with no suffix
         if cell in cells:
             views.setdefault(cell, set()).add(view)
     if set(views) != set(cells) or any(len(v) != 1 for v in views.values()):
