@@ -243,3 +243,15 @@ off with signoff/csa_ring.toml.
   300 uA is 8 to 9 % slower extracted than on the schematic (runs layout1 and ring_free_schematic, Runs, section csa_ring layout).
   Without the shields the nodes lose about 2.5 fF and their spread grows from 1.2 to 2 % (scratch). State: the
   ring current or the band legs are to be trimmed on the extraction (ring_layout_slowdown).
+
+## Supply disturbance while locked (supply_step)
+
+- **50 mV step with a 1 ns edge moves the locked phase 18-30 deg** against 10 deg. Splitting the supply by block
+  (scratch decks, tt, schematic) put the largest share in the bias (24.7 deg alone), then the V-I, the ring
+  (through the V-I output's drain-gate coupling into its diode) and the buffer (6-7 deg each); a static
+  sensitivity of 0.2 alone gives about 6 deg through the loop's high-frequency gain. Three attempts:
+  (1) ICTL and G2 held to VDD by 200 fF MIMs in the ring: 32 deg at tt (a larger ICTL cap, 800 fF, made no
+  difference); (2) VBP and VBC held to VDD in the V-I, its signal path at twice the current and the fold
+  reference cascoded: 22.3 deg at tt, 29.3 at ss_cold; (3) the Vgs/R bias core with a 2.5 pF PG MIM:
+  18.1 deg at tt, 30.0 at ss_cold (ss5, extracted ring). Open: the static sensitivity must come near 0.1 and
+  the V-I fold node's coupling be cancelled.
