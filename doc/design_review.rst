@@ -110,3 +110,56 @@ Second review
      - Open, listed in signoff/pending (ring_layout_slowdown). With 45 fF more on each ring node the ring
        runs 23 % slower and ss_cold's top code gives 0.915 GHz, 11 % under 1.03 GHz (free_run on a scratch
        copy, schematic); the rule is written at the head of ip/csa_ring.spice.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state and the run that shows it
+   * - T1
+     - A code cannot absorb the drift that its step allows; additive band legs give no geometric steps.
+     - high
+     - Band pins as cascaded ratios (BAND0 adds an output leg of g - 1, BAND1 drops a diode leg of g^2 - 1,
+       g = 1.175 in current); V-I fold reference cascoded so its ratio holds over temperature.
+     - Partly. Codes step 1.135-1.14 in frequency (free_run, tt, schematic); one code's window is 8-9 %
+       peak to peak in the hot range and 10-15 % in the cold range (bands_run1, extracted ring), so the
+       population's worst error is 12.58 %: band_fit in signoff/pending. No third range was added.
+   * - T2
+     - The crossed-corner rows never run a part where it fails.
+     - high
+     - signoff/crossed.toml: band_fit_crossed at -40, 20, 30 and 85 C and both supplies; each crossed corner
+       sits at its worst edge for lock_crossed; the table keeps a 2 % guard and names its netlists.
+     - lock_crossed 70-162 ns (lkc); band_fit_crossed 11.67 % at tt with R and C low, -40 C, 1.62 V (bfc),
+       in signoff/pending.
+   * - T3
+     - The frequency-matching budget does not close.
+     - medium
+     - Vgs/R bias core (IVI 0.41 % sigma); f_free_mismatch is the spread of f_test.
+     - Open. f_test sigma/mean 0.031 over 30 samples at tt (lkn); the V-I alone gives 3.5 % and the ring
+       1.3 % (vi_match30, ring_match30); in signoff/pending.
+   * - T4
+     - A large resistor drop and a flat current need different cores.
+     - medium
+     - IVI = Vgs(MN1)/RB with 0.85 V across RB; MN1's W/L sets the slope (about -3 % from -40 to 85 C).
+     - Done for the bias (bias_fin: -3.2 % tt, -4.3 % ss_cold, -1.4 % ff_hot). The ring at ff process slows
+       12 % over temperature at fixed current while tt rises 3 %, so no one slope flattens every corner.
+   * - T5
+     - The CI time budget is undercounted.
+     - medium
+     - Lock runs shortened to 260 ns; every command bench prints its ngspice CPU seconds (cpu_s).
+     - Measured: the extracted lock run costs about 0.39 CPU s per simulated ns (lkn); .ci/run prints its
+       total time.
+   * - T6
+     - A fast supply step moves the locked phase three times more than the static sensitivity predicts.
+     - high
+     - Every PMOS gate node that sets a current held to VDD by a MIM (ring ICTL and G2, V-I VBP and VBC, bias
+       PG); supply_step bench and project row.
+     - Open. 18.1 deg at tt, 30.0 deg at ss_cold for a 50 mV step (ss5); three attempts in doc/failures.md;
+       supply_step in signoff/pending.

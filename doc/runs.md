@@ -95,10 +95,10 @@ schematic, at the commit named.
 
 | run | command | at | what it gave |
 |---|---|---|---|
-| bands_run1 | `make bands BAND_JOBS=6` | 3e83d8f | design/bands.csv; worst population error 12.58 % (ss_cold); 119 CPU min, 21.5 min on 6 jobs |
+| bands_run1 | `make bands BAND_JOBS=6` | 6ccd886 (its output) | design/bands.csv; worst population error 12.58 % (ss_cold); 119 CPU min, 21.5 min on 6 jobs |
 | crossings | `signoff sim design/crossings.toml startup vi_headroom ring_free bias pd_gain filter_ac ... -j 2 --out build/crossings` | 6ccd886 | bias_startup 18-42 ns but 65.1 ns at ff with R and C high; vi_headroom 0.096 V at ss with R and C low (1.62 V, -40 C); the other benches ran at every crossing |
 | bfc | `signoff sim signoff/crossed.toml band_fit --corner tt_rchi,tt_rclo,ss_rclo,ff_rchi --at temp=-40,20,30,85 --at vdd=1.62,1.98 -j 8` | 6ccd886 | band_fit_crossed 3.2-11.7 %, worst tt_rclo at -40 C, 1.62 V; 23 CPU min |
-| lkc | `signoff sim signoff/crossed.toml lock --corner (the four) --at fref=0.97e9,1.00e9,1.03e9 -j 8` | 6065453 (its crossed corners) | lock_crossed 70-162 ns, worst tt_rclo at 1.00 GHz |
+| lkc | `signoff sim signoff/crossed.toml lock --corner (the four) --at fref=0.97e9,1.00e9,1.03e9 -j 8` | 6065453 | lock_crossed 70-162 ns, worst tt_rclo at 1.00 GHz |
 | lkn | `signoff sim signoff/nunloop.toml lock --corner tt,ss_cold,ff_hot --at fref=0.97e9,1.00e9,1.03e9 -j 8` | 6065453 | tt 85-88 ns (5.70 mW at 1.00 GHz), ff_hot 74-89 ns, ss_cold 121 and 186 ns and no lock at 1.03 GHz; 30 mismatch samples at tt lock in 79-99 ns at each reference, f_test sigma/mean 0.031; about 0.39 CPU s per simulated ns |
 | ss5 | `signoff sim signoff/nunloop.toml supply_step --corner tt,ss_cold,ff_hot -j 3` | before the final table | step 18.1 deg (tt), 30.0 deg (ss_cold); ripple 11.9 and 24.3 deg; ff_hot had no code in the earlier table |
 | vsx | `signoff sim signoff/nunloop.toml vco_supply --corner tt,ss_cold,ff_hot -j 3` | 6065453 | supply sensitivity 0.165 (tt), 0.241 (ss_cold), 0.161 (ff_hot) |
