@@ -19,37 +19,28 @@ supply current hardly switches.
 
 ## Results
 
-Figures from run2 (`signoff run signoff/nunloop.toml -j 8 --out build/run2`, on the schematic of every
-block, no layout extracted; doc/runs.md), at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C) and
-ff_hot (1.98 V, 85 C), resistors and capacitors moving with the transistors.
+The ring (csa_ring) is drawn (layout/csa_ring.tcl, doc/csa_ring_layout.png) and every whole-circuit figure
+below comes from its extraction (capacitance only) with every other block on its schematic. The runs are
+listed in doc/runs.md. Corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot
+(1.98 V, 85 C, R and C low).
 
-| row | limit | figure (run2, schematic) | state |
+| row | limit | figure | state |
 |---|---|---|---|
-| lock_typical | at most 200 ns | 85.6, 104.0, 128.2 ns at 0.97, 1.00, 1.03 GHz (tt, band code 1) | met |
-| lock_time | at most 200 ns | 79.6 to 152.0 ns over 3 corners x 3 references; worst ss_cold at 1.00 GHz | met on the schematic; extracted ring not drawn |
-| band_fit | at most 10 % | 12.7 % at tt, -40 C, 1.62 V; 5 of 18 points over 10 % | missed, pending |
-| supply_sensitivity | at most 0.3 | 0.301 ss_cold, 0.230 tt, 0.250 ff_hot | missed, pending |
-| pd_offset | -6 to 6 deg | -1.38 to +2.57 deg at 3 sigma, 30 samples, tt | met |
-| power | at most 7 mW | 4.80 mW at tt, 1.00 GHz (4.45 to 5.11 mW over the nine lock runs) | met |
-| bias_startup | at most 50 ns | 21.7 to 33.3 ns, worst ss_cold | met |
-| loop_stability | at least 45 deg | not measured: no loop bench yet | pending |
-| model_agreement | at most 25 % | not measured: no model yet | pending |
-| duty_cycle (stretch) | 45 to 55 % | 50.2 to 52.7 % over the nine lock runs | met on the schematic |
-| phase_noise, natural_frequency, damping (stretch) | | not measured: no loop bench yet | pending |
-| vi_headroom (project row) | at least 0.1 V | 0.122 V at ss_cold (0.383 tt, 0.641 ff_hot) | met |
-| f_free_mismatch (project row) | sigma/mean at most 0.008 | 0.126 over 30 samples at tt (0.71 to 1.21 GHz, the 1.00 GHz code) | missed, pending |
-| fault startup_leg_cut | caught by bias_startup | caught | met |
+| lock_typical | at most 200 ns | 85-88 ns at 0.97, 1.00, 1.03 GHz (lkn, extracted ring) | met |
+| lock_time | at most 200 ns | ff_hot 74-89 ns; ss_cold 121 and 186 ns, no lock at 1.03 GHz (lkn, extracted ring) | missed, pending |
+| band_fit | at most 10 % | population worst 12.58 % (bands_run1, extracted ring) | missed, pending |
+| supply_sensitivity | at most 0.3 | 0.165 tt, 0.241 ss_cold, 0.161 ff_hot (vsx, extracted ring) | met |
+| power | at most 7 mW | 5.70 mW at tt, 1.00 GHz (lkn, extracted ring) | met |
+| bias_startup | at most 50 ns | 30.9, 16.3, 31.8 ns (bias_fin, schematic) | met |
+| ring_free (csa_ring.toml) | sens at most 0.1 | 0.064-0.075 (extracted); DRC clean, LVS matched | met |
+| lock_crossed (project) | at most 200 ns | 70-162 ns (lkc, extracted ring) | met |
+| band_fit_crossed (project) | at most 10 % | 11.67 % at tt, R and C low, -40 C, 1.62 V (bfc) | missed, pending |
+| lock_mismatch (project) | at most 200 ns | 79-99 ns over 30 samples at tt (lkn, extracted ring) | met |
+| f_free_mismatch (project) | sigma/mean at most 0.008 | 0.031 (lkn, extracted ring) | missed, pending |
+| supply_step (project) | at most 10 deg | 18.1 tt, 30.0 ss_cold (ss5, extracted ring) | missed, pending |
+| loop_stability, model_agreement | | no loop bench or model yet | pending |
 
-A lock run of 300 ns took 0.21 to 0.25 CPU seconds per simulated ns (run2, all nine); run2 took 200 s on 8
-threads (22.5 CPU minutes). With passives crossed against transistors (`make crossed`, schematic) the
-1.00 GHz code runs free at 0.833 GHz (tt, R and C high), 1.082 (tt, low), 1.180 (ss_cold, low) and 0.827
-(ff_hot, high), and only the tt corner with R and C low locks: the host cannot yet tell its part's row
-(band_process_key in signoff/pending). doc/lock_tt.png is the lock at tt, 1.00 GHz, from `make demo`
-(schematic).
-
-Only the typical corner is claimed so far. The corners, the band table's fit, mismatch, the layout of
-the ring and the Python model of the loop are not done, and every row they hold is listed in
-signoff/pending with its figure and reason; `signoff run` ends SIGNOFF OPEN, not signed off.
+`signoff run` ends SIGNOFF OPEN: every row not met and every part not built is in signoff/pending.
 
 ## Using it
 
@@ -58,8 +49,7 @@ make demo     # the lock at tt, 1.00 GHz, and doc/lock_tt.png (control voltage a
 make test     # what CI runs: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make bands` remakes design/bands.csv and design/free_running.csv (11 CPU minutes, 1.5 minutes on 8
-threads, on the schematic), `make crossed` runs the passives crossed against the transistors (a design
+`make bands` remakes design/bands.csv and design/population.csv (about 20 minutes on 6 jobs), `make crossed` runs the passives crossed against the transistors (a design
 study; it exits non-zero while a crossed corner does not lock), and `make sim BENCH=lock CORNER=tt AT=fref=1.03e9` runs one bench at one corner.
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the
@@ -78,19 +68,13 @@ means that everything that failed is on the pending list, signoff/pending, which
 
 ## Band table and the host's rule
 
-The host picks one band code from design/bands.csv for the part's process row, its temperature range and
-the reference. It uses the cold code below 25 C and the hot code from 25 C up, changes to hot at 30 C and
-back to cold at 20 C, and a change of code while running costs a relock. `make bands` chooses each code by
-its worst error over its whole range (cold -40 to 30 C, hot 20 to 85 C) at both supply ends. The lock bench
-applies this rule itself and stops with an error where the table has no entry.
-
-The table's process row is the transistors' corner, which the host cannot read from its part, and the
-resistors and capacitors that set the free-running frequency move apart from the transistors. A part
-with typical transistors and passives at their high end runs free at 0.833 GHz with the tt code for
-1.00 GHz, 17 % low, and does not lock (`make crossed`, schematic). Until a production step that counts CLK at a stated code and
-temperature stores each part's row, the table serves only parts whose row is known; this is open in
-signoff/pending (band_process_key), as is the free-running spread from device mismatch
-(f_free_mismatch), which the same per-part step would take up.
+Every part is counted once at production test: code 1, 1.80 V, 25 C, both reference pins parked, CLK
+counted over 20 cycles after 15 ns of settling in simulation. The host stores that count, f_test, and picks
+the band code from design/bands.csv by f_test, its temperature range and the reference: the cold code below
+25 C and the hot code from 25 C up, changing to hot at 30 C and back to cold at 20 C. A change of code
+while running costs a relock, and an f_test outside the table is an error. `make bands` draws the
+thresholds from a population of simulated parts (the sign-off corners, passives crossed against
+transistors and ten mismatch samples at tt; 119 CPU minutes on the extracted ring).
 
 ## Files
 
