@@ -49,7 +49,7 @@ make demo     # the lock at tt, 1.00 GHz, and doc/lock_tt.png (control voltage a
 make test     # what CI runs: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make bands` remakes design/bands.csv and design/population.csv (about 20 minutes on 6 jobs), `make crossed` runs the passives crossed against the transistors (a design
+`make layout` draws the ring into build/layout, `make bands` remakes design/bands.csv and design/population.csv (about 20 minutes on 6 jobs), `make crossings` runs each block bench at the crossings, `make crossed` runs the passives crossed against the transistors (a design
 study; it exits non-zero while a crossed corner does not lock), and `make sim BENCH=lock CORNER=tt AT=fref=1.03e9` runs one bench at one corner.
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Python 3 with venv, and `signoff`, the
