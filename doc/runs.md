@@ -102,4 +102,4 @@ schematic, at the commit named.
 | lkn | `signoff sim signoff/nunloop.toml lock --corner tt,ss_cold,ff_hot --at fref=0.97e9,1.00e9,1.03e9 -j 8` | 6065453 | tt 85-88 ns (5.70 mW at 1.00 GHz), ff_hot 74-89 ns, ss_cold 121 and 186 ns and no lock at 1.03 GHz; 30 mismatch samples at tt lock in 79-99 ns at each reference, f_test sigma/mean 0.031; about 0.39 CPU s per simulated ns |
 | ss5 | `signoff sim signoff/nunloop.toml supply_step --corner tt,ss_cold,ff_hot -j 3` | before the final table | step 18.1 deg (tt), 30.0 deg (ss_cold); ripple 11.9 and 24.3 deg; ff_hot had no code in the earlier table |
 | vsx | `signoff sim signoff/nunloop.toml vco_supply --corner tt,ss_cold,ff_hot -j 3` | 6065453 | supply sensitivity 0.165 (tt), 0.241 (ss_cold), 0.161 (ff_hot) |
-| ci_clean | `bash .ci/run` in a fresh clone, empty HOME | f21c2b4 and after (README only) | exit 0, 1507 s on 8 cores; crossed SIGNOFF OPEN, csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN with every failing row in signoff/pending; supply_step 15.97-30.02 deg, f_free_mismatch 0.0314 |
+| ci_clean | `bash .ci/run` in a fresh clone, empty HOME | e6de248 (later commits change documents only) | exit 0, 1507 s on 8 cores; crossed SIGNOFF OPEN, csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN with every failing row in signoff/pending; supply_step 15.97-30.02 deg, f_free_mismatch 0.0314 |
