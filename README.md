@@ -32,7 +32,7 @@ listed in doc/runs.md. Corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, R and
 | supply_sensitivity | at most 0.3 | 0.165 tt, 0.241 ss_cold, 0.161 ff_hot (vsx, extracted ring) | met |
 | power | at most 7 mW | 5.70 mW at tt, 1.00 GHz (lkn, extracted ring) | met |
 | bias_startup | at most 50 ns | 30.9, 16.3, 31.8 ns (bias_fin, schematic) | met |
-| ring_free (csa_ring.toml) | sens at most 0.1 | 0.064-0.075 (extracted); DRC clean, LVS matched | met |
+| ring_free (csa_ring.toml) | sens at most 0.1 | 0.064-0.075 (signoff run of csa_ring.toml at c8e2f64, extracted; the drawing is unchanged since, and ci_clean passed the row again); DRC clean, LVS matched | met |
 | lock_crossed (project) | at most 200 ns | 70-162 ns (lkc, extracted ring) | met |
 | band_fit_crossed (project) | at most 10 % | 11.67 % at tt, R and C low, -40 C, 1.62 V (bfc) | missed, pending |
 | lock_mismatch (project) | at most 200 ns | 79-99 ns over 30 samples at tt (lkn, extracted ring) | met |
