@@ -153,7 +153,7 @@ Third review
    * - T5
      - The CI time budget is undercounted.
      - medium
-     - Lock runs shortened to 260 ns; every command bench prints its ngspice CPU seconds (cpu_s).
+     - Lock runs shortened to 260 ns, later 245 ns; every command bench prints its ngspice CPU seconds (cpu_s).
      - Measured: the extracted lock run costs about 0.39 CPU s per simulated ns (lkn); .ci/run prints its
        total time.
    * - T6

@@ -56,7 +56,12 @@ def _control(tstop_ns, step_ps, wave):
     ]
 
 
-def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=260.0, step_ps=5.0,
+# The lock limit (200 ns) plus the measurement's 40 final cycles at 0.97 GHz (41.2 ns) and a margin: a part
+# that locks at 200 ns still shows 43 cycles after it, and one that locks later gives no lock time.
+LOCK_STOP_NS = 245.0
+
+
+def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=LOCK_STOP_NS, step_ps=5.0,
               wave="wave.txt"):
     """Power-up from 0 V over RAMP_NS with the reference running from t = 0."""
     period_ps = 1e12 / fref_hz
