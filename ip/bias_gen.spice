@@ -34,16 +34,6 @@ XMPD PG PG SD SD sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=
 * MPD's 38 kohm): a 1 uA step into X settles to 5 % in 23-34 ns, overshoot 2.4 % at most
 XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.5 pF, bottom plate on VDD
 
-* start-up: S high pulls PG down hard until a small replica unit (MSK) sees current in the units,
-* or RB's top passes MSD's threshold; the replica sees PG with no delay of RB's pole, so the kick lets
-* go as the units' current appears, with PG already near its final level
-XMSU S VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA
-XMSD S X VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSK SENSE PG VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMSL SENSE VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load, 7 uA
-XMSR S SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSP PG S VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ kick
-
 * clamp: with RB's top near VDD (MP2 in triode) MN1 cannot take MP1's current and a second,
 * high-current state holds (ff, 85 C, 1.62 V: 134 uA); the clamp pulls PG up there and is off
 * in normal use (X - PG at most 0.7 V, at ss_cold)
@@ -56,6 +46,23 @@ XRSB VDD SB VDD sky130_fd_pr__res_high_po w=5.73 l=69
 XMPB IVI PG SB SB sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 XRSC VDD SC VDD sky130_fd_pr__res_high_po w=5.73 l=69
 XMPC IBUF PG SC SC sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
+
+* start-up, last in the netlist so that the core's and the outputs' mismatch draws do not move when
+* it changes: S high pulls PG down until a small replica unit (MSK) sees current in the units, or RB's
+* top passes MSD's threshold; the replica sees PG with no delay of RB's pole, so the kick lets
+* go as the units' current appears. The kick is as strong as the slowest case needs (ss, -40 C, 1.62 V:
+* PG from about 1.5 V down to 0.30 V) and no stronger: at ff, 85 C, 1.98 V with R high PG falls fast
+* and its final level is high, so a strong kick runs past it before the sensor lets go, and the units
+* come back from the overshoot only through MPD's eighth unit (W4/L0.5 kick: 42 % over, 65 ns)
+XMSU S VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3-9 uA
+XMSD S X VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* sensor: MSK into a poly load; the trip current is MSR's threshold over RSL, so it falls with R as the
+* reference does, and does not rise with VDD as a MOS load's would; the minimum-size MSR keeps SENSE's
+* own load small, so SENSE follows MSK within about a nanosecond; in use SENSE sits near VDD (10 uA)
+XMSK SENSE PG VDD VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XRSL SENSE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=173 $ about 170 kohm
+XMSR S SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSP PG S VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ kick
 
 * wire loads
 CW1 X VSS 1f
