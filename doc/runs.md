@@ -103,3 +103,32 @@ schematic, at the commit named.
 | ss5 | `signoff sim signoff/nunloop.toml supply_step --corner tt,ss_cold,ff_hot -j 3` | before the final table | step 18.1 deg (tt), 30.0 deg (ss_cold); ripple 11.9 and 24.3 deg; ff_hot had no code in the earlier table |
 | vsx | `signoff sim signoff/nunloop.toml vco_supply --corner tt,ss_cold,ff_hot -j 3` | 6065453 | supply sensitivity 0.165 (tt), 0.241 (ss_cold), 0.161 (ff_hot) |
 | ci_clean | `bash .ci/run` in a fresh clone, empty HOME | e6de248 (later commits change documents only) | exit 0, 1507 s on 8 cores; crossed SIGNOFF OPEN, csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN with every failing row in signoff/pending; supply_step 15.97-30.02 deg, f_free_mismatch 0.0314 |
+
+## bias_gen start-up at the crossings
+
+The start-up rework of ip/bias_gen.spice, all on the schematic of bias_gen with the startup.sp or bias
+bench loads, one ngspice thread a run. a068c75 is the circuit before it; 8e53e9e the reworked start-up;
+"working tree" below is 8e53e9e's circuit with the start-up devices still in their old place in the
+netlist. Scratch copies were made with `git archive` under build/scratch/ with build/venv linked in.
+
+| run | command | at | what it gave |
+|---|---|---|---|
+| su_cross_base | `signoff sim design/crossings.toml startup --corner ss_cold_rnom,ff_hot_low,ss_rclo,ff_rchi,tt_rchi,tt_rclo --samples 0 -j 2 --out build/su_cross_base` | a068c75 | settle_ns 18.2 (ss_cold_rnom), 34.4 (ff_hot_low), 19.8 (ss_rclo), 65.1 (ff_rchi), 41.8 (tt_rchi), 22.9 (tt_rclo), all on the 20 ns ramp; the 10 us ramp 0 ns at each |
+| su_base | `signoff sim signoff/nunloop.toml startup --corner tt,ss_cold,ff_hot -j 2 --out build/su_base` | a068c75 | 30.9 (tt), 16.3 (ss_cold), 31.8 (ff_hot) ns |
+| su_extra_base | `signoff sim build/scratch/extra.toml startup --corner ss_cold_hi,ff_cold_hi,tt_hot_hi,ff_cold_low,ss_hot_low --samples 0 -j 2` in a copy of a068c75 (extra.toml: a scratch configuration including signoff/nunloop.toml with these five corners: ss -40 C 1.98 V, ff -40 C 1.98 V, tt 85 C 1.98 V, ff -40 C 1.62 V, ss 85 C 1.62 V) | a068c75 | 52.7, 32.7, 43.9, 12.5, 39.6 ns |
+| scr_base, scr_final | scratch decks: the run folders' headers with the 20 ns ramp only, 200 ns long, PG, X, D1, S and SENSE saved, 13 corners: the sign-off three, the six crossings and the first four of extra.toml | a068c75; 8e53e9e's circuit | peak IPD over its final value 0.1-42 % before, 0-9 % after; the attempts in doc/failures.md ran in the same decks |
+| su_cross2 | as su_cross_base, `--out build/su_cross2` | 8e53e9e | 33.2 (ss_cold_rnom), 26.8 (ff_hot_low), 31.5 (ss_rclo), 31.6 (ff_rchi), 13.7 (tt_rchi), 21.1 (tt_rclo) ns; the 10 us ramp 0 ns at each |
+| su_new2 | as su_base, `--out build/su_new2` | 8e53e9e | 16.3 (tt), 34.0 (ss_cold), 12.1 (ff_hot) ns; the 10 us ramp 0 ns at each |
+| su_extra2 | as su_extra_base, `--out build/su_extra2` | 91f6438 (circuit of 8e53e9e) | 11.4, 19.0, 23.6, 31.8, 20.0 ns |
+| su_mc20 | `signoff sim signoff/nunloop.toml startup --corner tt --samples 20 -j 2 --out build/su_mc20` | 91f6438 | 12.8 to 26.2 ns over 20 mismatch samples |
+| bias_new2 | `signoff sim signoff/nunloop.toml bias --corner tt,ss_cold,ff_hot -j 2 --out build/bias_new2` | 8e53e9e | IVI 50.79 / 44.95 / 60.27 uA; slope -3.22 / -4.34 / -1.38 %; sensitivity 0.0162 / 0.0212 / 0.0141 (worst over temperature 0.0230 / 0.0212 / 0.0289); supply step peak 4.22 / 5.18 / 3.25 %, tail 0.62 / 0.61 / 0.63 %; loop step overshoot 0.3 / 2.5 / 0.0 %, settling 28.2 / 23.0 / 33.8 ns; supply 275 / 242 / 328 uA (bias_fin: 278 / 242 / 335) |
+| bias_new1 | as bias_new2, `--out build/bias_new1` | working tree | the same figures as bias_new2 |
+| bias_base30 | `signoff sim signoff/nunloop.toml bias --corner tt --samples 30 -j 2` in a copy of a068c75 | a068c75 | IVI sigma/mean 0.407 % (sigma 0.207 uA, 50.35 to 51.23 uA) |
+| bias_new1_30 | as bias_base30, `--out build/bias_new1_30` | working tree | 0.532 % (sigma 0.270 uA, 50.21 to 51.27 uA) |
+| bias_base100, bias_new1_100 | as bias_base30 with `--samples 100` | a068c75; working tree | 0.415 %; 0.459 % |
+| mo, mn | as bias_base30 in copies of a068c75 (mo) and of 8e53e9e's circuit (mn), each with its start-up devices moved to the end of the subcircuit | scratch | 0.469 % each; every sample's IVI equal within 4 nA |
+| bias_new2_30 | `signoff sim signoff/nunloop.toml bias --corner tt --samples 30 -j 2 --out build/bias_new2_30` | 8e53e9e | IVI 0.469 % (sigma 0.238 uA, 50.40 to 51.31 uA); IPD 0.474 %, IBUF 0.518 %; slope -3.32 to -3.16 % |
+| fault_new | startup at tt, ss_cold, ff_hot (`--out build/fault_new`) in a copy of 8e53e9e with the recut tests/faults/startup_leg_cut.patch applied by `git apply` | 8e53e9e plus the patch | settle_ns has no value at all three corners: bias_startup catches the fault |
+| faults_run | `signoff run signoff/nunloop.toml --only faults -j 2 --out build/faults_run` | 91f6438 | the planted copy's bias_startup run failed the row (its log: SIGNOFF FAIL, failed: spec); the clean copy's run of every row was stopped by hand after 11 minutes, so the faults check itself gave no verdict |
+
+The sigma/mean figures were computed from the `ivi_ua = value` lines in each sample's command.log.
