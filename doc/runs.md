@@ -121,6 +121,8 @@ netlist. Scratch copies were made with `git archive` under build/scratch/ with b
 | su_new2 | as su_base, `--out build/su_new2` | 8e53e9e | 16.3 (tt), 34.0 (ss_cold), 12.1 (ff_hot) ns; the 10 us ramp 0 ns at each |
 | su_extra2 | as su_extra_base, `--out build/su_extra2` | 91f6438 (circuit of 8e53e9e) | 11.4, 19.0, 23.6, 31.8, 20.0 ns |
 | su_mc20 | `signoff sim signoff/nunloop.toml startup --corner tt --samples 20 -j 2 --out build/su_mc20` | 91f6438 | 12.8 to 26.2 ns over 20 mismatch samples |
+| su_mc20_corners | `signoff sim signoff/nunloop.toml startup --corner ss_cold,ff_hot --samples 20 -j 2 --out build/su_mc20_corners` | 95f681e (circuit of 8e53e9e) | 20 mismatch samples each: ss_cold 29.4 to 40.3 ns, ff_hot 8.2 to 22.9 ns; the 10 us ramp 0 ns in every sample |
+| su_mc20_cross | `signoff sim design/crossings.toml startup --corner ff_rchi,ss_cold_rnom --samples 20 -j 2 --out build/su_mc20_cross` | 95f681e | ff_rchi 9.3 to 37.2 ns, ss_cold_rnom 29.8 to 38.1 ns; the 10 us ramp 0 ns in every sample |
 | bias_new2 | `signoff sim signoff/nunloop.toml bias --corner tt,ss_cold,ff_hot -j 2 --out build/bias_new2` | 8e53e9e | IVI 50.79 / 44.95 / 60.27 uA; slope -3.22 / -4.34 / -1.38 %; sensitivity 0.0162 / 0.0212 / 0.0141 (worst over temperature 0.0230 / 0.0212 / 0.0289); supply step peak 4.22 / 5.18 / 3.25 %, tail 0.62 / 0.61 / 0.63 %; loop step overshoot 0.3 / 2.5 / 0.0 %, settling 28.2 / 23.0 / 33.8 ns; supply 275 / 242 / 328 uA (bias_fin: 278 / 242 / 335) |
 | bias_new1 | as bias_new2, `--out build/bias_new1` | working tree | the same figures as bias_new2 |
 | bias_base30 | `signoff sim signoff/nunloop.toml bias --corner tt --samples 30 -j 2` in a copy of a068c75 | a068c75 | IVI sigma/mean 0.407 % (sigma 0.207 uA, 50.35 to 51.23 uA) |
