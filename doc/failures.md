@@ -137,7 +137,10 @@ schematic in ngspice at the corner named.
   MSK at W4.5 into a 170 kohm res_high_po (its trip falls with R as the reference does and does not rise
   with VDD), MSR at minimum size so SENSE carries little load, and MSU at L 2 (3-9 uA): 12.1-34.0 ns at
   the sign-off corners, 13.7-33.2 ns at the crossings, 11.4-31.8 ns at five more corners, 0 ns on every
-  10 us ramp (su_new2, su_cross2, su_extra2), with 3-6 uA less supply current (bias_new2).
+  10 us ramp (su_new2, su_cross2, su_extra2), with 3-6 uA less supply current (bias_new2). The margin
+  is thinnest at the slow end: over 20 mismatch samples ss_cold reached 40.3 ns and ff with R high 37.2 ns
+  (su_mc20_corners, su_mc20_cross), where the kick lets go at 80-90 % and the loop's own 23 ns settling
+  does the rest.
 - **Mismatch draw moved by the start-up rework.** With the new start-up devices in their old place the
   30-sample IVI figure read 0.53 % (bias_new1_30; 0.46 % over 100 samples, bias_new1_100, against
   0.415 % for the old circuit, bias_base100). The start-up devices carry no current of the core in use;
