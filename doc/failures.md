@@ -133,7 +133,9 @@ schematic in ngspice at the corner named.
   (ff with R high 44-78 ns, or ss_cold 40-50 ns); (4) a 74 kohm poly load for MSK with the W4 kick: 46.2
   ns, and 14 uA more supply current; (5) a two-speed kick, a strong one released from the top of a tapped
   sensor resistor and a weak one from its tap: 19-100 % overshoot, worse, since the strong kick's own
-  release lagged; (6) the kick at L 0.15 (W0.42, W0.7): ss_cold 45-75 ns. Fix: the kick at W2.25/L0.5,
+  release lagged; (6) the kick at L 0.15 (W0.42, W0.7): ss_cold 45-75 ns; (7) MSK degenerated to follow the units (W6 over
+  50 kohm, W8 over 100 kohm): its current reached the trip only after the units had passed their final
+  current, and the kick let go late, 50-120 % over (ff with R high 126 ns). Fix: the kick at W2.25/L0.5,
   MSK at W4.5 into a 170 kohm res_high_po (its trip falls with R as the reference does and does not rise
   with VDD), MSR at minimum size so SENSE carries little load, and MSU at L 2 (3-9 uA): 12.1-34.0 ns at
   the sign-off corners, 13.7-33.2 ns at the crossings, 11.4-31.8 ns at five more corners, 0 ns on every
