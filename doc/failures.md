@@ -116,33 +116,32 @@ schematic in ngspice at the corner named.
   ideal or very large: MN1 about 0.26 %, MN2/MN3 0.17 %, the PMOS units about 0.35 %, the degeneration
   resistors and RB nothing measurable. Larger MN1 or MN2/MN3, or W300 units, each brought the loop's
   overshoot back to 8-34 %.
-- **Start-up overshoot at ff with R and C high: 65.1 ns** (ff, 1.98 V, 85 C, su_cross_base; 41.8 ns at
-  tt with R and C high). Cause, from the run folder's deck copied to a scratch deck with PG, X, D1, S and
-  SENSE saved: the W4/L0.5 kick pulled PG down at about 0.2 V/ns and the sensor let go about 1 ns late
-  (SENSE rose slowly, MSK's current only just above MSL's 8.4 uA into MSR's W2/L0.5 gate), so PG stopped
-  0.1 V under its final 0.95 V and IVI went to 58 uA against 40.4 uA. D1 then fell to 0.28 V, MN2 was
-  off, and PG came back only through MPD's eighth unit (about 7 uA, into an estimated 5 pF): 0.1 V in 70 ns. A DC
-  sweep of PG put the static release at 40-67 % of the final current at every corner, so the overshoot
-  is the kick's speed times the sensor's delay, and the kick is fastest where PG's final level is highest
-  (ff, 1.98 V). Attempts that missed, each on 8-13 corners in scratch transients of the 20 ns ramp (the
-  sign-off three, the six crossings, and ss -40 C 1.98 V, ff -40 C 1.98 V, tt 85 C 1.98 V, ff -40 C
-  1.62 V): (1) a weaker MSL (L 12, L 20): no change (ff with R high 66 and 70 ns; at L 20 the ss model has
-  no bin for the device, and at ff MSK's leakage held SENSE up through the ramp); (2) a weaker kick alone, W1/L0.5: 36.7 ns there
-  but 58.9 ns at ss_cold, where the kick let go at half the current and the loop's own climb is slow
-  (W1/L1: 83.5 ns); (3) weaker kicks with a narrower MSK (kick W1-2, MSK W4-6) only traded the two ends
-  (ff with R high 44-78 ns, or ss_cold 40-50 ns); (4) a 74 kohm poly load for MSK with the W4 kick: 46.2
-  ns, and 14 uA more supply current; (5) a two-speed kick, a strong one released from the top of a tapped
-  sensor resistor and a weak one from its tap: 19-100 % overshoot, worse, since the strong kick's own
-  release lagged; (6) the kick at L 0.15 (W0.42, W0.7): ss_cold 45-75 ns; (7) MSK degenerated to follow the units (W6 over
-  50 kohm, W8 over 100 kohm): its current reached the trip only after the units had passed their final
-  current, and the kick let go late, 50-120 % over (ff with R high 126 ns). Fix: the kick at W2.25/L0.5,
-  MSK at W4.5 into a 170 kohm res_high_po (its trip falls with R as the reference does and does not rise
-  with VDD), MSR at minimum size so SENSE carries little load, and MSU at L 2 (3-9 uA): 12.1-34.0 ns at
-  the sign-off corners, 13.7-33.2 ns at the crossings, 11.4-31.8 ns at five more corners, 0 ns on every
-  10 us ramp (su_new2, su_cross2, su_extra2), with 3-6 uA less supply current (bias_new2). The margin
-  is thinnest at the slow end: over 20 mismatch samples ss_cold reached 40.3 ns and ff with R high 37.2 ns
-  (su_mc20_corners, su_mc20_cross), where the kick lets go at 80-90 % and the loop's own 23 ns settling
-  does the rest.
+- **Start-up overshoot at ff with R and C high: 65.1 ns** (ff, 1.98 V, 85 C, su_cross_base; 41.8 ns at tt with
+  R and C high). Cause, from the run folder's deck copied to a scratch deck with PG, X, D1, S and SENSE saved:
+  the W4/L0.5 kick pulled PG down at about 0.2 V/ns and the sensor let go about 1 ns late (SENSE rose slowly,
+  MSK's current only just above MSL's 8.4 uA into MSR's W2/L0.5 gate), so PG stopped 0.1 V under its final
+  0.95 V and IVI went to 58 uA against 40.4 uA. D1 then fell to 0.28 V, MN2 was off, and PG came back only
+  through MPD's eighth unit (about 7 uA, into an estimated 5 pF): 0.1 V in 70 ns. A DC sweep of PG put the
+  static release at 40-67 % of the final current at every corner, so the overshoot is the kick's speed times
+  the sensor's delay, and the kick is fastest where PG's final level is highest (ff, 1.98 V). Attempts that
+  missed, each on 8-13 corners in scratch transients of the 20 ns ramp (the sign-off three, the six crossings,
+  and ss -40 C 1.98 V, ff -40 C 1.98 V, tt 85 C 1.98 V, ff -40 C 1.62 V): (1) a weaker MSL (L 12, L 20): no
+  change (ff with R high 66 and 70 ns; at L 20 the ss model has no bin for the device, and at ff MSK's leakage
+  held SENSE up through the ramp); (2) a weaker kick alone, W1/L0.5: 36.7 ns there but 58.9 ns at ss_cold,
+  where the kick let go at half the current and the loop's own climb is slow (W1/L1: 83.5 ns); (3) weaker
+  kicks with a narrower MSK (kick W1-2, MSK W4-6) only traded the two ends (ff with R high 44-78 ns, or
+  ss_cold 40-50 ns); (4) a 74 kohm poly load for MSK with the W4 kick: 46.2 ns, and 14 uA more supply current;
+  (5) a two-speed kick, a strong one released from the top of a tapped sensor resistor and a weak one from its
+  tap: 19-100 % overshoot, worse, since the strong kick's own release lagged; (6) the kick at L 0.15 (W0.42,
+  W0.7): ss_cold 45-75 ns; (7) MSK degenerated to follow the units (W6 over 50 kohm, W8 over 100 kohm): its
+  current reached the trip only after the units had passed their final current, and the kick let go late,
+  50-120 % over (ff with R high 126 ns). Fix: the kick at W2.25/L0.5, MSK at W4.5 into a 170 kohm res_high_po
+  (its trip falls with R as the reference does and does not rise with VDD), MSR at minimum size so SENSE
+  carries little load, and MSU at L 2 (3-9 uA): 12.1-34.0 ns at the sign-off corners, 13.7-33.2 ns at the
+  crossings, 11.4-31.8 ns at five more corners, 0 ns on every 10 us ramp (su_new2, su_cross2, su_extra2), with
+  3-6 uA less supply current (bias_new2). The margin is thinnest at the slow end: over 20 mismatch samples
+  ss_cold reached 40.3 ns and ff with R high 37.2 ns (su_mc20_corners, su_mc20_cross), where the kick lets go
+  at 80-90 % and the loop's own 23 ns settling does the rest.
 - **Mismatch draw moved by the start-up rework.** With the new start-up devices in their old place the
   30-sample IVI figure read 0.53 % (bias_new1_30; 0.46 % over 100 samples, bias_new1_100, against
   0.415 % for the old circuit, bias_base100). The start-up devices carry no current of the core in use;
