@@ -244,6 +244,25 @@ schematic in ngspice at the corner named.
   temperature slope and matching and the cascaded band ratios, which are being changed in ip/; `make
   bands` redraws the table on whatever circuit is there. State: open; the figure stands until the
   circuit changes land.
+- **band_fit 12.58 % on the extracted ring (bands_run1).** Each code's window over its range, both supplies
+  and the 17 parts is 10.1 to 15.4 % peak to peak in the cold range and 8.0 to 8.7 % in the hot range, so a
+  part at a threshold errs by 11.0 to 12.6 % (cold) and 10.0 to 10.4 % (hot); at the ends ss_cold (f_test
+  0.730 GHz) reaches only 0.90 GHz on code 3 at -40 C and 1.62 V (12.6 % under 1.03 GHz) and ff_hot
+  (1.175 GHz) runs 11.1 % over 0.97 GHz on code 0. Attempts after the bias core and the cascaded ratios
+  (the entry above, 22.5 to 12.58 %), each judged on design/population.csv of bands_run1 with the table
+  drawn by nunloop/bands.py (scratch scripts, f linear in temperature between the population's -40, 20, 30
+  and 85 C):
+  (1) A third temperature range. The cold window is set at -40 C itself: there, code 1's spread over the
+  parts is 7.3 % at 1.62 V and 7.9 % at 1.98 V and 13.2 % over both supplies (ff with R and C high runs
+  5 % faster than at 25 C, ss with them low 6.6 % slower). With ranges -40 to 5, -5 to 50 and 40 to 85 C
+  (or -40 to 10, 0 to 55, 45 to 85) the cold range's threshold errors stay at 10.9 to 12.6 % and the middle
+  range's are 9.4 to 10.2 %: no gain at the worst part, so the host keeps two ranges.
+  (2) A common temperature slope on every code (the bias core's slope made steeper by 0.02 or 0.04 % per
+  degree, so cold parts run faster): worst error 12.1 to 13.3 %, since the parts' slopes differ in sign
+  (ff with R high already runs fast cold). The bias slope stays at -3.2 % over -40 to 85 C.
+  (3) A larger step. Scaling codes 0, 2, 3 of the same population to frequency steps of 1.15, 1.16 and
+  1.17 (from 1.14) gives 11.0, 10.6 and 11.3 %: the ends improve and the thresholds worsen, best near
+  1.16. Halving the supply's share of the windows as well (the V-I's output conductance) would give 9.8 %.
 - **Three crossed parts did not lock, now they do.** The process-keyed table gave tt_rchi, ss_rclo and
   ff_rchi a code 17-18 % off at 1.00 GHz (band_process_key). Fix: the production count and the f_test
   table; with them all four crossed parts lock at 1.00 GHz in 82 to 118 ns (crossed2, schematic).
