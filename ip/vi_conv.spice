@@ -46,7 +46,7 @@ XMC ND VBC XN XN sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.3
 
 * band ratios
 * The codes scale the whole of ICTL geometrically, 1 : g : g^2 : g^3 with g = 1.205 in current (about 1.16
-* in frequency, f going as I^0.81): the band plan's worst error falls with the wider step. BAND0 adds an
+* in frequency, f going as I^0.81), widened from 1.175 for the band plan's table. BAND0 adds an
 * output leg of (g - 1); BAND1 drops a diode leg of (g^2 - 1), so the two ratios multiply. Code 1, the
 * production count's, keeps its current (2.23 x the diode), so the f_test population stays centred on the
 * codes. The legs are drawn a little wide of the nominal ratios (0.205 and 0.462), since channel-length
@@ -88,8 +88,9 @@ XCBC VBC VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF; bottom plate on V
 * sits a fixed drop below VDD (0.45 V across RB less the cascodes' Vsg difference), so RS takes a current
 * that rises with VDD out of the diode, and the mirror carries that fall to ICTL: sized on the circuit so
 * ICTL moves under 0.01 at tt and ff, 85 C and about 0.05 at ss, -40 C. MPS is widened by RS's 17 uA, so
-* the diode keeps its current. Traded: RS follows res_high_po's temperature coefficient, so ICTL at a
-* fixed bias current drifts about 1.6 % more over -40..85 C (tt).
+* the diode keeps its current. Traded: RS follows res_high_po's temperature coefficient; at a fixed 50 uA
+* bias, code 1 at tt moves +5.4 % over -40..85 C, against +3.9 % with the wider mirror alone and +5.8 %
+* for the first cut.
 XRS XN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ about 80 kohm, 17 uA
 
 * start-up: VBP carries about 0.8 pF (XCBP and the fold source's gate) from VDD and its own branch pulls
