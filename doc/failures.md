@@ -147,8 +147,44 @@ schematic in ngspice at the corner named.
   Fix: the sink that biases the fold source is cascoded from its own gate node: 0.043 with the ICTL node
   held. Cascoding the tails as well made it worse (0.059), since their rise was cancelling another term.
 - **ICTL rises 2.2-2.8 % as its node goes from 0.55 to 0.92 V** (output conductance), about 0.11 of the
-  whole circuit's 0.22 supply sensitivity. Longer output legs and switches changed it little. Open; a
-  cascode would cost the headroom that vi_headroom guards at ss_cold.
+  whole circuit's 0.22 supply sensitivity. Longer output legs and switches changed it little; a cascode
+  would cost the headroom that vi_headroom guards at ss_cold. Fixed later by RS (below).
+- **Wider band step, first headroom try short.** With g = 1.205 and the diode and legs 1.25x wide but the
+  series switches at their legs' width, vi_headroom was 0.109 V at ss with R and C low (1.62 V, -40 C),
+  under the 0.11 V aimed at; the switches dropped 8 mV at the top code (operating point, ss_cold). Fix:
+  every switch twice its leg's width: 0.113, then 0.122 V with the final legs (working-tree runs into
+  build/s_hrx, each overwritten by the next; c_hrx at the commit; schematic).
+- **Switch widths in a bad BSIM4 bin.** XMSX, 6.1 um in two fingers at L 0.15, stops ngspice at ff, 85 C
+  (negative u0 and pclm, nshort_model.16) when the model check is on; totals of 5.5 to 7 um in two fingers
+  all do, one finger or 8 um do not (single-device decks at ff, 85 C). The sign-off's ngspice start-up
+  file sets ng_nomodcheck, so every earlier run went on with that device silently. Fix: the new switches
+  (40, 18.46, 108.76, 22.28 um) each checked at ff, 85 C with the check on.
+- **Start-up helper sensing XN with a PMOS did nothing.** A PMOS from VDD, gate XN, was to lift Q while
+  the fold idles (XN at 0.52 V). pfet_01v8 has |Vth| 1.10 V at ss, -40 C (L 0.5), so at Vsg 1.10 V it gave
+  0.8 uA against the 3 uA holding Q low, and VBP fell at the same 0.07 V/ns as without it (scratch lock
+  decks at ss_cold, reference parked, h1 and h2). Fix: sense ND with an NMOS (0.1 V idle, 0.84 V running)
+  and lift Q with a 3 uA copy of MPK.
+- **Helper pulling ICTL through the VBP helper's sink.** ICTL's node fell only from 1.45 to 0.99 V in
+  7 ns and VBP fell slower, since the two shared MQ4; ICTL within 5 % of its final value at 52.5 ns,
+  against 51.0 ns with MQ5 straight to VSS (h5, h6). A wider ND sensor (MQ2 W 8) or a weaker pull-down
+  (MQ4 W 16) gave 51.5 and 51.9 ns (vA, vB). Kept: MQ2 W 2, MQ4 W 24, MQ5 to VSS.
+- **ICTL still lags the bias by 11 ns at ss_cold** from the bias first reaching 95 % (38 ns) to ICTL
+  within 5 % and staying (48.9 ns; 64.6 ns before), against the 8 ns aimed at; measured from the bias
+  staying within 5 % (45.2 ns, after a 6 % dip as the fold starts) it is 3.6 ns. Causes: the ring
+  master's cascode gate G2 (a 200 fF MIM and the four cascodes' gates, in csa_ring) starts only once the
+  ICTL node falls, which takes about 5 ns even with MQ5 pulling it; and the helper lets VBP go to 0.31 V
+  against its final 0.39 V, so ICTL overshoots to 472 uA (final 400) before settling. At tt and ff_hot
+  ICTL follows the bias within 2.4 and 2.2 ns, and the bias's own settling (50-51 ns, an overshoot of
+  25 % at tt) sets the time. State: open at ss_cold (scratch lock decks, reference parked, c_ss).
+- **Supply compensation, first RS short.** RS of 117 kohm (11.7 uA) left the V-I alone at 0.040 (tt)
+  and 0.078 (ss_cold) of (dI/I)/(dV/V) against 0.112 and 0.145 without it: XN does not quite follow VDD
+  1:1. Fix: RS sized on the circuit, 80 kohm: 0.009 (tt), 0.052 (ss_cold), 0.006 (ff_hot), code 1.
+- **RS raised the V-I's mismatch.** ICTL sigma/mean went from 3.77 to 4.06 % (100 samples at tt, the
+  devices in the same order so the draws are paired). Cause: most of ICTL's mismatch is the fold source's
+  current, set by the VBP branch's sink MBP and diode MPB; with MPS widened to feed RS the fold current
+  grew against the diode's (237 against 220 uA for the same 150 uA), and each sample's error with it (the
+  paired samples differ by 0.97 uA sigma, correlation 0.999). Fix: the VBP branch at twice the current and
+  width (MBP, MKP, MCP, MPB): 3.12 % (100 samples), 3.26 % (30 samples; 3.78 % before).
 
 ## Whole loop
 

@@ -103,3 +103,34 @@ schematic, at the commit named.
 | ss5 | `signoff sim signoff/nunloop.toml supply_step --corner tt,ss_cold,ff_hot -j 3` | before the final table | step 18.1 deg (tt), 30.0 deg (ss_cold); ripple 11.9 and 24.3 deg; ff_hot had no code in the earlier table |
 | vsx | `signoff sim signoff/nunloop.toml vco_supply --corner tt,ss_cold,ff_hot -j 3` | 6065453 | supply sensitivity 0.165 (tt), 0.241 (ss_cold), 0.161 (ff_hot) |
 | ci_clean | `bash .ci/run` in a fresh clone, empty HOME | e6de248 (later commits change documents only) | exit 0, 1507 s on 8 cores; crossed SIGNOFF OPEN, csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN with every failing row in signoff/pending; supply_step 15.97-30.02 deg, f_free_mismatch 0.0314 |
+
+## vi_conv rework
+
+Before is a068c75 (band step 1.175 in current); after is 49fdce0 (the commit after it changes only the
+comments of ip/vi_conv.spice): step 1.205, mirror
+1.25x with switches 2x their legs, start-up helper MQ1-MQ5, RS, VBP branch doubled. Whole-circuit runs are
+the schematic V-I with the extracted ring (csa_ring from layout/csa_ring.tcl) and every other block on its
+schematic; block runs are schematic. "Scratch" runs are copies of a lock run's deck in build/scratch with the
+reference parked at its common mode and only the V-I netlist swapped (before: the a068c75 file), 90 ns, the
+bias current, ND, ICTL (the output legs' drain current) and VBP saved.
+
+| run | command | at | what it gave |
+|---|---|---|---|
+| b_gain | `signoff sim signoff/nunloop.toml vi_gain --corner tt,ss_cold,ff_hot -j 2 --out build/b_gain` | a068c75 | ratio0 0.8528 / 0.8534 / 0.8517, ratio2 1.1685 / 1.1717 / 1.1630, ratio3 1.3704 / 1.3732 / 1.3658 (tt / ss_cold / ff_hot); gm 0.5144 / 0.4982 / 0.5316 mA/V; V-I supply 0.373 mA (tt) |
+| c_gain | as b_gain, `--out build/c_gain` | 49fdce0 | ratio0 0.8303 / 0.8309 / 0.8300 (g = 1.204-1.205), ratio2 1.2049 / 1.2077 / 1.2018, ratio3 1.4510 / 1.4532 / 1.4478; every code within 0.4 % of g, g^2, g^3 at -0.15, 0 and +0.15 V; gm 0.5153 / 0.5047 / 0.5318 mA/V; gmin_all 0.2395 mA/V at tt (0.2445 before); V-I supply 0.428 mA (tt) |
+| b_free | `signoff sim design/crossed.toml free_run --corner tt --out build/b_free` | a068c75 | whole circuit, f0..f3 0.7779, 0.8856, 1.0053, 1.1424 GHz: steps 1.139, 1.135, 1.136 |
+| c_free | as b_free, `--out build/c_free` | 49fdce0 | f0..f3 0.7645, 0.8899, 1.0353, 1.2019 GHz: steps 1.164, 1.163, 1.161 |
+| b_hr, b_hrx | `signoff sim signoff/nunloop.toml vi_headroom --corner tt,ss_cold,ff_hot -j 2 --out build/b_hr`; `signoff sim design/crossings.toml vi_headroom --corner ss_cold_rnom,ff_hot_low,ss_rclo,ff_rchi,tt_rchi,tt_rclo -j 2 --samples 0 --out build/b_hrx` | a068c75 | margin 0.371 / 0.104 / 0.632 V; crossings 0.100, 0.272, 0.096, 0.643, 0.374, 0.366 V |
+| c_hr, c_hrx | as b_hr, b_hrx, `--out build/c_hr`, `build/c_hrx` | 49fdce0 | margin 0.400 / 0.120 / 0.672 V; crossings 0.121, 0.300, 0.122, 0.672, 0.399, 0.402 V |
+| b_lock_ss, b_lock_tt | `signoff sim signoff/nunloop.toml lock --corner ss_cold --at fref=1.00e9 --out build/b_lock_ss` (and tt); the 30 mismatch samples these started were stopped, the nominal part ran to its end | a068c75 | ss_cold: code 3, lock_ns 186, first full-swing CLK rise of the oscillation 64.8 ns; tt: code 2, lock_ns 85.0, first rise 45.7 ns, 5.70 mW |
+| c_lock_ss, c_lock_tt, c_lock_ff | as b_lock, with `--samples 0`, `--out build/c_lock_ss` (tt, ff_hot likewise) | 49fdce0 | ss_cold: code 3, lock_ns 110, first rise 45.8 ns, 5.15 mW; tt: code 2, lock_ns 86.0, first rise 35.1 ns, 5.79 mW; ff_hot: code 0, lock_ns 74.0, 6.57 mW |
+| su_b_ss, su_b_tt, b_ff | scratch, the lock decks of b_lock_ss, b_lock_tt and c_lock_ff with the a068c75 V-I | a068c75 V-I | ss_cold: bias (the V-I's bias diode current) within 5 % from 35.2 ns, ND at 95 % at 56.8 ns, ICTL within 5 % at 64.6 ns; tt: bias 51.1 ns (it overshoots 25 % first), ND 42.6, ICTL 51.5 ns; ff_hot: bias 51.3, ND 34.3, ICTL 52.6 ns |
+| c_ss, c_tt, c_ff | as above with the 49fdce0 V-I | 49fdce0 V-I | ss_cold: bias first at 95 % 38 ns, within 5 % from 45.2 ns, ND 44.2 ns, ICTL 48.9 ns; tt: bias 50.4, ND 34.5, ICTL 52.8 ns; ff_hot: bias 50.9, ND 29.0, ICTL 53.1 ns |
+| vsx | (listed above) | 6065453, same netlists as a068c75 | supply sensitivity 0.165 / 0.241 / 0.161 |
+| c_vsup | `signoff sim signoff/nunloop.toml vco_supply --corner tt,ss_cold,ff_hot -j 2 --out build/c_vsup` | 49fdce0 | 0.0863 / 0.1512 / 0.0934 (codes 2, 3, 0) |
+| b_match30, b_match100 | `signoff sim signoff/nunloop.toml vi_match --corner tt --samples 30 -j 1 --out build/b_match30` (and 100) in an export of a068c75 (git archive) with the same GDS | a068c75 | ICTL sigma/mean 3.78 % (30), 3.77 % (100), from each sample's `ictl_ua` |
+| c_match30, c_match100 | as b_match, `-j 2`, in the worktree | 49fdce0 | 3.26 % (30, mean 326.7 uA), 3.12 % (100) |
+| visup | scratch: the vi_match deck with four V-I, one per code, each into its own ring, ideal 50 uA bias, op at 1.62, 1.80, 1.98 V (and -40, 85 C at tt) | both | V-I alone, code 1, (dI/I)/(dV/V) low / high half: before 0.112 / 0.112 (tt), 0.145 / 0.125 (ss_cold), 0.119 / 0.124 (ff_hot); after 0.009 / -0.002, 0.052 / 0.013, 0.006 / 0.002; code 1 at tt over -40, 27, 85 C: 316.3, 328.2, 334.7 uA before, 317.4, 329.4, 334.6 after |
+| h1-h6, vA, vB | scratch lock decks of b_lock_ss with the helper's trial netlists (doc/failures.md) | working tree | ICTL within 5 % at 65.5 (h1, h2: no change), 52.5 (h5), 51.0 (h6), 51.5 (vA), 51.9 ns (vB) at ss_cold |
+| a2_match100, m_norc | vi_match, tt, 100 samples: the working tree with RS and MPS 141.2 um, and a scratch copy without RS and with MPS 128.8 um, the devices in the same order | before the VBP branch was doubled | 4.06 % against 3.79 %; paired samples differ by 0.97 uA sigma, correlation 0.999 |
+| pytest | `build/venv/bin/python -m pytest -q tests` | the last commit of the branch | 89 passed |
