@@ -185,6 +185,14 @@ schematic in ngspice at the corner named.
   grew against the diode's (237 against 220 uA for the same 150 uA), and each sample's error with it (the
   paired samples differ by 0.97 uA sigma, correlation 0.999). Fix: the VBP branch at twice the current and
   width (MBP, MKP, MCP, MPB): 3.12 % (100 samples), 3.26 % (30 samples; 3.78 % before).
+- **The doubled VBP branch made the supply step worse.** supply_step went from 18.11 to 20.86 deg (tt)
+  and from 30.02 to 33.66 deg (ss_cold) (b_sstep, c_sstep); with the four VBP-branch devices back at the
+  first cut's sizes and everything else kept it is 18.20 and 29.78 deg (d_sstep), so the rest of the
+  rework leaves the step where it was. Likely cause, not yet shown by a run: the doubled MKP and MCP put
+  twice the VSS-side capacitance (MKP's drain junction and its overlap to NK) on VBP against XCBP's
+  200 fF to VDD, so a supply edge moves the fold source's Vsg more. State: open; the next try is XCBP
+  raised in the same ratio, with the start-up rerun, since the matching gain (3.8 to 3.1 %) needs the
+  wider branch.
 
 ## Whole loop
 

@@ -133,4 +133,7 @@ bias current, ND, ICTL (the output legs' drain current) and VBP saved.
 | visup | scratch: the vi_match deck with four V-I, one per code, each into its own ring, ideal 50 uA bias, op at 1.62, 1.80, 1.98 V (and -40, 85 C at tt) | both | V-I alone, code 1, (dI/I)/(dV/V) low / high half: before 0.112 / 0.112 (tt), 0.145 / 0.125 (ss_cold), 0.119 / 0.124 (ff_hot); after 0.009 / -0.002, 0.052 / 0.013, 0.006 / 0.002; code 1 at tt over -40, 27, 85 C: 316.3, 328.2, 334.7 uA before, 317.4, 329.4, 334.6 after |
 | h1-h6, vA, vB | scratch lock decks of b_lock_ss with the helper's trial netlists (doc/failures.md) | working tree | ICTL within 5 % at 65.5 (h1, h2: no change), 52.5 (h5), 51.0 (h6), 51.5 (vA), 51.9 ns (vB) at ss_cold |
 | a2_match100, m_norc | vi_match, tt, 100 samples: the working tree with RS and MPS 141.2 um, and a scratch copy without RS and with MPS 128.8 um, the devices in the same order | before the VBP branch was doubled | 4.06 % against 3.79 %; paired samples differ by 0.97 uA sigma, correlation 0.999 |
+| b_sstep | `signoff sim signoff/nunloop.toml supply_step --corner tt,ss_cold -j 2 --out build/b_sstep` in the a068c75 export | a068c75 | step 18.11 / 30.02 deg, ripple 11.94 / 24.30 deg (tt / ss_cold) |
+| c_sstep | as b_sstep, `--out build/c_sstep`, in the worktree | 4113ec9 | step 20.86 / 33.66 deg, ripple 12.44 / 23.06 deg |
+| d_sstep | as c_sstep, in a scratch copy of 4113ec9 with the VBP branch back at the first cut's sizes (MKP, MBP, MCP, MPB) | scratch | step 18.20 / 29.78 deg, ripple 12.36 / 22.91 deg |
 | pytest | `build/venv/bin/python -m pytest -q tests` | the last commit of the branch | 89 passed |
