@@ -190,9 +190,9 @@ schematic in ngspice at the corner named.
   first cut's sizes and everything else kept it is 18.20 and 29.78 deg (d_sstep), so the rest of the
   rework leaves the step where it was. Likely cause, not yet shown by a run: the doubled MKP and MCP put
   twice the VSS-side capacitance (MKP's drain junction and its overlap to NK) on VBP against XCBP's
-  200 fF to VDD, so a supply edge moves the fold source's Vsg more. State: open; the next try is XCBP
-  raised in the same ratio, with the start-up rerun, since the matching gain (3.8 to 3.1 %) needs the
-  wider branch.
+  200 fF to VDD, so a supply edge moves the fold source's Vsg more. XCBP raised to about 390 fF in a
+  scratch copy took back part of it: 19.29 and 31.28 deg (e_sstep), not taken into ip/ since the start-up
+  was not rerun with it. State: open; the matching gain (3.8 to 3.1 %) needs the wider branch.
 
 ## Whole loop
 

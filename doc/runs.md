@@ -136,4 +136,5 @@ bias current, ND, ICTL (the output legs' drain current) and VBP saved.
 | b_sstep | `signoff sim signoff/nunloop.toml supply_step --corner tt,ss_cold -j 2 --out build/b_sstep` in the a068c75 export | a068c75 | step 18.11 / 30.02 deg, ripple 11.94 / 24.30 deg (tt / ss_cold) |
 | c_sstep | as b_sstep, `--out build/c_sstep`, in the worktree | 4113ec9 | step 20.86 / 33.66 deg, ripple 12.44 / 23.06 deg |
 | d_sstep | as c_sstep, in a scratch copy of 4113ec9 with the VBP branch back at the first cut's sizes (MKP, MBP, MCP, MPB) | scratch | step 18.20 / 29.78 deg, ripple 12.36 / 22.91 deg |
+| e_sstep | as c_sstep, in a scratch copy of 4113ec9 with XCBP 14 x 14 um (about 390 fF) instead of 10 x 10 | scratch, not taken into ip/ | step 19.29 / 31.28 deg, ripple 12.30 / 22.88 deg; start-up and lock not rerun |
 | pytest | `build/venv/bin/python -m pytest -q tests` | the last commit of the branch | 89 passed |
