@@ -24,11 +24,20 @@ demo: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each with all the jobs, so that one's last long runs (supply_step,
+# the mismatch locks) share the machine with the other's instead of leaving cores idle: about 185 CPU
+# minutes in all. Each run's output goes to build/signoff-NAME.log and is printed whole, in order.
 signoff: venv layout
-	@for config in signoff/*.toml; do \
+	@pids=""; names=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config -j $(JOBS) || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(JOBS) > build/signoff-$$name.log 2>&1 & \
+	  pids="$$pids $$!"; names="$$names $$name"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for name in $$names; do cat build/signoff-$$name.log; echo; done; \
+	exit $$status
 
 test: pytest signoff
 

@@ -50,7 +50,7 @@ First review
      - settle_ns is taken after VDD reaches 90 %, against a final value 500 ns after the ramp that must match
        the operating point, from all nodes at 0 V, worst of 20 ns and 10 us ramps. The start-up leg is off
        once running.
-     - Fixed. bias_startup 21.7 to 33.3 ns, worst ss_cold (run2); the fault startup_leg_cut, which cuts the
+     - Fixed. bias_startup 21.7 to 33.3 ns, worst ss_cold (run2), now 12.0 to 34.0 ns and 13.7 to 33.2 ns at six crossings (full_nunloop, full_crossed); the fault startup_leg_cut, which cuts the
        start-up leg, is caught by bias_startup (run2, faults).
    * - R6
      - A model of gain and offset alone cannot track lock time.
@@ -127,23 +127,27 @@ Third review
      - A code cannot absorb the drift that its step allows; additive band legs give no geometric steps.
      - high
      - Band pins as cascaded ratios (BAND0 adds an output leg of g - 1, BAND1 drops a diode leg of g^2 - 1,
-       g = 1.175 in current); V-I fold reference cascoded so its ratio holds over temperature.
-     - Partly. Codes step 1.135-1.14 in frequency (free_run, tt, schematic); one code's window is 8-9 %
-       peak to peak in the hot range and 10-15 % in the cold range (bands_run1, extracted ring), so the
-       population's worst error is 12.58 %: band_fit in signoff/pending. No third range was added.
+       g = 1.205 in current); V-I fold reference cascoded so its ratio holds over temperature; the V-I's
+       supply share taken out by RS.
+     - Partly. Codes step 1.161-1.164 in frequency (c_free, tt); one code's window is 5.9-7.1 % peak to
+       peak in the hot range and 7.7-13.9 % in the cold range (bands_run2, extracted ring); band_fit is met
+       at the sign-off corners (9.76 %, full_nunloop) and the population's worst is 11.65 % (tt with R and
+       C low). A third range was judged on the population and not added: the cold window is set at -40 C
+       itself (doc/failures.md).
    * - T2
      - The crossed-corner rows never run a part where it fails.
      - high
      - signoff/crossed.toml: band_fit_crossed at -40, 20, 30 and 85 C and both supplies; each crossed corner
        sits at its worst edge for lock_crossed; the table keeps a 2 % guard and names its netlists.
-     - lock_crossed 70-162 ns (lkc); band_fit_crossed 11.67 % at tt with R and C low, -40 C, 1.62 V (bfc),
-       in signoff/pending.
+     - lock_crossed 81-189 ns; band_fit_crossed 11.65 % at tt with R and C low, -40 C, 1.62 V, in
+       signoff/pending (full_crossed). The blocks' crossings are rows too (bias_startup_crossings,
+       vi_headroom_crossings), met.
    * - T3
      - The frequency-matching budget does not close.
      - medium
      - Vgs/R bias core (IVI 0.41 % sigma); f_free_mismatch is the spread of f_test.
-     - Open. f_test sigma/mean 0.031 over 30 samples at tt (lkn); the V-I alone gives 3.5 % and the ring
-       1.3 % (vi_match30, ring_match30); in signoff/pending.
+     - Open. f_test sigma/mean 0.0234 over 30 samples at tt (full_nunloop); the V-I alone gives 3.1-3.3 %
+       and the ring 1.3 % (c_match30, c_match100, ring_match30); in signoff/pending.
    * - T4
      - A large resistor drop and a flat current need different cores.
      - medium
@@ -154,12 +158,13 @@ Third review
      - The CI time budget is undercounted.
      - medium
      - Lock runs shortened to 260 ns, later 245 ns; every command bench prints its ngspice CPU seconds (cpu_s).
-     - Measured: the extracted lock run costs about 0.39 CPU s per simulated ns (lkn); .ci/run prints its
-       total time.
+     - Measured: the extracted lock run costs about 0.39 CPU s per simulated ns (lkn); the two
+       configurations take about 185 CPU min (full_crossed, full_nunloop), so `make signoff` runs them side
+       by side; .ci/run prints its total time (doc/runs.md).
    * - T6
      - A fast supply step moves the locked phase three times more than the static sensitivity predicts.
      - high
      - Every PMOS gate node that sets a current held to VDD by a MIM (ring ICTL and G2, V-I VBP and VBC, bias
        PG); supply_step bench and project row.
-     - Open. 18.1 deg at tt, 30.0 deg at ss_cold for a 50 mV step (ss5); three attempts in doc/failures.md;
-       supply_step in signoff/pending.
+     - Open. 20.85 deg at tt, 33.66 at ss_cold, 17.79 at ff_hot for a 50 mV step (full_nunloop), with the
+       static sensitivity down to 0.09-0.15; attempts in doc/failures.md; supply_step in signoff/pending.

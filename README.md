@@ -26,18 +26,20 @@ listed in doc/runs.md. Corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, R and
 
 | row | limit | figure | state |
 |---|---|---|---|
-| lock_typical | at most 200 ns | 85-88 ns at 0.97, 1.00, 1.03 GHz (lkn, extracted ring) | met |
-| lock_time | at most 200 ns | ff_hot 74-89 ns; ss_cold 121 and 186 ns, no lock at 1.03 GHz (lkn, extracted ring) | missed, pending |
-| band_fit | at most 10 % | population worst 12.58 % (bands_run1, extracted ring) | missed, pending |
-| supply_sensitivity | at most 0.3 | 0.165 tt, 0.241 ss_cold, 0.161 ff_hot (vsx, extracted ring) | met |
-| power | at most 7 mW | 5.70 mW at tt, 1.00 GHz (lkn, extracted ring) | met |
-| bias_startup | at most 50 ns | 30.9, 16.3, 31.8 ns (bias_fin, schematic) | met |
+| lock_typical | at most 200 ns | 88.4-92.8 ns at 0.97, 1.00, 1.03 GHz (full_nunloop, extracted ring) | met |
+| lock_time | at most 200 ns | tt 88.4-92.8 ns, ss_cold 107.2-133.0 ns, ff_hot 72.0-84.5 ns (full_nunloop, extracted ring) | met |
+| band_fit | at most 10 % | 3.40-9.76 %, worst ff_hot at -40 C, 1.98 V (full_nunloop, extracted ring) | met |
+| supply_sensitivity | at most 0.3 | 0.086 tt, 0.151 ss_cold, 0.093 ff_hot (full_nunloop, extracted ring) | met |
+| power | at most 7 mW | 5.78 mW at tt, 1.00 GHz (full_nunloop, extracted ring) | met |
+| bias_startup | at most 50 ns | 16.3, 34.0, 12.0 ns (full_nunloop, schematic) | met |
+| vi_headroom (project) | at least 0.1 V | 0.400, 0.120, 0.672 V (full_nunloop, schematic) | met |
 | ring_free (csa_ring.toml) | sens at most 0.1 | 0.064-0.075 (signoff run of csa_ring.toml at c8e2f64, extracted; the drawing is unchanged since, and ci_clean passed the row again); DRC clean, LVS matched | met |
-| lock_crossed (project) | at most 200 ns | 70-162 ns (lkc, extracted ring) | met |
-| band_fit_crossed (project) | at most 10 % | 11.67 % at tt, R and C low, -40 C, 1.62 V (bfc) | missed, pending |
-| lock_mismatch (project) | at most 200 ns | 79-99 ns over 30 samples at tt (lkn, extracted ring) | met |
-| f_free_mismatch (project) | sigma/mean at most 0.008 | 0.031 (lkn, extracted ring) | missed, pending |
-| supply_step (project) | at most 10 deg | 18.1 tt, 30.0 ss_cold (ss5, extracted ring) | missed, pending |
+| lock_crossed (project) | at most 200 ns | 81.0-189.0 ns, worst tt with R and C low at 1.00 GHz (full_crossed, extracted ring) | met |
+| band_fit_crossed (project) | at most 10 % | 11.65 % at tt, R and C low, -40 C, 1.62 V; 31 of 32 points within 10 % (full_crossed, extracted ring) | missed, pending |
+| bias_startup_crossings, vi_headroom_crossings (project) | 50 ns; 0.1 V | 13.7-33.2 ns at six crossings; 0.121, 0.122 V at ss, -40 C, 1.62 V (full_crossed, schematic) | met |
+| lock_mismatch (project) | at most 200 ns | 75.8-99.1 ns over 30 samples at tt, 1.03 GHz (full_nunloop, extracted ring); the row now samples at 0.97 GHz | met |
+| f_free_mismatch (project) | sigma/mean at most 0.008 | 0.0234 (full_nunloop, extracted ring) | missed, pending |
+| supply_step (project) | at most 10 deg | 20.85 tt, 33.66 ss_cold, 17.79 ff_hot (full_nunloop, extracted ring) | missed, pending |
 | loop_stability, model_agreement | | no loop bench or model yet | pending |
 
 `signoff run` ends SIGNOFF OPEN: every row not met and every part not built is in signoff/pending.

@@ -239,6 +239,15 @@ schematic in ngspice at the corner named.
   supply at a time: bias 0.30, V-I 0.27, ring with the V-I output 0.25, detector common mode -0.07. Fix:
   the bias, V-I and ring changes above: 0.22 at tt, 0.26 at ss_cold, 0.24 at ff_hot.
 
+- **ss_cold did not lock at 1.03 GHz on the extracted ring (lkn).** f_test 0.730 GHz gave code 3, which ran
+  free at 0.88 GHz at -40 C and 1.62 V: 14.5 % under the reference, beyond the loop's pull-in (the
+  control's mean stayed near zero through 260 ns), and the ring started late (first full-swing CLK edge at
+  65 ns against 46 ns at tt: the V-I's VBP waited about 20 ns behind the bias). At 1.00 GHz it locked in
+  186 ns. Fix, in two parts: the band step raised to 1.16 in frequency (a scratch copy of the lkn deck with
+  the two band legs widened to g = 1.20 locked at 1.00 and 1.03 GHz in 109 and 142 ns), then the vi_conv
+  rework with that step and a start-up pull-down on VBP and ICTL (first CLK edge at 45.8 ns, lock 110 ns at
+  1.00 GHz, c_lock_ss). The figures at every corner are in doc/runs.md (full_nunloop).
+
 ## Cases of the plan's second review
 
 - **Passives crossed against transistors do not lock.** The sign-off corners move R and C with the
@@ -264,7 +273,9 @@ schematic in ngspice at the corner named.
   mirror's two units and the V-I and ring then take over. None comes near the row's 0.8 %. State: open
   (f_free_mismatch in signoff/pending). A per-part frequency trim at production test, the fix of the
   process-key case, would take up this spread too; without it the bias core needs another kind of
-  reference.
+  reference. Later figures: the Vgs/R core (IVI 0.41-0.47 % sigma) brought the whole to 0.0314 (lkn), and
+  the V-I's doubled VBP reference branch (ICTL sigma/mean 3.8 to 3.1-3.3 %, c_match30, c_match100) to 0.0234
+  (full_nunloop, extracted ring). The V-I's fold and output mirrors carry most of what is left.
 - **Ring slowdown after layout pushes ss_cold past the top band.** With 20 fF more on each ring node the
   ring ran 11.7 % slower (tt, code for 1.00 GHz: 0.829 GHz; ss_cold top code 1.048 GHz, still above
   1.03 GHz); with 45 fF more it ran 23 % slower and ss_cold's top code gave 0.915 GHz, 11.2 % under
@@ -307,6 +318,14 @@ schematic in ngspice at the corner named.
   (3) A larger step. Scaling codes 0, 2, 3 of the same population to frequency steps of 1.15, 1.16 and
   1.17 (from 1.14) gives 11.0, 10.6 and 11.3 %: the ends improve and the thresholds worsen, best near
   1.16. Halving the supply's share of the windows as well (the V-I's output conductance) would give 9.8 %.
+  Taken into ip/vi_conv.spice (the vi_conv rework: step 1.161-1.164, supply sensitivity 0.086 / 0.151 /
+  0.093) and the table redrawn (bands_run2, extracted ring): the population's worst error is 11.65 %
+  (tt with R and C low, cold range, 1.00 GHz, code 0, at its threshold), the sign-off parts 7.36 % (ss_cold),
+  7.49 % (tt) and 9.76 % (ff_hot), every other part 6.1 to 9.8 %. The windows shrank in the hot range
+  (5.9 to 7.1 % peak to peak, from 8.0 to 8.7 %) but not enough in the cold range (7.7 to 13.9 %): at
+  -40 C the parts still part by process and passives, so a part at a cold threshold errs by 10.9 to
+  12.8 %. State: band_fit_crossed open with 11.65 %; the next step is the ring's own temperature
+  coefficient, which differs in sign between ff and tt at a fixed current.
 - **Three crossed parts did not lock, now they do.** The process-keyed table gave tt_rchi, ss_rclo and
   ff_rchi a code 17-18 % off at 1.00 GHz (band_process_key). Fix: the production count and the f_test
   table; with them all four crossed parts lock at 1.00 GHz in 82 to 118 ns (crossed2, schematic).
@@ -351,3 +370,8 @@ off with signoff/csa_ring.toml.
   reference cascoded: 22.3 deg at tt, 29.3 at ss_cold; (3) the Vgs/R bias core with a 2.5 pF PG MIM:
   18.1 deg at tt, 30.0 at ss_cold (ss5, extracted ring). Open: the static sensitivity must come near 0.1 and
   the V-I fold node's coupling be cancelled.
+  After the V-I rework the static sensitivity is 0.086 / 0.151 / 0.093 (full_nunloop), yet the step gives
+  20.85 deg (tt), 33.66 (ss_cold), 17.79 (ff_hot): the static share was not the large one. The rework's
+  doubled VBP branch adds about 3 deg (vi_conv section: d_sstep without it, 18.2 / 29.8 deg), and a VBP
+  cap of about 390 fF (scratch) gave 19.3 / 31.3 deg. State: open (supply_step in signoff/pending); the
+  fast path is the fold node's and the bias outputs' drain capacitance to the supply.

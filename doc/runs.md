@@ -169,3 +169,23 @@ bias current, ND, ICTL (the output legs' drain current) and VBP saved.
 | d_sstep | as c_sstep, in a scratch copy of 4113ec9 with the VBP branch back at the first cut's sizes (MKP, MBP, MCP, MPB) | scratch | step 18.20 / 29.78 deg, ripple 12.36 / 22.91 deg |
 | e_sstep | as c_sstep, in a scratch copy of 4113ec9 with XCBP 14 x 14 um (about 390 fF) instead of 10 x 10 | scratch, not taken into ip/ | step 19.29 / 31.28 deg, ripple 12.30 / 22.88 deg; start-up and lock not rerun |
 | pytest | `build/venv/bin/python -m pytest -q tests` | the last commit of the branch | 89 passed |
+
+## Integration of the 1.16 band step, the V-I rework and the bias start-up rework
+
+All on the extracted ring (csa_ring from layout/csa_ring.tcl, capacitance only) with every other block on its
+schematic. Commit 3a2d942 holds the circuit and the table of these runs (its sources equal those of the
+commits after it up to the CI run, whose changes are the crossing rows' corner lists, the Makefile and
+documents).
+
+| run | command | at | what it gave |
+|---|---|---|---|
+| g120 | scratch: the lkn lock decks of ss_cold at 1.00 and 1.03 GHz with the BAND0 output leg at 8.48 um and the BAND1 diode leg at 7.04 um (g = 1.20 in current), run with `ngspice -b` and measured by nunloop.bench.measure_lock | a068c75 plus the two widths | lock 109.0 ns (1.00 GHz) and 141.8 ns (1.03 GHz), against 186 ns and no lock |
+| lk_bias | `signoff sim signoff/nunloop.toml lock --corner ss_cold --at fref=1.00e9 --samples 0 -j 1 --out build/lk_bias` | 800241d (the bias start-up rework, old V-I) | lock 183 ns: the new start-up does not delay the loop |
+| xblk, xblk2 | `signoff sim signoff/crossed.toml startup vi_headroom --corner ss_cold_rnom,ff_hot_low,ss_rclo_cold,ff_rchi_hot,tt_rchi_nom,tt_rclo_nom --samples 0 -j 3` | 800241d; dcd01b9 | bias_startup 13.7-33.2 ns at the six crossings; vi_headroom 0.096 V at ss_rclo_cold before the V-I rework (xblk), 0.121-0.672 V after (xblk2); vi_headroom took 1-3 min a run, startup a few seconds |
+| bands_run2 | `make bands BAND_JOBS=6` | dcd01b9 (its output is 3a2d942) | design/bands.csv; windows 7.7-13.9 % (cold) and 5.9-7.1 % (hot) peak to peak; worst part 11.65 % (tt_rclo), sign-off parts 7.36 (ss_cold), 7.49 (tt), 9.76 % (ff_hot); 116.0 CPU min, 20.8 min wall on 6 jobs |
+| full_crossed | `signoff run signoff/crossed.toml -j 8 --out build/full_crossed` | 3a2d942 | SIGNOFF OPEN; band_fit_crossed 3.34-11.65 % (worst tt_rclo, -40 C, 1.62 V); lock_crossed 81.0-189.0 ns (worst tt_rclo at 1.00 GHz); bias_startup_crossings 13.7-33.2 ns; vi_headroom_crossings 0.121 and 0.122 V; 454 s wall, 50 CPU min |
+| full_nunloop | `signoff run signoff/nunloop.toml -j 8 --out build/full_nunloop` | 3a2d942 | lock_typical 88.4-92.8 ns; lock_time 72.0-133.0 ns (ss_cold 107.2 / 115.0 / 133.0 at 0.97 / 1.00 / 1.03 GHz, ff_hot 72.0-84.5); band_fit 3.40-9.76 % (worst ff_hot, -40 C, 1.98 V); supply_sensitivity 0.0863 / 0.1512 / 0.0934; power 5.78 mW; bias_startup 16.3 / 34.0 / 12.0 ns; vi_headroom 0.400 / 0.120 / 0.672 V; duty 50.2-52.6 %; lock_mismatch 75.8-99.1 ns (30 samples, tt, 1.03 GHz, the reference the row then named; the row now names 0.97 GHz, which this run found slowest at tt); f_free_mismatch 0.0234; supply_step 20.85 / 33.66 / 17.79 deg; pd_offset -1.38 / +2.57 deg (3 sigma); the fault caught; 1317 s wall for the rows; ngspice CPU: lock 92 min (39 runs), band_fit 11, f_free 12, supply_step 15, vco_supply 3 |
+
+CPU of the two configurations together is about 185 min; run one after the other they took 29.5 min of wall
+on 8 jobs, with the last runs of each (supply_step, the mismatch locks) leaving cores idle. `make signoff`
+therefore runs the configurations side by side.
