@@ -59,9 +59,13 @@ def _control(tstop_ns, step_ps, wave):
 # The lock limit (200 ns) plus the measurement's 40 final cycles at 0.97 GHz (41.2 ns) and a margin: a part
 # that locks at 200 ns still shows 43 cycles after it, and one that locks later gives no lock time.
 LOCK_STOP_NS = 245.0
+# The lock runs' largest time step. 10 ps against 5 ps (the lock decks of tt at 1.00 GHz and ss_cold at
+# 1.03 GHz, run both ways in ngspice) gave the same lock time, a final phase within 0.15 deg and the power
+# and duty within 0.02 %, for 58 % of the CPU time.
+LOCK_STEP_PS = 10.0
 
 
-def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=LOCK_STOP_NS, step_ps=5.0,
+def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=LOCK_STOP_NS, step_ps=LOCK_STEP_PS,
               wave="wave.txt"):
     """Power-up from 0 V over RAMP_NS with the reference running from t = 0."""
     period_ps = 1e12 / fref_hz

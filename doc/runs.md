@@ -189,3 +189,9 @@ documents).
 CPU of the two configurations together is about 185 min; run one after the other they took 29.5 min of wall
 on 8 jobs, with the last runs of each (supply_step, the mismatch locks) leaving cores idle. `make signoff`
 therefore runs the configurations side by side.
+
+| run | command | at | what it gave |
+|---|---|---|---|
+| ci_clean2 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 98e752e | exit 0 in 1938 s on 8 cores, over the 25-minute budget; crossed SIGNOFF OPEN (band_fit_crossed 11.65 %), csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN with every failing row in signoff/pending; lock_mismatch 80.4-110.3 ns at 0.97 GHz (30 samples); ngspice CPU: nunloop lock 102 min, band_fit 13, f_free 12, supply_step 15, vco_supply 4; crossed band_fit 28, lock 31 |
+| st | scratch: the full_nunloop lock decks of tt at 1.00 GHz and ss_cold at 1.03 GHz with `tran 10p` against `tran 5p`, run with `ngspice -b` outside signoff and measured by nunloop.bench.measure_lock | 98e752e | lock 99.03 and 116.53 ns both ways, final phase 90.60 / 90.44 and 84.33 / 84.21 deg, power and duty within 0.02 %; 52.8 / 92.3 and 53.7 / 93.0 CPU s (outside signoff the lock times differ from signoff's own runs, 90.0 and 133 ns, since its ngspice start-up file is not read) |
+| step10 | `signoff sim signoff/nunloop.toml lock --corner tt,ss_cold --at fref=1.03e9 --samples 0 -j 2 --out build/step10` | 10 ps lock step | lock 88.38 ns (tt) and 133 ns (ss_cold), as full_nunloop; 83.8 and 81.9 CPU s (count included) against 145-158 |
