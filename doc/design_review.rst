@@ -160,7 +160,8 @@ Third review
      - Lock runs shortened to 260 ns, later 245 ns; every command bench prints its ngspice CPU seconds (cpu_s).
      - Measured: the extracted lock run costs about 0.39 CPU s per simulated ns (lkn); the two
        configurations take about 185 CPU min (full_crossed, full_nunloop), so `make signoff` runs them side
-       by side; .ci/run prints its total time (doc/runs.md).
+       by side; .ci/run prints its total time (doc/runs.md). With the lock decks at a 10 ps largest step (the
+       same lock times, run st) the clean-clone CI took 1373 s on 8 cores (ci_clean3), within the 25 minutes.
    * - T6
      - A fast supply step moves the locked phase three times more than the static sensitivity predicts.
      - high

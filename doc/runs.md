@@ -195,3 +195,4 @@ therefore runs the configurations side by side.
 | ci_clean2 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 98e752e | exit 0 in 1938 s on 8 cores, over the 25-minute budget; crossed SIGNOFF OPEN (band_fit_crossed 11.65 %), csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN with every failing row in signoff/pending; lock_mismatch 80.4-110.3 ns at 0.97 GHz (30 samples); ngspice CPU: nunloop lock 102 min, band_fit 13, f_free 12, supply_step 15, vco_supply 4; crossed band_fit 28, lock 31 |
 | st | scratch: the full_nunloop lock decks of tt at 1.00 GHz and ss_cold at 1.03 GHz with `tran 10p` against `tran 5p`, run with `ngspice -b` outside signoff and measured by nunloop.bench.measure_lock | 98e752e | lock 99.03 and 116.53 ns both ways, final phase 90.60 / 90.44 and 84.33 / 84.21 deg, power and duty within 0.02 %; 52.8 / 92.3 and 53.7 / 93.0 CPU s (outside signoff the lock times differ from signoff's own runs, 90.0 and 133 ns, since its ngspice start-up file is not read) |
 | step10 | `signoff sim signoff/nunloop.toml lock --corner tt,ss_cold --at fref=1.03e9 --samples 0 -j 2 --out build/step10` | 10 ps lock step | lock 88.38 ns (tt) and 133 ns (ss_cold), as full_nunloop; 83.8 and 81.9 CPU s (count included) against 145-158 |
+| ci_clean3 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | adc3d9a | exit 0 in 1373 s on 8 cores, within the 25-minute budget; crossed SIGNOFF OPEN (band_fit_crossed 11.65 %), csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN with every failing row in signoff/pending; with the 10 ps lock step: lock_time 72.0-133.0 ns, lock_mismatch 80.4-110.3 ns, lock_crossed 82.0-190.0 ns, supply_step 17.8 / 20.9 / 33.6 deg, the other figures as full_nunloop and full_crossed; ngspice CPU: nunloop lock 58 min, crossed lock 20 min, supply_step 10 min |
