@@ -37,7 +37,7 @@ listed in doc/runs.md. Corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, R and
 | lock_crossed (project) | at most 200 ns | 81.0-189.0 ns, worst tt with R and C low at 1.00 GHz (full_crossed, extracted ring) | met |
 | band_fit_crossed (project) | at most 10 % | 11.65 % at tt, R and C low, -40 C, 1.62 V; 31 of 32 points within 10 % (full_crossed, extracted ring) | missed, pending |
 | bias_startup_crossings, vi_headroom_crossings (project) | 50 ns; 0.1 V | 13.7-33.2 ns at six crossings; 0.121, 0.122 V at ss, -40 C, 1.62 V (full_crossed, schematic) | met |
-| lock_mismatch (project) | at most 200 ns | 75.8-99.1 ns over 30 samples at tt, 1.03 GHz (full_nunloop, extracted ring); the row now samples at 0.97 GHz | met |
+| lock_mismatch (project) | at most 200 ns | 80.4-110.3 ns over 30 samples at tt, 0.97 GHz (ci_clean3, extracted ring) | met |
 | f_free_mismatch (project) | sigma/mean at most 0.008 | 0.0234 (full_nunloop, extracted ring) | missed, pending |
 | supply_step (project) | at most 10 deg | 20.85 tt, 33.66 ss_cold, 17.79 ff_hot (full_nunloop, extracted ring) | missed, pending |
 | loop_stability, model_agreement | | no loop bench or model yet | pending |
