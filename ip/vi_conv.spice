@@ -27,7 +27,7 @@ XRD SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.45
 * The fold source's mismatch is most of ICTL's: this branch's sink and PMOS diode set it, so they are
 * drawn at twice the current and width of the first cut (sigma/mean of ICTL 3.8 to 3.1 %, 100 samples)
 * MPB's own cascode (gate VBC, as the fold's) puts its drain where the fold source's sits, about 0.45 V
-* below VDD, so the 7x copy holds its ratio over temperature and supply
+* below VDD, so the 3.53x copy holds its ratio over temperature and supply
 XMKP VBP NK KBP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ cascode, MBP Vds about 0.25 V
 XMBP KBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 XMCP VBP VBC YB YB sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ fold cascode's density

@@ -173,9 +173,10 @@ bias current, ND, ICTL (the output legs' drain current) and VBP saved.
 ## Integration of the 1.16 band step, the V-I rework and the bias start-up rework
 
 All on the extracted ring (csa_ring from layout/csa_ring.tcl, capacitance only) with every other block on its
-schematic. Commit 3a2d942 holds the circuit and the table of these runs (its sources equal those of the
-commits after it up to the CI run, whose changes are the crossing rows' corner lists, the Makefile and
-documents).
+schematic. Commit 3a2d942 holds the circuit and the table of the runs up to full_nunloop. Later commits change the
+crossing rows' corner lists, the Makefile, lock_mismatch's reference (0.97 GHz from 98e752e), the lock
+decks' largest step (10 ps from adc3d9a), a comment of ip/vi_conv.spice and documents; the circuit is
+the same.
 
 | run | command | at | what it gave |
 |---|---|---|---|
@@ -196,3 +197,4 @@ therefore runs the configurations side by side.
 | st | scratch: the full_nunloop lock decks of tt at 1.00 GHz and ss_cold at 1.03 GHz with `tran 10p` against `tran 5p`, run with `ngspice -b` outside signoff and measured by nunloop.bench.measure_lock | 98e752e | lock 99.03 and 116.53 ns both ways, final phase 90.60 / 90.44 and 84.33 / 84.21 deg, power and duty within 0.02 %; 52.8 / 92.3 and 53.7 / 93.0 CPU s (outside signoff the lock times differ from signoff's own runs, 90.0 and 133 ns, since its ngspice start-up file is not read) |
 | step10 | `signoff sim signoff/nunloop.toml lock --corner tt,ss_cold --at fref=1.03e9 --samples 0 -j 2 --out build/step10` | 10 ps lock step | lock 88.38 ns (tt) and 133 ns (ss_cold), as full_nunloop; 83.8 and 81.9 CPU s (count included) against 145-158 |
 | ci_clean3 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | adc3d9a | exit 0 in 1373 s on 8 cores, within the 25-minute budget; crossed SIGNOFF OPEN (band_fit_crossed 11.65 %), csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN with every failing row in signoff/pending; with the 10 ps lock step: lock_time 72.0-133.0 ns, lock_mismatch 80.4-110.3 ns, lock_crossed 82.0-190.0 ns, supply_step 17.8 / 20.9 / 33.6 deg, the other figures as full_nunloop and full_crossed; ngspice CPU: nunloop lock 58 min, crossed lock 20 min, supply_step 10 min |
+| qchk | scratch: the vi_headroom decks of ci_clean3 (tt, ss_cold, ff_hot) with the V-I start-up node Q of each of the four codes saved over the whole control sweep (-0.33 to +0.41 V differential) | adc3d9a | Q at most 0.109 V (ss_cold, codes 0 and 1), 0.076 (tt), 0.074 V (ff_hot): the start-up pull-downs MQ3 and MQ5 stay off in use; ND at least 0.69 V |
