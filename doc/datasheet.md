@@ -1,0 +1,291 @@
+# nunloop datasheet
+
+nunloop is a 1.0 GHz phase-locked clock oscillator for SKY130, built from nfet_01v8 and pfet_01v8 with the
+kit's res_high_po resistors and cap_mim_m3_1 capacitors. It locks a three-stage ring of current-steering
+amplifier (CSA) inverters to a differential reference at 0.97, 1.00 or 1.03 GHz within 200 ns of power-up,
+from one 1.62-1.98 V supply over -40 to 85 C, and drives a CMOS clock into a standard-cell inverter. The loop
+is the GaAs MESFET loop of *A Study on the Design of a 20 GHz Phase-Locked Loop Using 0.8 um GaAs MESFETs*
+(ch. 3-5), carried to CMOS.
+
+Every figure below names the run that made it. The runs are listed in doc/runs.md. "Extracted" means the
+ring (csa_ring) from its layout with capacitance only and every other block on its schematic. "Schematic"
+means every block on its schematic with estimated wire loads. "Model" means the linear loop or the Python
+model built from block runs.
+
+## Block diagram and operation
+
+```
+ REFP/REFN --(MIM coupling)--> pd_gilbert --OUTP/OUTN--> loop_filter --VCP/VCN--> vi_conv --ICTL--> csa_ring
+ (100 ohm, 50 ps)                 ^ LOP/LON                                      ^ BAND0/1           | P1 P2 P3
+                                  +--------------------------- csa_buf <-----------------------------+
+                                                                 +--> CLK (CMOS) --> next-stage inverter
+ bias_gen (one reference, start-up leg) --> IPD, IVI, IBUF: detector tail, V-I tail, buffer bias
+```
+
+The Gilbert-cell detector multiplies the AC-coupled reference by the ring's own clock (LOP/LON) and gives a
+differential output whose mean is proportional to the phase difference near quadrature. The lead-lag filter
+passes it to the V-I converter, which turns the differential control voltage into ICTL, the current that the
+ring's PMOS cascode master copies into each stage. The ring's frequency follows that current. The band pins
+scale the whole of ICTL by fixed ratios, so the host picks one of four frequency ranges before the loop
+starts, and the loop then pulls in the remaining offset. The buffer turns the ring's small swing into
+complementary CMOS levels for the detector and into CLK for the next stage.
+
+| block | what it is |
+|---|---|
+| bias_gen | Vgs/R reference (the Vgs of a long NMOS across a res_high_po) with a ratioed NMOS loop and source-degenerated PMOS output units, 50 uA each on IPD, IVI and IBUF. A start-up kick pulls the PMOS gate node down until a replica unit senses current, and is off in use. |
+| pd_gilbert | two Gilbert cores on shared res_high_po loads (1.3 kohm), REF on the lower pair of one core and LO on the lower pair of the other, 150 uA tail each. One shared 0.85 kohm resistor above both loads sets the output common mode. REF enters through 0.4 pF MIM capacitors, LO through a MIM divider to the same gate swing. |
+| loop_filter | R1 of 2.7 kohm in each leg (4 kohm with the detector load), one floating R2-C-R2 branch (1 kohm, 2.5 pF, 1 kohm) and a floating 0.25 pF ripple capacitor |
+| vi_conv | source-degenerated NMOS pair (1.95 kohm) folded through a PMOS cascode into an NMOS output mirror. BAND0 adds an output leg and BAND1 drops a diode leg, so the four codes scale ICTL by 1 : g : g^2 : g^3 with g = 1.205 in current. |
+| csa_ring | wide-swing PMOS cascode master (ICTL is its drain) and three identical stages, each a PMOS cascode source into an NMOS input device and a diode-connected NMOS load. This is the drawn block (layout/csa_ring.tcl). |
+| csa_buf | each ring node MIM-coupled into a current-starved inverter self-biased through a poly resistor, then CMOS inverters. LOP/LON come from P1 and CLK from P2. |
+
+The codes step 1.161 to 1.164 in frequency (run c_free at commit 49fdce0, tt, extracted). Code 0 is the
+slowest and code 3 the fastest, so a fast part (high f_test) takes a low code.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.62-1.98 V | the only supply of the IP |
+| VSS | ground | 0 V | ground and substrate |
+| REFP, REFN | input | differential, 0.4 Vpp a pin, any common mode | reference clock. Each pin drives two on-chip 0.4 pF MIM coupling capacitors into on-chip gate bias resistors. |
+| BAND0, BAND1 | input | static CMOS | band code = 2 BAND1 + BAND0, set by the host from the band table before power-up or before a relock |
+| CLK | output | CMOS, VSS to VDD | clock to the next stage, sized for a sky130_fd_sc_hd__inv_4 input |
+
+The IP has no enable, power-down or lock-detect pin.
+
+## Operating conditions
+
+| quantity | condition |
+|---|---|
+| supply | 1.62 to 1.98 V, one rail, unregulated. The benches ramp it from 0 V in 20 ns through 1 ohm (and in 10 us for the bias start-up). |
+| temperature | -40 to 85 C |
+| reference | 0.97, 1.00 or 1.03 GHz, differential, each pin through a 100 ohm source with 50 ps edges, 0.4 Vpp a pin (0.9 V common mode in the benches), AC-coupled on chip |
+| band pins | static CMOS levels, held while the loop runs. The benches drive them from VDD or VSS through 1 kohm. |
+| CLK load | a sky130_fd_sc_hd__inv_4 whose output carries 20 fF, on its own supply |
+
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V,
+85 C, R and C low). The crossed corners put the passives against the transistors: tt_rchi (tt, 1.62 V, -40 C,
+R and C high), tt_rclo (tt, 1.62 V, -40 C, R and C low), ss_rclo (ss, 1.98 V, 85 C, R and C low) and ff_rchi
+(ff, 1.98 V, -40 C, R and C high), each at its worst edge. The block crossings are ss_cold_rnom (ss, 1.62 V,
+-40 C), ff_hot_low (ff, 1.62 V, 85 C), ss_rclo_cold (ss, 1.62 V, -40 C, R and C low), ff_rchi_hot (ff,
+1.98 V, 85 C, R and C high), tt_rchi_nom and tt_rclo_nom (tt, 1.80 V, 27 C, R and C high or low).
+
+## Results
+
+Lock time is counted from the start of the supply ramp until the phase error stays within 5 degrees of its
+final value. Every code used below is the one the host's rule gives from the part's own production count.
+Rows marked stretch are printed and gate nothing.
+
+| row | limit | figure | run, view | state |
+|---|---|---|---|---|
+| lock_typical | at most 200 ns, tt | tt: 92.8, 90.0 and 88.4 ns at 0.97, 1.00 and 1.03 GHz | full_nunloop, extracted | met |
+| lock_time | at most 200 ns, every corner | tt as lock_typical; ss_cold 107.2, 115.0 and 133.0 ns at 0.97, 1.00 and 1.03 GHz; ff_hot 72.0 to 84.5 ns (doc/runs.md gives only this range) | full_nunloop, extracted; ci_clean3 gave the same 72.0-133.0 ns with the 10 ps lock step | met |
+| band_fit | at most 10 % | 3.40 to 9.76 % over tt, ss_cold and ff_hot at -40, 25 and 85 C and 1.62 and 1.98 V, worst ff_hot at -40 C, 1.98 V (doc/runs.md gives only this range) | full_nunloop, extracted | met |
+| supply_sensitivity | at most 0.3 | tt 0.0863, ss_cold 0.1512, ff_hot 0.0934, on the 1.00 GHz code | full_nunloop, extracted | met |
+| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | -1.38 to +2.57 deg (doc/runs.md gives only these two bounds, without a split by corner) | full_nunloop, schematic | met |
+| power | at most 7 mW, tt | tt 5.78 mW, locked at 1.00 GHz | full_nunloop, extracted | met |
+| bias_startup | at most 50 ns | tt 16.3, ss_cold 34.0, ff_hot 12.0 ns, worst of the 20 ns and 10 us ramps | full_nunloop, schematic | met |
+| vi_headroom | at least 0.1 V | tt 0.400, ss_cold 0.120, ff_hot 0.672 V | full_nunloop, schematic | met |
+| ring_free | at most 0.1 | tt 0.0645, ss_cold 0.0747, ff_hot 0.0749, ring alone at 300 uA; DRC clean, LVS matched | layout1, extracted; csa_ring passed again in ci_clean3 | met |
+| lock_mismatch | at most 200 ns, 30 samples, tt, 0.97 GHz | tt 80.4 to 110.3 ns | ci_clean3, extracted | met |
+| f_free_mismatch | sigma/mean of f_test at most 0.008, 30 samples, tt | tt 0.0234 | full_nunloop, extracted | missed, pending |
+| supply_step | at most 10 deg for a 50 mV step with a 1 ns edge | tt 20.85, ss_cold 33.66, ff_hot 17.79 deg | full_nunloop, extracted | missed, pending |
+| duty_cycle (stretch) | 45 to 55 %, 1.00 GHz | 50.2 to 52.6 % (doc/runs.md gives only this range, without a split by corner) | full_nunloop, extracted | met |
+| loop_stability | phase margin at least 45 deg, worst reference | tt {{loop:pm_deg:tt}}, ss_cold {{loop:pm_deg:ss_cold}}, ff_hot {{loop:pm_deg:ff_hot}} deg | model from block runs | pending |
+| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt {{loop:fn_mhz:tt}}, ss_cold {{loop:fn_mhz:ss_cold}}, ff_hot {{loop:fn_mhz:ff_hot}} MHz | model from block runs | pending |
+| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt {{loop:zeta:tt}}, ss_cold {{loop:zeta:ss_cold}}, ff_hot {{loop:zeta:ff_hot}} | model from block runs | pending |
+| phase_noise (stretch) | at most -95 dBc/Hz at 1 MHz | tt {{loop:pn_1mhz_dbc:tt}}, ss_cold {{loop:pn_1mhz_dbc:ss_cold}}, ff_hot {{loop:pn_1mhz_dbc:ff_hot}} dBc/Hz | model estimate from .noise | pending |
+| model_agreement | model lock time within 25 % of the transistors, 1.00 GHz | tt {{model:lock_err_pct:tt}} %, ss_cold {{model:lock_err_pct:ss_cold}} % | model against the extracted lock run | pending |
+
+With the passives crossed against the transistors, and at the block crossings:
+
+| row | limit | figure | run, view | state |
+|---|---|---|---|---|
+| lock_crossed | at most 200 ns | 81.0 to 189.0 ns over the four crossed corners and three references, worst tt_rclo at 1.00 GHz (doc/runs.md gives only this range); 82.0 to 190.0 ns with the 10 ps lock step (ci_clean3) | full_crossed, extracted | met |
+| band_fit_crossed | at most 10 % | 3.34 to 11.65 %, worst tt_rclo at -40 C, 1.62 V, 1.00 GHz on code 0; 31 of 32 points within 10 % | full_crossed, extracted | missed, pending |
+| bias_startup_crossings | at most 50 ns | 13.7 to 33.2 ns at the six crossings (full_crossed); per crossing, on the same circuit: ss_cold_rnom 33.2, ff_hot_low 26.8, ss_rclo_cold 31.5, ff_rchi_hot 31.6, tt_rchi_nom 13.7, tt_rclo_nom 21.1 ns (su_cross2) | full_crossed and su_cross2, schematic | met |
+| vi_headroom_crossings | at least 0.1 V | ss_cold_rnom 0.121 V, ss_rclo_cold 0.122 V | full_crossed, schematic | met |
+
+Three rows are missed and stand in signoff/pending with their best figures.
+
+- **band_fit_crossed, 11.65 %.** At -40 C the parts still separate by process and passives, so a part that
+  sits at a cold-range threshold errs by 10.9 to 12.8 % (bands_run2, extracted). A third temperature range, a common temperature
+  slope and the larger 1.16 band step with the V-I's supply compensation were tried. The step is in the
+  design, and it brought the population's worst part from 12.58 % (bands_run1) to 11.65 % (bands_run2). The next step is the ring's own temperature
+  coefficient, which differs in sign between ff and tt at a fixed current.
+- **f_free_mismatch, 0.0234.** The V-I's own ICTL spread is 3.1 to 3.3 % (c_match30, c_match100) and the
+  ring's 1.3 % (ring_match30) against shares of 0.4 % each. The V-I's fold and output mirrors carry most of
+  what is left. Every part is counted, so this spread moves the code that the host picks, and the 30
+  mismatch samples lock within lock_mismatch.
+- **supply_step, 20.85 deg at tt (33.66 at ss_cold).** The static sensitivity is down to 0.09 to 0.15, so
+  the fast path sets the step. That path is the V-I fold node's and the bias outputs' drain capacitance to
+  the supply. MIM capacitors from the ring's ICTL and G2 to VDD, V-I gate capacitors with twice the signal
+  current, the bias core's PG capacitor and a larger VBP capacitor were tried. The V-I's doubled VBP branch,
+  kept for matching, costs about 3 deg (d_sstep, a scratch copy, extracted). The same bench's 50 mV, 20 MHz ripple gave 12.44 deg (tt) and 23.06
+  deg (ss_cold) (c_sstep, commit 4113ec9, extracted).
+
+## Production count and the host's rule
+
+Every part is counted once at production test. The IP is supplied at 1.80 V and 25 C with code 1 on the band
+pins and both reference pins parked at one DC level, so the AC-coupled detector sees no signal and the control
+sits at mid-range. CLK is counted over a fixed window, 1 us on a tester and 20 cycles after 15 ns of settling
+in simulation. The host stores the result, f_test, with the part.
+
+At power-up the host reads the temperature and picks the range, cold below 25 C and hot from 25 C up. While
+running it changes to hot at 30 C and back to cold at 20 C. From f_test, the range and the reference, one
+lookup in the band table gives the code. A change of code while running costs a relock, since the loop has to
+pull in again from the new code's frequency. An f_test outside the table's outer thresholds is an error, and
+the host must not guess a code for it. The rule is implemented in nunloop/bands.py, which every bench that
+needs a code uses after counting its own part.
+
+## Band table
+
+The table was drawn by `make bands` (nunloop/makebands.py) from a population of 17 simulated parts (run
+bands_run2, extracted). The population holds the three sign-off corners, the four crossed corners and ten
+mismatch samples at tt, each counted and then run free on every code at -40, 20, 30 and 85 C and at 1.62 and
+1.98 V. design/bands.csv names its generator and the netlists it was drawn from on its first line, and
+design/population.csv keeps every point. Between two codes the threshold sits where a slow part on the lower
+code and a fast part on the higher one miss the reference by the same amount. The outer thresholds sit 2 %
+beyond the population's lowest and highest f_test.
+
+The two tables below are printed by `python -m nunloop.bandsheet` from design/bands.csv and
+design/population.csv, and are pasted here unchanged.
+
+Thresholds of f_test in GHz, a code's range from its lower bound up to its upper bound. Printed by `python -m nunloop.bandsheet` from design/bands.csv, which `make bands` drew from the netlists bias_gen (schematic), pd_gilbert (schematic), loop_filter (schematic), vi_conv (schematic), csa_ring (extracted), csa_buf (schematic).
+
+| range | reference | code 3 | code 2 | code 1 | code 0 |
+|---|---|---|---|---|---|
+| cold | 0.97 GHz | 0.7136 to 0.7881 | 0.7881 to 0.9075 | 0.9075 to 1.0414 | 1.0414 to 1.2143 |
+| cold | 1.00 GHz | 0.7136 to 0.8125 | 0.8125 to 0.9356 | 0.9356 to 1.0737 | 1.0737 to 1.2143 |
+| cold | 1.03 GHz | 0.7136 to 0.8368 | 0.8368 to 0.9636 | 0.9636 to 1.1059 | 1.1059 to 1.2143 |
+| hot | 0.97 GHz | 0.7136 to 0.7842 | 0.7842 to 0.9086 | 0.9086 to 1.0511 | 1.0511 to 1.2143 |
+| hot | 1.00 GHz | 0.7136 to 0.8085 | 0.8085 to 0.9367 | 0.9367 to 1.0836 | 1.0836 to 1.2143 |
+| hot | 1.03 GHz | 0.7136 to 0.8327 | 0.8327 to 0.9648 | 0.9648 to 1.1161 | 1.1161 to 1.2143 |
+
+Code at power-up (worst free-running error over 1.62 and 1.98 V at that temperature). Printed by `python -m nunloop.bandsheet` from design/bands.csv and design/population.csv.
+
+| part | f_test (GHz) | -40 C, 0.97 GHz | -40 C, 1.00 GHz | -40 C, 1.03 GHz | 85 C, 0.97 GHz | 85 C, 1.00 GHz | 85 C, 1.03 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | 0.88956 | 2 (5.1 %) | 2 (2.0 %) | 2 (3.4 %) | 2 (7.2 %) | 2 (4.0 %) | 2 (1.0 %) |
+| ss_cold | 0.72816 | 3 (1.6 %) | 3 (4.6 %) | 3 (7.4 %) | 3 (1.3 %) | 3 (2.7 %) | 3 (5.5 %) |
+| ff_hot | 1.19050 | 0 (9.8 %) | 0 (6.5 %) | 0 (3.4 %) | 0 (6.3 %) | 0 (3.1 %) | 0 (1.7 %) |
+| tt_rchi | 0.75958 | 3 (5.1 %) | 3 (1.9 %) | 3 (3.3 %) | 3 (5.9 %) | 3 (2.7 %) | 3 (1.5 %) |
+| tt_rclo | 1.08140 | 0 (8.9 %) | 0 (11.6 %) | 1 (2.7 %) | 0 (3.6 %) | 1 (9.8 %) | 1 (6.6 %) |
+| ss_rclo | 1.03970 | 1 (4.5 %) | 1 (1.8 %) | 1 (4.7 %) | 1 (8.4 %) | 1 (5.2 %) | 1 (2.1 %) |
+| ff_rchi | 0.85347 | 2 (5.0 %) | 2 (1.8 %) | 2 (4.3 %) | 2 (2.4 %) | 2 (5.3 %) | 2 (8.1 %) |
+
+In the second table a part is named by its corner: ss_cold is ss transistors with R and C high, ff_hot ff
+with R and C low, and the crossed parts are as in Operating conditions, each counted at the count's own
+25 C and 1.80 V. The code holds across the supply range. The errors come from the free-running runs of
+bands_run2 (extracted), reference parked, so they include no loop action. tt_rclo at -40 C and 1.00 GHz is
+the band_fit_crossed miss.
+
+## Loop dynamics
+
+The loop is type I. The detector gain Kpd and the VCO gain Kvco form the loop gain K = Kpd Kvco, and the
+filter is
+
+F(s) = (1 + s tau2) / (1 + s (tau1 + tau2)),
+
+with tau1 = (RL + R1) 2C = 20 ns and tau2 = R2 2C = 5 ns from the loop_filter netlist (2C is the half-circuit
+value of the floating 2.5 pF). The floating 0.25 pF ripple capacitor adds a pole near 400 MHz. The loop was
+designed for K near 2 pi 250 MHz, which gives wn = sqrt(K / (tau1 + tau2)) near 2 pi 40 MHz and
+zeta = (wn / 2)(tau2 + 1/K) near 0.7. A multiplier locks at quadrature, and the static phase error is
+(w_ref - w_free) / K in radians, so a 10 % offset at 1.00 GHz costs about 23 deg at the design K. There is no
+frequency detector, so the band table must bring the free-running frequency within the loop's pull-in range.
+
+Figures from the loop bench, per corner (K at the code the host's rule gives at that corner's temperature):
+
+| corner | K / 2 pi at 0.97 GHz | at 1.00 GHz | at 1.03 GHz | phase margin | fn | zeta | phase noise at 1 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | {{loop:k_mhz_097:tt}} MHz | {{loop:k_mhz_100:tt}} MHz | {{loop:k_mhz_103:tt}} MHz | {{loop:pm_deg:tt}} deg | {{loop:fn_mhz:tt}} MHz | {{loop:zeta:tt}} | {{loop:pn_1mhz_dbc:tt}} dBc/Hz |
+| ss_cold | {{loop:k_mhz_097:ss_cold}} MHz | {{loop:k_mhz_100:ss_cold}} MHz | {{loop:k_mhz_103:ss_cold}} MHz | {{loop:pm_deg:ss_cold}} deg | {{loop:fn_mhz:ss_cold}} MHz | {{loop:zeta:ss_cold}} | {{loop:pn_1mhz_dbc:ss_cold}} dBc/Hz |
+| ff_hot | {{loop:k_mhz_097:ff_hot}} MHz | {{loop:k_mhz_100:ff_hot}} MHz | {{loop:k_mhz_103:ff_hot}} MHz | {{loop:pm_deg:ff_hot}} deg | {{loop:fn_mhz:ff_hot}} MHz | {{loop:zeta:ff_hot}} | {{loop:pn_1mhz_dbc:ff_hot}} dBc/Hz |
+
+The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis and its devices are
+silent in transient. The estimate has two parts. The control path's noise (detector, filter and V-I, from
+.noise at the locked operating point) is taken to ICTL and through the VCO gain to frequency noise. The ring's
+own device noise is taken through a linear model of the ring, in which each stage's drain noise current from
+.noise at its operating point, over the node's slew, is a timing jitter at every transition. Both are shaped
+by the closed loop at 1 MHz and added. The reference spur comes from the control ripple at twice the
+reference, about 30 mV peak to peak at tt in the demo run (doc/lock_tt.png, commit f1da0aa, schematic). By
+narrow-band FM through the VCO gain the spur is {{loop:spur_dbc:tt}} dBc at tt.
+
+## Power and start-up
+
+The IP draws 5.78 mW at tt while locked at 1.00 GHz (full_nunloop, extracted), the load inverter excluded.
+The power row runs at tt only. At an earlier state of the same blocks the lock runs gave 5.15 mW at ss_cold
+and 6.57 mW at ff_hot (c_lock_ss and c_lock_ff, commit 49fdce0, before the bias start-up rework, extracted).
+
+The bias reference settles in 16.3 ns at tt, 34.0 ns at ss_cold and 12.0 ns at ff_hot after the supply
+reaches 90 %, the worst of a 20 ns and a 10 us ramp (full_nunloop, schematic). Over 20 mismatch samples
+ss_cold reached 40.3 ns (su_mc20_corners, schematic), the thinnest margin. Lock from power-up is counted from the start
+of a 20 ns supply ramp and is the lock_time row above, 72.0 to 133.0 ns over the corners. The first
+full-swing CLK edge comes at 35.1 ns at tt and 45.8 ns at ss_cold (c_lock_tt and c_lock_ss, commit
+49fdce0, extracted).
+
+## Changes from the GaAs loop
+
+The loop keeps the GaAs design's blocks and its type-I lead-lag loop. The circuits change where CMOS offers
+a device or a limit that the MESFET process did not.
+
+- **PMOS cascode sources.** The GaAs loop had no complementary device, so it set its currents with NMOS
+  self-biased inverted cascode mirrors. Here a wide-swing PMOS cascode master and one matched PMOS cascode
+  source per stage set each ring node's current, steered by ICTL. The cascodes' gate comes from a replica
+  leg, so the source devices run at the same drain voltage at any supply (ring alone 0.0645 to 0.0749
+  supply sensitivity, layout1, extracted).
+- **No diode level shifters.** CSA levels match from stage to stage and MOS gates draw no current, so the
+  ring needs no shifting. The ring-to-CMOS step is done in the buffer by MIM-coupled self-biased inverters.
+- **Detector loads.** The detector uses res_high_po loads joined through one shared common-mode resistor to
+  VDD instead of an inverted mirror. It is sized to put the output common mode near VDD - 0.45 V, which
+  leaves the V-I room at ss_cold. On this process a single Gilbert core showed 22 deg of offset from its lower-pair port's
+  delay (doc/failures.md, schematic), so two cores with the ports swapped share the loads (doc/failures.md).
+- **Differential control.** The detector's output stays differential through the filter to the V-I's
+  degenerated pair, for supply rejection on an unregulated rail. The V-I output's supply dependence is
+  compensated by a resistor from the fold node.
+- **Band pins and a production count.** On this process the free-running frequency spreads with process,
+  passives, temperature and mismatch, a spread the GaAs loop never had to cover. The V-I carries two band pins with cascaded geometric ratios, and
+  each part's production count keys the host's band table.
+- **Bias.** One Vgs/R reference with degenerated PMOS outputs and a start-up kick feeds every block, with
+  its temperature slope set against the ring's drift (-3.2 % from -40 to 85 C at tt, bias_fin, schematic).
+- **Supply.** One 1.8 V supply (1.62 to 1.98 V) replaces the 5 V supply.
+
+## What is not covered
+
+- There is no frequency detector, so capture relies on the band table and the production count. No recorded
+  run changes the code while the loop is locked, so the relock time after a range change is not
+  characterised.
+- The loop bench, the Python model of the lock transient and noise, and the model's planted fault are not
+  built yet, so loop_stability, natural_frequency, damping, phase_noise and model_agreement have no figures.
+  The phase noise will be an estimate from .noise, never a transient noise simulation.
+- pd_offset is judged on the schematic detector, as the specification asks.
+- Only the ring (csa_ring) is drawn. The other blocks are schematics with estimated wire loads, and the
+  top-level wiring is estimated.
+- band_fit_crossed, f_free_mismatch and supply_step are missed and listed in signoff/pending.
+- Mismatch is sampled at tt only (lock_mismatch, f_free_mismatch, pd_offset's 30 samples).
+- At ss_cold ICTL still lags the bias by about 11 ns during start-up (c_ss, extracted), and the bias output
+  moves 4.2 % at the 1 ns edge of a 50 mV supply step at tt (bias_fin, schematic). Both are open in
+  doc/failures.md, and lock_time is met with them.
+
+## Plots
+
+![Lock from power-up](lock_transient.png)
+
+Lock from power-up at tt and ss_cold, 1.00 GHz: phase error and control of the extracted circuit beside the
+model's transient. Run {{plot:lock_transient}}; its generator comes with the model and is not yet in the project.
+
+![Free-running frequency against control](vco_curves.png)
+
+Free-running frequency against differential control, each code, extracted. Run {{plot:vco_curves}}; its
+generator comes with the loop bench and is not yet in the project.
+
+![Phase noise](phase_noise.png)
+
+Estimated locked phase noise from .noise, its control-path and ring parts and the closed-loop total. Run
+{{plot:phase_noise}}; its generator comes with the loop bench and is not yet in the project.
+
+![csa_ring layout](csa_ring_layout.png)
+
+The drawn ring, 55.6 x 39.0 um (layout1), generated by layout/png.py (`make layout-png`) from the GDS that
+layout/csa_ring.tcl builds. Run {{plot:csa_ring_layout}}.
