@@ -7,21 +7,41 @@ RS VSUP VDD 1
 
 XBIAS VDD 0 IPD IVI IBUF bias_gen
 
-* loads: each block's own input (pd_gilbert: level-shift resistor over its diode)
+* loads: the blocks themselves as they stand before the ring runs. The detector has REF at its
+* common mode and LO held by the buffer, whose ring inputs sit low; the filter and V-I follow it,
+* with the ring master's diode on ICTL (a running ring would make the 10 us ramp a long run).
 CWA IPD 0 15f
 CWB IVI 0 15f
 CWC IBUF 0 15f
 VMA IPD LA 0
 VMB IVI LB 0
 VMC IBUF LC 0
-XRA LA DA 0 sky130_fd_pr__res_high_po w=0.69 l=11.6
-XDA DA DA 0 0 sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XDB LB LB 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-XDC LC LC 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+VRP RP 0 0.9
+VRN RN 0 0.9
+RRP RP REFP 100
+RRN RN REFN 100
+XPD VDD 0 REFP REFN LOP LON LA PDP PDN pd_gilbert
+CWP PDP 0 9f
+CWN PDN 0 9f
+XLF PDP PDN VCP VCN 0 loop_filter
+CWVP VCP 0 9f
+CWVN VCN 0 9f
+RB0 0 B0 1k
+RB1 VDD B1 1k
+XVI VDD 0 VCP VCN B0 B1 LB ICTL vi_conv
+XMR ICTL ICTL VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+CWI ICTL 0 11f
+RP1 P1 0 10k
+RP2 P2 0 10k
+RP3 P3 0 10k
+XBUF VDD 0 P1 P2 P3 LC LOP LON CLK csa_buf
+CWLP LOP 0 15f
+CWLN LON 0 15f
+CWK CLK 0 9f
 
 .control
 set num_threads=1
-save i(VMA) i(VMB) i(VMC) i(VS) v(VDD) v(IPD) v(IVI) v(IBUF)
+save i(VMA) i(VMB) i(VMC) i(VS) v(VDD) v(IPD) v(IVI) v(IBUF) v(XPD.GP) v(XPD.GB)
 
 * operating point at full supply
 op
@@ -29,7 +49,7 @@ let vfull = v(vdd)
 let ia_op = i(VMA)
 let ib_op = i(VMB)
 let ic_op = i(VMC)
-let core_ua = (-i(VS) - ia_op - ib_op - ic_op) * 1e6
+let supply_ua = -i(VS) * 1e6
 let ipd_ua = ia_op * 1e6
 let ivi_ua = ib_op * 1e6
 let ibuf_ua = ic_op * 1e6
@@ -39,7 +59,7 @@ let vbuf = v(ibuf)
 echo "ipd_ua = $&ipd_ua"
 echo "ivi_ua = $&ivi_ua"
 echo "ibuf_ua = $&ibuf_ua"
-echo "core_ua = $&core_ua"
+echo "supply_ua = $&supply_ua"
 echo "vpd_v = $&vpd"
 echo "vvi_v = $&vvi"
 echo "vbuf_v = $&vbuf"
@@ -86,7 +106,14 @@ foreach tr 20n 10u
   let outa = abs(ia - ia_end) gt 0.05 * abs(ia_end)
   let outb = abs(ib - ib_end) gt 0.05 * abs(ib_end)
   let outc = abs(ic - ic_end) gt 0.05 * abs(ic_end)
-  let out = outa | outb | outc
+  * and each output's voltage, which settles only once its block's own bias network has charged
+  let va = v(IPD)
+  let vb = v(IVI)
+  let vc = v(IBUF)
+  let outva = abs(va - va[n]) gt 0.05 * abs(va[n])
+  let outvb = abs(vb - vb[n]) gt 0.05 * abs(vb[n])
+  let outvc = abs(vc - vc[n]) gt 0.05 * abs(vc[n])
+  let out = outa | outb | outc | outva | outvb | outvc
   let tlast = vecmax(time * out)
   let ts = tlast - t90
   if ts < 0

@@ -1,0 +1,208 @@
+"""Command benches run by signoff: loop (the linear loop from this corner's block runs) and model (the
+model's lock transient against the transistors').
+
+Both run the production count on the same part and apply the host's rule, then their own block runs:
+nothing is shared with another bench."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import bands, blocks, deck, lockmeas, model, spice, waves
+from .bench import BenchError, corner, env, production_count, show, TABLE
+
+OFFSET_HZ = 1e6
+RING_STAGES = 3
+# Ring phase noise: the differential-ring expression of "Jitter and Phase Noise in Ring Oscillators"
+# (Hajimiri, Limotyrakis and Lee), eq. for N differential stages, with eta = 0.75 and both
+# characteristic voltages (the load's I R and the input's Vchar) taken as half the measured swing.
+RING_ETA = 0.75
+BOLTZMANN = 1.380649e-23
+
+
+def run_deck(c, name, text):
+    path = os.path.join(c["dir"], name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(c["dir"], name + ".log")
+    c["cpu"] += spice.run(path, log)
+    with open(log) as handle:
+        return handle.read()
+
+
+def detector(c):
+    log = run_deck(c, "detector", blocks.detector_deck(c["header"], c["netlist"], c["vdd"]))
+    deg, volts, common = blocks.parse_detector(log)
+    return model.Detector(deg, volts), common, (deg, volts)
+
+
+def vco(c, code, common):
+    wave = f"vco{code}.txt"
+    run_deck(c, f"vco{code}", blocks.vco_deck(c["header"], c["netlist"], c["vdd"], code, common, wave=wave))
+    time, vec = waves.read_wrdata(os.path.join(c["dir"], wave), blocks.VCO_WAVES)
+    rows = blocks.measure_vco(time, vec, c["vdd"])
+    control = np.array([r["control_v"] for r in rows])
+    freq = np.array([r["freq_hz"] for r in rows])
+    return model.Vco(control, freq), rows
+
+
+def loop_filter(c, code, common):
+    run_deck(c, "filter", blocks.filter_deck(c["header"], c["netlist"], c["vdd"], code, common))
+    freq, h = blocks.read_filter(os.path.join(c["dir"], "filter.txt"))
+    return model.fit_filter(freq, h)
+
+
+def noise(c, code, common):
+    run_deck(c, "noise", blocks.noise_deck(c["header"], c["netlist"], c["vdd"], code, common))
+    f1, control = blocks.read_noise(os.path.join(c["dir"], "noise_control.txt"))
+    f2, vi = blocks.read_noise(os.path.join(c["dir"], "noise_vi.txt"))
+    return (float(np.interp(math.log(OFFSET_HZ), np.log(f1), control)),
+            float(np.interp(math.log(OFFSET_HZ), np.log(f2), vi)))
+
+
+def ring_psd(rows, vc, vdd, temp_c, kvco, offset_hz=OFFSET_HZ):
+    """The ring's own device noise as an equivalent control noise, V^2/Hz at offset_hz: the
+    free-running ring phase noise of the stated model, L = (8 / 3 eta) N (k T / P) (VDD / Vchar +
+    VDD / (I R)) (f0 / df)^2, turned into frequency noise and referred through the VCO gain."""
+    control = np.array([r["control_v"] for r in rows])
+    f0 = float(np.interp(vc, control, [r["freq_hz"] for r in rows]))
+    current = float(np.interp(vc, control, [r["ictl_a"] for r in rows]))
+    half_swing = float(np.interp(vc, control, [r["swing_v"] for r in rows])) / 2
+    power = RING_STAGES * current * vdd
+    kt = BOLTZMANN * (temp_c + 273.15)
+    free = (8 / (3 * RING_ETA)) * RING_STAGES * (kt / power) * (2 * vdd / half_swing) * (f0 / offset_hz) ** 2
+    return 2 * free * offset_hz ** 2 / kvco ** 2, 10 * math.log10(free)
+
+
+def loop():
+    """K, phase margin, natural frequency and damping at each reference's code, K at every code, and
+    the phase-noise estimate at 1 MHz at the 1.00 GHz code."""
+    c = corner()
+    table = bands.read_table(TABLE)
+    f_test = production_count(c)
+    show("f_test_ghz", f_test / 1e9, digits=5)
+    det, common, _ = detector(c)
+    show("detector_cm_v", common)
+    curves = {code: vco(c, code, common) for code in bands.CODES}
+    codes = {fref: bands.code_at_power_up(table, f_test, c["temp"], fref * 1e9)
+             for fref in bands.REFERENCES_GHZ}
+    main = codes[1.00]
+    filt = loop_filter(c, main, common)
+    show("tau1_ns", filt.tau1 * 1e9)
+    show("tau2_ns", filt.tau2 * 1e9)
+    show("ripple_pole_mhz", 1e-6 / (2 * math.pi * filt.ripple))
+
+    for code, (curve, _rows) in curves.items():
+        op = model.operating_point(det, curve, filt, float(curve(0.0)))
+        show(f"k_code{code}_mhz", op["k"] / (2 * math.pi) / 1e6)
+
+    margins = []
+    for fref, code in codes.items():
+        tag = f"{int(round(fref * 100)):03d}"
+        op = model.operating_point(det, curves[code][0], filt, fref * 1e9)
+        lin = model.linear_loop(op["k"], filt)
+        margins.append(lin["pm_deg"])
+        show(f"code_{tag}", code)
+        show(f"vc_{tag}_v", op["vc"])
+        show(f"phase_{tag}_deg", math.degrees(op["phase_rad"]))
+        show(f"kpd_{tag}_v_per_rad", op["kpd"])
+        show(f"kvco_{tag}_mhz_per_v", op["kvco"] / 1e6)
+        show(f"k_{tag}_mhz", op["k"] / (2 * math.pi) / 1e6)
+        show(f"pm_{tag}_deg", lin["pm_deg"])
+        show(f"fn_{tag}_mhz", lin["fn_hz"] / 1e6)
+        show(f"zeta_{tag}", lin["zeta"])
+        if fref == 1.00:
+            op_main, lin_main = op, lin
+    show("pm_deg", min(margins))
+    show("fn_mhz", lin_main["fn_hz"] / 1e6)
+    show("zeta", lin_main["zeta"])
+
+    control_nv, vi_nv = noise(c, main, common)
+    ring_v2, ring_free_dbc = ring_psd(curves[main][1], op_main["vc"], c["vdd"], c["temp"], op_main["kvco"])
+    show("control_noise_nv_rthz", control_nv * 1e9)
+    show("vi_noise_nv_rthz", vi_nv * 1e9)
+    show("ring_free_1mhz_dbc", ring_free_dbc)
+    total = control_nv ** 2 + vi_nv ** 2 + ring_v2
+    show("pn_1mhz_dbc", model.phase_noise_dbc(OFFSET_HZ, total, op_main["kvco"], op_main["k"], filt))
+    show("cpu_s", c["cpu"])
+
+
+def first_edge_state(time, vec, fref, vdd, free_hz, periods=4, tolerance=0.2):
+    """The ring's start in a transistor lock run: the first CLK rising edge from which each of the
+    next `periods` periods lies within `tolerance` of the free-running period at the control there
+    (free_hz, a function of the control), the phase error at the first reference edge after it
+    (degrees) and the control there."""
+    ref = waves.crossings(time, vec["vref"], 0.0, "rise")
+    clk = waves.crossings(time, vec["clk"], vdd / 2, "rise")
+    start = None
+    for k in range(len(clk) - periods):
+        expected = 1.0 / free_hz(float(np.interp(clk[k], time, vec["vctl"])))
+        if np.all(np.abs(np.diff(clk[k:k + periods + 1]) / expected - 1) <= tolerance):
+            start = clk[k]
+            break
+    if start is None:
+        raise BenchError("CLK never runs steadily in the transistor lock run")
+    after = ref[ref >= start]
+    times, errors = lockmeas.phase_errors(after, clk, 1.0 / fref)
+    if len(errors) == 0:
+        raise BenchError("no reference edge after the ring's start")
+    return float(times[0]), float(errors[0]), float(np.interp(times[0], time, vec["vctl"]))
+
+
+def model_bench():
+    """The transistor lock from power-up and the model's, from the ring's first edge on."""
+    c = corner()
+    fref = env("FREF", float)
+    table = bands.read_table(TABLE)
+    f_test = production_count(c)
+    show("f_test_ghz", f_test / 1e9, digits=5)
+    code = bands.code_at_power_up(table, f_test, c["temp"], fref)
+    show("code", code)
+    det, common, _ = detector(c)
+    curve, rows = vco(c, code, common)
+    filt = loop_filter(c, code, common)
+
+    text = deck.lock_deck(c["header"], c["netlist"], c["top"], c["vdd"], code, fref, wave="lock.txt")
+    run_deck(c, "lock", text)
+    time, vec = waves.read_wrdata(os.path.join(c["dir"], "lock.txt"), deck.SAVED)
+    ref = waves.crossings(time, vec["vref"], 0.0, "rise")
+    clk = waves.crossings(time, vec["clk"], c["vdd"] / 2, "rise")
+    t_lock, _final = lockmeas.lock_time(*lockmeas.phase_errors(ref, clk, 1.0 / fref))
+    show("lock_ns", t_lock * 1e9)
+
+    t_start, clk_lag_deg, vc_start = first_edge_state(time, vec, fref, c["vdd"], curve)
+    op = model.operating_point(det, curve, filt, fref)
+    # the detector sees LO, which leads CLK through the buffer by lo_to_clk
+    lo_to_clk = float(np.interp(op["vc"], [r["control_v"] for r in rows], [r["lo_to_clk_deg"] for r in rows]))
+    phase0 = math.radians(clk_lag_deg - lo_to_clk)
+    show("kvco_mhz_per_v", op["kvco"] / 1e6)
+    show("t_start_ns", t_start * 1e9)
+    show("phase_start_deg", math.degrees(phase0) % 360)
+    show("vc_start_v", vc_start)
+    t_model, _ = model.lock_time(det, curve, filt, fref, t_start, phase0, time[-1], x0=vc_start, vc0=vc_start)
+    show("model_lock_ns", t_model * 1e9)
+    error = abs(t_model - t_lock) / t_lock * 100 if math.isfinite(t_lock) else math.nan
+    show("lock_err_pct", error)
+    show("cpu_s", c["cpu"])
+
+
+COMMANDS = {"loop": loop, "model": model_bench}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: python -m nunloop.loopbench {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[1]]()
+    except (BenchError, bands.BandTableError, blocks.BlockError, model.ModelError,
+            spice.SimulationError, waves.WaveError, FileNotFoundError) as err:
+        print(f"{argv[1]}: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
