@@ -7,7 +7,7 @@ CORNER  ?= tt
 AT      ?=
 JOBS    ?= $(shell nproc)
 
-.PHONY: demo test pytest signoff bands crossed crossings sim venv clean layout layout-png
+.PHONY: demo test pytest signoff bands crossed crossings sim venv clean layout layout-png model-study loop-plots
 
 venv: $(PYTHON)
 
@@ -41,7 +41,7 @@ signoff: venv layout
 
 test: pytest signoff
 
-# the band table from its population (design/crossed.toml): 55 CPU minutes, 20 minutes on 3 jobs
+# the band table from its population (design/crossed.toml): 116 CPU minutes, 21 minutes on 6 jobs (bands_run2)
 BAND_JOBS ?= 3
 bands: venv
 	$(PYTHON) -m nunloop.makebands --jobs $(BAND_JOBS)
@@ -57,6 +57,26 @@ crossings: venv layout
 	signoff sim design/crossings.toml startup vi_headroom ring_free bias pd_gain filter_ac \
 	  --corner ss_cold_rnom,ff_hot_low,ss_rclo,ff_rchi,tt_rchi,tt_rclo --samples 0 -j $(JOBS) \
 	  --out build/crossings
+
+# Records too long for CI (doc/runs.md): the loop bench at the three corners and the model bench at tt
+# and ss_cold, then the model's acquisition from +-10 % at each corner's lowest K, the phase-noise
+# estimate from 100 kHz to 100 MHz and the reference spur from the control ripple
+LOOPS := build/study-loop/spec/loop
+MODELS := build/study-model/spec/model
+model-study: venv layout
+	signoff sim $(CONFIG) loop --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/study-loop
+	signoff sim $(CONFIG) model --corner tt,ss_cold --at fref=1.00e9 --samples 0 -j $(JOBS) --out build/study-model
+	$(PYTHON) -m nunloop.modelstudy offsets $(LOOPS)/tt $(LOOPS)/ss_cold $(LOOPS)/ff_hot
+	$(PYTHON) -m nunloop.modelstudy noise $(LOOPS)/tt $(LOOPS)/ss_cold $(LOOPS)/ff_hot
+	$(PYTHON) -m nunloop.modelstudy spur $(MODELS)/tt_fref_1000000000.0 $(MODELS)/ss_cold_fref_1000000000.0
+
+# the datasheet's loop plots from the model-study folders (RUN names the run in each plot)
+RUN ?= model-study
+loop-plots:
+	$(PYTHON) -m nunloop.plotloop lock $(RUN) doc/lock_transient.png \
+	  $(MODELS)/tt_fref_1000000000.0 $(MODELS)/ss_cold_fref_1000000000.0
+	$(PYTHON) -m nunloop.plotloop vco $(RUN) doc/vco_curves.png $(LOOPS)/tt
+	$(PYTHON) -m nunloop.plotloop noise $(RUN) doc/phase_noise.png $(LOOPS)/tt
 
 sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT),)

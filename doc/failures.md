@@ -166,6 +166,15 @@ schematic in ngspice at the corner named.
   cores it is +0.6 deg mean and 1.98 deg at 3 sigma (pd_offset, tt, 30 samples). The divider loads each LO
   pin with about 69 fF.
 
+- **Detector dead for 20 ns after the ring started.** The first model runs (md1, md2) locked 40 ns before
+  the transistors. A probe of the tt lock run showed why: the detector's IPD node rose from 0.23 V at
+  29 ns to 0.95 V at 90 ns, so the tails carried no current and the control stayed at zero until about
+  60 ns while the ring ran from 43 ns. IPD's 50 uA had to charge about 4.5 pF of tail and diode gates
+  (seven W40/L2 devices) and 1.2 pF of REF and LO gate-bias capacitors. Fix: tails and diode at W10/L0.5
+  (the same W/L, so the same Vdsat, at a sixteenth of the gate area) and the REF coupling capacitors at
+  0.2 pF. Lock at 1.00 GHz went from 90 to 60 ns at tt and from 115 to 89 ns at ss_cold (lk7), and
+  pd_offset at tt came out at 2.17 deg, 3 sigma of 30 samples (pdo2, before the capacitor change).
+
 ## vi_conv
 
 - **PMOS-diode fold left the pair in triode** (fold nodes at 0.27-0.30 V, gain 9 uS/V). Cause: pfet_01v8 needs
@@ -247,6 +256,34 @@ schematic in ngspice at the corner named.
   the two band legs widened to g = 1.20 locked at 1.00 and 1.03 GHz in 109 and 142 ns), then the vi_conv
   rework with that step and a start-up pull-down on VBP and ICTL (first CLK edge at 45.8 ns, lock 110 ns at
   1.00 GHz, c_lock_ss). The figures at every corner are in doc/runs.md (full_nunloop).
+
+## Start-up bench
+
+- **bias_startup passed while the detector took 60 ns to start.** The startup bench loaded IPD, IVI and
+  IBUF with one diode each and judged only the output currents, which a cascoded source holds at their
+  final value while the load's gate network is still charging. Fix: the bench now loads the outputs with
+  the blocks themselves (the detector with REF parked and LO held by the buffer, the filter and V-I with the
+  ring master's diode, the buffer with its ring inputs low) and judges each output's voltage as well as its
+  current. On the old detector this gave 51.5 ns at ss_cold (su1), over the 50 ns limit; with the
+  detector's smaller tails and REF capacitors it gives 44.7 ns (su2).
+
+## Loop model (model_agreement)
+
+The model starts at the ring's start in the transistor run, with the transistor run's phase and control
+there. Three recorded attempts, each at tt and ss_cold, 1.00 GHz:
+
+1. Start at the first CLK edge (md1, md2): 47.8 % at both corners. The first edge is a lone one, 10 ns
+   before the ring runs, and the detector was dead for 20 ns more (see pd_gilbert).
+2. Start at the first CLK edge followed by four periods within 20 % of the free-running period, with the
+   detector's tails resized (md3): 7.7 % and 25.0 %. The LO-to-CLK delay that turns CLK's phase into the
+   detector's was the median of angles that straddle zero at ss_cold (2.8 and 356.1 deg at neighbouring
+   control levels), so the model started some 110 deg away from the transistors' phase.
+3. The REF coupling capacitors at 0.2 pF (md4: 1.6 % and 15.8 %), then the LO-to-CLK delay as a circular
+   mean within +-180 deg (md7): 1.6 % and 11.3 %.
+
+The model's planted-bug test of a swapped detector sign: a multiplier's mean output is even and periodic, so
+its negative is the same curve moved by 180 deg, and the loop locks on the other branch (tests/test_model.py
+checks that it ends 180 deg away). A swapped sign cannot make the loop fail to lock.
 
 ## Cases of the plan's second review
 
