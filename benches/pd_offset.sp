@@ -11,10 +11,12 @@
 
 VDD VDD 0 {vdd}
 
-* bias: one bench reference, PMOS mirror into each block's own diode
+* bias: one bench reference, PMOS mirror into each block's own diode, two units (100 uA) into the
+* detector's as bias_gen gives it
 IREF PB 0 50u
 XMB0 PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMB1 IPDM PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMB1B IPDM PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMB2 IVI PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 VMI IPDM IPD 0
 

@@ -1,10 +1,12 @@
 * vi_conv output headroom: detector, filter and V-I at DC, ring master as the load, control at both ends
 VDD VDD 0 {vdd}
 
-* bias: one 50 uA bench reference, PMOS mirror into each block's own diode
+* bias: one 50 uA bench reference, PMOS mirror into each block's own diode (two units, 100 uA, into
+* the detector's, as bias_gen gives it)
 IREF PB 0 50u
 XPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XPBD IBD PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XPBD2 IBD PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XPB0 IB0 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XPB1 IB1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XPB2 IB2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32

@@ -23,40 +23,49 @@ First review
      - high
      - One shared res_high_po Rcm above both loads puts the common mode at VDD - 0.43 V; the V-I is folded
        through a PMOS cascode into an NMOS output mirror.
-     - Fixed. vi_headroom (project row, at least 0.1 V): 0.122 V at ss_cold, 0.383 V tt, 0.641 V ff_hot, run2.
+     - Fixed. vi_headroom (project row, at least 0.1 V): 0.120 V at ss_cold, 0.400 V tt, 0.672 V ff_hot
+       (full_nunloop); 0.121 and 0.122 V at the slow-cold crossings (full_crossed).
    * - R2
      - Four codes of 12 % cannot cover the free-running spread over process and temperature.
      - high
      - Geometric band legs on the whole of ICTL (0.82, 1.00, 1.22, 1.40), one bias reference for the V-I and
        the detector, a reference current made flat over temperature.
-     - Partly. Every corner locks at all three references (lock_time, run2), but band_fit is 12.7 % at tt,
-       -40 C, 1.62 V, 5 of 18 points over 10 % (run2); open in signoff/pending.
+     - Fixed for the sign-off corners: band_fit 3.40-9.76 % with the f_test-keyed table and the 1.16 step
+       (full_nunloop). With the passives crossed, band_fit_crossed is 11.65 % at one point of 32 and stays
+       in signoff/pending with three recorded attempts (full_crossed).
    * - R3
      - No pull-in from a 10 % offset at the lowest loop gain.
      - high
-     - Kpd and Kvco come from one reference. The loop bench that prints K at every corner and code is not
-       built yet.
-     - Open: no loop bench yet (loop_stability and loop_bench in signoff/pending). The lock runs pull in
-       from power-up at all nine corner and reference points (run2).
+     - Kpd and Kvco come from one reference. The loop bench prints K at every corner and code, and the
+       model runs lock from +-10 % at each corner's lowest K (`make model-study`).
+     - Fixed. K 199-396 MHz over every corner and code, 257-288 MHz at the codes the host picks; the model
+       locks from +-10 % at the lowest K (code 0) within 41.8 ns of the ring's start (model_study); lock_time
+       in CI.
    * - R4
      - The host's switch-over temperature is never tested and the bench cannot pick a code at 27 C.
      - medium
      - The host's rule (cold below 25 C, hot from 25 C, 5 C of hysteresis) is in nunloop/bands.py; the lock
        bench applies it and stops on a missing entry; band_fit runs at -40, 25 (both codes) and 85 C.
-     - Fixed. pytest ``test_lookup_fails_on_a_missing_entry`` and ``test_hysteresis_band_allows_both_codes``.
+     - Fixed. pytest ``test_f_test_outside_the_table_fails_naming_the_figure``,
+       ``test_hysteresis_band_allows_both_ranges`` and ``test_running_codes_at_the_switch_over``.
    * - R5
      - A start-up figure that passes a wrong or dead state.
      - high
      - settle_ns is taken after VDD reaches 90 %, against a final value 500 ns after the ramp that must match
        the operating point, from all nodes at 0 V, worst of 20 ns and 10 us ramps. The start-up leg is off
        once running.
-     - Fixed. bias_startup 21.7 to 33.3 ns, worst ss_cold (run2), now 12.0 to 34.0 ns and 13.7 to 33.2 ns at six crossings (full_nunloop, full_crossed); the fault startup_leg_cut, which cuts the
-       start-up leg, is caught by bias_startup (run2, faults).
+     - Fixed. The startup bench now loads the outputs with the blocks themselves and judges each output's
+       voltage as well as its current, after the loop model showed the detector starting 20 ns after the
+       ring (doc/failures.md). bias_startup 24.8-44.7 ns (su2, su3); the fault startup_leg_cut is caught
+       by bias_startup (f2).
    * - R6
      - A model of gain and offset alone cannot track lock time.
      - medium
-     - The model integrates the nonlinear phase equation from the detector's measured curve.
-     - Open: the model is not built yet (signoff/pending).
+     - The model integrates the nonlinear phase equation from the detector's measured curve, the VCO's
+       measured curve, the lead-lag filter and ripple pole as state equations, from the ring's start in the
+       transistor run.
+     - Fixed. model_agreement 1.6 % (tt) and 11.3 % (ss_cold) (md7, model_study); three attempts in
+       doc/failures.md.
    * - R7
      - The bench plan may overrun CI's 30 minutes.
      - medium
@@ -90,26 +99,25 @@ Second review
      - A production step that counts CLK with the reference parked at a stated code and temperature and stores
        the part's row; each row's frequency limits published and checked with passives crossed against
        transistors.
-     - Open, listed in signoff/pending (band_process_key). With the 1.00 GHz code, tt with R and C high
-       runs free at 0.833 GHz, ss_cold with them low at 1.180 GHz and ff_hot with them high at 0.827 GHz,
-       and none of the three locks (``make crossed``, schematic).
+     - Fixed. Every part is counted (f_test) and the host keys the table on it; lock_crossed locks every
+       crossed part at the three references (full_crossed, CI). band_fit_crossed misses at one point and
+       stays in signoff/pending.
    * - S2
      - Mismatch in the free-running frequency has no budget: bias, V-I and ring mismatch add several percent
        at 3 sigma on top of the table's error and the detector offset.
      - high
      - A project row for the 3 sigma free-running spread over seeded samples of bias, V-I and ring, with table
        error plus spread plus detector offset held inside the control and pull-in ranges at the lowest K.
-     - Open, listed in signoff/pending (f_free_mismatch): 0.126 sigma/mean over 30 samples at tt, 0.71 to
-       1.21 GHz (run2, schematic), nearly all from the bias core; three attempts at the core in
-       doc/failures.md.
+     - Open, listed in signoff/pending (f_free_mismatch): 0.0234 sigma/mean over 30 samples at tt
+       (full_nunloop, extracted ring), mostly from the V-I; attempts in doc/failures.md. Every part is
+       counted, so the spread moves the code the host picks, and lock_mismatch is met.
    * - S3
      - The ring slows 10-25 % once extracted, which pushes slow parts past the top band.
      - high
      - Raise the schematic ring-node loads to the expected layout slowdown before the ring current and band
        legs are sized, and replace them with extracted parasitics once drawn.
-     - Open, listed in signoff/pending (ring_layout_slowdown). With 45 fF more on each ring node the ring
-       runs 23 % slower and ss_cold's top code gives 0.915 GHz, 11 % under 1.03 GHz (free_run on a scratch
-       copy, schematic); the rule is written at the head of ip/csa_ring.spice.
+     - Fixed. The ring is drawn and every loop bench simulates its extraction (8-9 % slower than the
+       schematic, layout1); the band table was redrawn on it (bands_run2).
 
 Third review
 ------------

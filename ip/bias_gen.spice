@@ -39,9 +39,12 @@ XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.5 pF, bottom plate on
 * in normal use (X - PG at most 0.7 V, at ss_cold)
 XMCL VDD X PG VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* outputs: one unit each, as MP2
+* outputs: one unit each, as MP2, and two on IPD, whose 100 uA also charges the detector's gate-bias
+* capacitors at power-up
 XRSA VDD SA VDD sky130_fd_pr__res_high_po w=5.73 l=69
 XMPA IPD PG SA SA sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
+XRSA2 VDD SA2 VDD sky130_fd_pr__res_high_po w=5.73 l=69
+XMPA2 IPD PG SA2 SA2 sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 XRSB VDD SB VDD sky130_fd_pr__res_high_po w=5.73 l=69
 XMPB IVI PG SB SB sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 XRSC VDD SC VDD sky130_fd_pr__res_high_po w=5.73 l=69
@@ -75,6 +78,7 @@ CW7 S2 VSS 1f
 CW8 SD VSS 1f
 CW9 S VSS 1f
 CW10 SA VSS 1f
+CW10B SA2 VSS 1f
 CW11 SB VSS 1f
 CW12 SC VSS 1f
 CW13 SENSE VSS 1f

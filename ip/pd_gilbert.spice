@@ -10,30 +10,30 @@
 .subckt pd_gilbert VDD VSS REFP REFN LOP LON IBIAS OUTP OUTN
 
 * bias diode under a level shift; IBIAS sits at the lower-pair gate bias (about 0.98 V at tt)
-* 6 kohm keeps the tails about 0.3 V above their Vdsat. Tails and diode are 5 um2 each, so the
-* 50 uA from IPD charges their gates within a few ns of the bias starting
-XRSH IBIAS GB VSS sky130_fd_pr__res_high_po w=0.69 l=11.6
-XMD GB GB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 3 kohm at 100 uA keeps the tails about 0.3 V above their Vdsat. L 1 holds the 1:2 ratios at
+* unequal Vds; the gates (160 um2 in all) are kept small, since IBIAS's 100 uA charges them, and the
+* REF and LO gate-bias capacitors below, while the loop starts
+XRSH IBIAS GB VSS sky130_fd_pr__res_high_po w=0.69 l=5.8
+XMD GB GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* core A tail, 3 x 50 uA
-XMT1 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMT2 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMT3 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* core A tail, 3 x 50 uA (each half the diode)
+XMT1 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT2 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT3 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * core B tail, 3 x 50 uA
-XMT4 TB GB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMT5 TB GB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMT6 TB GB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMT4 TB GB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT5 TB GB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMT6 TB GB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* REF coupling, 0.2 pF each, 20 kohm gate bias (4 ns); bottom plates (c1) on the pins. IPD's
-* 50 uA charges these gate-bias caps at power-up, so they are kept small
+* REF coupling, 0.4 pF each, 20 kohm gate bias (8 ns); bottom plates (c1) on the pins
 * into core A lower pair, bias from IBIAS
-XCCP GP REFP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCCN GN REFN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCCP GP REFP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCCN GN REFN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XRBP IBIAS GP VSS sky130_fd_pr__res_high_po w=0.35 l=19
 XRBN IBIAS GN VSS sky130_fd_pr__res_high_po w=0.35 l=19
 * into core B quad, bias from TOP
-XCQP GQP REFP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCQN GQN REFN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCQP GQP REFP sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCQN GQN REFN sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XRQP TOP GQP VSS sky130_fd_pr__res_high_po w=0.35 l=19
 XRQN TOP GQN VSS sky130_fd_pr__res_high_po w=0.35 l=19
 

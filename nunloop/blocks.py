@@ -338,7 +338,7 @@ def noise_deck(header, netlist, vdd, code, control_cm, wave_control="noise_contr
         "",
         "* V-I and bias alone, driven at the control",
         "Xbias2 vdd 0 ipd2 ivi2 ibuf2 bias_gen",
-        "Xpddiode ipd2 ipd2 0 0 sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58",
+        "Xpddiode ipd2 ipd2 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58",
         "Xbufdiode2 ibuf2 ibuf2 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58",
         f"Vcm2 vcn2 0 {control_cm:.4f}",
         "Vd2 vcp2 vcn2 0 ac 1",

@@ -55,9 +55,12 @@ def loop_filter(c, code, common):
 
 
 def noise(c, code, common):
-    run_deck(c, "noise", blocks.noise_deck(c["header"], c["netlist"], c["vdd"], code, common))
-    f1, control = blocks.read_noise(os.path.join(c["dir"], "noise_control.txt"))
-    f2, vi = blocks.read_noise(os.path.join(c["dir"], "noise_vi.txt"))
+    """Noise densities at OFFSET_HZ in V/rtHz at the control: the control path's and the V-I's."""
+    control_wave, vi_wave = f"noise_control{code}.txt", f"noise_vi{code}.txt"
+    run_deck(c, f"noise{code}", blocks.noise_deck(c["header"], c["netlist"], c["vdd"], code, common,
+                                                  wave_control=control_wave, wave_vi=vi_wave))
+    f1, control = blocks.read_noise(os.path.join(c["dir"], control_wave))
+    f2, vi = blocks.read_noise(os.path.join(c["dir"], vi_wave))
     return (float(np.interp(math.log(OFFSET_HZ), np.log(f1), control)),
             float(np.interp(math.log(OFFSET_HZ), np.log(f2), vi)))
 
@@ -77,8 +80,8 @@ def ring_psd(rows, vc, vdd, temp_c, kvco, offset_hz=OFFSET_HZ):
 
 
 def loop():
-    """K, phase margin, natural frequency and damping at each reference's code, K at every code, and
-    the phase-noise estimate at 1 MHz at the 1.00 GHz code."""
+    """K, phase margin, natural frequency, damping and the phase-noise estimate at 1 MHz at each
+    reference's code, and K at every code."""
     c = corner()
     table = bands.read_table(TABLE)
     f_test = production_count(c)
@@ -88,8 +91,7 @@ def loop():
     curves = {code: vco(c, code, common) for code in bands.CODES}
     codes = {fref: bands.code_at_power_up(table, f_test, c["temp"], fref * 1e9)
              for fref in bands.REFERENCES_GHZ}
-    main = codes[1.00]
-    filt = loop_filter(c, main, common)
+    filt = loop_filter(c, codes[1.00], common)
     show("tau1_ns", filt.tau1 * 1e9)
     show("tau2_ns", filt.tau2 * 1e9)
     show("ripple_pole_mhz", 1e-6 / (2 * math.pi * filt.ripple))
@@ -98,12 +100,18 @@ def loop():
         op = model.operating_point(det, curve, filt, float(curve(0.0)))
         show(f"k_code{code}_mhz", op["k"] / (2 * math.pi) / 1e6)
 
-    margins = []
+    densities = {code: noise(c, code, common) for code in sorted(set(codes.values()))}
+    margins, noises = [], []
     for fref, code in codes.items():
         tag = f"{int(round(fref * 100)):03d}"
         op = model.operating_point(det, curves[code][0], filt, fref * 1e9)
         lin = model.linear_loop(op["k"], filt)
+        control_nv, vi_nv = densities[code]
+        ring_v2, ring_free_dbc = ring_psd(curves[code][1], op["vc"], c["vdd"], c["temp"], op["kvco"])
+        pn = model.phase_noise_dbc(OFFSET_HZ, control_nv ** 2 + vi_nv ** 2 + ring_v2, op["kvco"], op["k"],
+                                   filt)
         margins.append(lin["pm_deg"])
+        noises.append(pn)
         show(f"code_{tag}", code)
         show(f"vc_{tag}_v", op["vc"])
         show(f"phase_{tag}_deg", math.degrees(op["phase_rad"]))
@@ -113,19 +121,16 @@ def loop():
         show(f"pm_{tag}_deg", lin["pm_deg"])
         show(f"fn_{tag}_mhz", lin["fn_hz"] / 1e6)
         show(f"zeta_{tag}", lin["zeta"])
+        show(f"control_noise_{tag}_nv_rthz", control_nv * 1e9)
+        show(f"vi_noise_{tag}_nv_rthz", vi_nv * 1e9)
+        show(f"ring_free_{tag}_dbc", ring_free_dbc)
+        show(f"pn_{tag}_dbc", pn)
         if fref == 1.00:
-            op_main, lin_main = op, lin
+            lin_main = lin
     show("pm_deg", min(margins))
     show("fn_mhz", lin_main["fn_hz"] / 1e6)
     show("zeta", lin_main["zeta"])
-
-    control_nv, vi_nv = noise(c, main, common)
-    ring_v2, ring_free_dbc = ring_psd(curves[main][1], op_main["vc"], c["vdd"], c["temp"], op_main["kvco"])
-    show("control_noise_nv_rthz", control_nv * 1e9)
-    show("vi_noise_nv_rthz", vi_nv * 1e9)
-    show("ring_free_1mhz_dbc", ring_free_dbc)
-    total = control_nv ** 2 + vi_nv ** 2 + ring_v2
-    show("pn_1mhz_dbc", model.phase_noise_dbc(OFFSET_HZ, total, op_main["kvco"], op_main["k"], filt))
+    show("pn_1mhz_dbc", max(noises))
     show("cpu_s", c["cpu"])
 
 

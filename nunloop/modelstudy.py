@@ -12,28 +12,14 @@ import sys
 
 import numpy as np
 
-from . import bands, blocks, deck, loopbench, model, waves
-from .plotloop import figures, reference, supply, temperature
+from . import blocks, deck, model, waves
+from . import plotloop
+from .plotloop import curves, figures, reference
 
 START_PHASES_DEG = tuple(range(0, 360, 45))
 OFFSETS = (-0.10, 0.10)
 NOISE_OFFSETS_HZ = (1e5, 1e6, 1e7, 1e8)
 STOP_S = 400e-9
-
-
-def curves(folder):
-    vdd = supply(folder)
-    with open(os.path.join(folder, "detector.log")) as handle:
-        deg, volts, _ = blocks.parse_detector(handle.read())
-    det = model.Detector(deg, volts)
-    vcos = {}
-    for code in bands.CODES:
-        time, vec = waves.read_wrdata(os.path.join(folder, f"vco{code}.txt"), blocks.VCO_WAVES)
-        rows = blocks.measure_vco(time, vec, vdd)
-        vcos[code] = (model.Vco(np.array([r["control_v"] for r in rows]),
-                                np.array([r["freq_hz"] for r in rows])), rows)
-    filt = model.fit_filter(*blocks.read_filter(os.path.join(folder, "filter.txt")))
-    return det, vcos, filt
 
 
 def acquisition(det, vco, filt, f_free, offset):
@@ -64,21 +50,11 @@ def offsets(folder):
 
 
 def noise_record(folder):
-    got = figures(folder)
-    det, vcos, filt = curves(folder)
-    code = int(got["code_100"])
-    vco, rows = vcos[code]
-    op = model.operating_point(det, vco, filt, 1.00e9)
-    f1, control = blocks.read_noise(os.path.join(folder, "noise_control.txt"))
-    f2, vi = blocks.read_noise(os.path.join(folder, "noise_vi.txt"))
-    print(f"{folder}: phase-noise estimate at 1.00 GHz, code {code}")
-    for offset in NOISE_OFFSETS_HZ:
-        psd = float(np.interp(math.log(offset), np.log(f1), control ** 2)
-                    + np.interp(math.log(offset), np.log(f2), vi ** 2))
-        ring, _free = loopbench.ring_psd(rows, op["vc"], supply(folder), temperature(folder), op["kvco"],
-                                         offset_hz=offset)
-        pn = model.phase_noise_dbc(offset, psd + ring, op["kvco"], op["k"], filt)
-        print(f"  {offset / 1e6:8.1f} MHz  {pn:7.1f} dBc/Hz")
+    parts = plotloop.noise_parts(folder, NOISE_OFFSETS_HZ)
+    print(f"{folder}: phase-noise estimate at 1.00 GHz, dBc/Hz")
+    print("  offset (MHz)  " + "  ".join(f"{name:>13}" for name in parts))
+    for k, offset in enumerate(NOISE_OFFSETS_HZ):
+        print(f"  {offset / 1e6:12.1f}  " + "  ".join(f"{values[k]:13.1f}" for values in parts.values()))
 
 
 def spur(folder):

@@ -122,19 +122,58 @@ def plot_vco(folder, png, run):
     fig.savefig(png)
 
 
-def plot_noise(folder, png, run):
+def curves(folder):
+    """Detector, every code's VCO curve (with its rows) and the fitted filter from a loop bench folder."""
+    vdd = supply(folder)
+    with open(os.path.join(folder, "detector.log")) as handle:
+        deg, volts, _ = blocks.parse_detector(handle.read())
+    det = model.Detector(deg, volts)
+    vcos = {}
+    for code in bands.CODES:
+        time, vec = waves.read_wrdata(os.path.join(folder, f"vco{code}.txt"), blocks.VCO_WAVES)
+        rows = blocks.measure_vco(time, vec, vdd)
+        vcos[code] = (model.Vco(np.array([r["control_v"] for r in rows]),
+                                np.array([r["freq_hz"] for r in rows])), rows)
+    filt = model.fit_filter(*blocks.read_filter(os.path.join(folder, "filter.txt")))
+    return det, vcos, filt
+
+
+def noise_parts(folder, offsets_hz):
+    """Closed-loop phase noise in dBc/Hz at each offset, 1.00 GHz: the control path, the V-I with
+    its bias, the ring's own noise and their sum."""
+    from .loopbench import ring_psd
+
     got = figures(folder)
-    f1, control = blocks.read_noise(os.path.join(folder, "noise_control.txt"))
-    f2, vi = blocks.read_noise(os.path.join(folder, "noise_vi.txt"))
+    det, vcos, filt = curves(folder)
+    code = int(got["code_100"])
+    vco, rows = vcos[code]
+    op = model.operating_point(det, vco, filt, 1.00e9)
+    f1, control = blocks.read_noise(os.path.join(folder, f"noise_control{code}.txt"))
+    f2, vi = blocks.read_noise(os.path.join(folder, f"noise_vi{code}.txt"))
+    parts = {"control path": [], "V-I and bias": [], "ring": [], "total": []}
+    for offset in offsets_hz:
+        psd = {"control path": float(np.interp(math.log(offset), np.log(f1), control ** 2)),
+               "V-I and bias": float(np.interp(math.log(offset), np.log(f2), vi ** 2)),
+               "ring": ring_psd(rows, op["vc"], supply(folder), temperature(folder), op["kvco"],
+                                offset_hz=offset)[0]}
+        psd["total"] = sum(psd.values())
+        for name, value in psd.items():
+            parts[name].append(model.phase_noise_dbc(offset, value, op["kvco"], op["k"], filt))
+    return parts
+
+
+def plot_noise(folder, png, run):
+    offsets = np.logspace(5, 8, 31)
+    parts = noise_parts(folder, offsets)
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    ax.loglog(f1, control * 1e9, label="control path (detector, filter) at the control")
-    ax.loglog(f2, vi * 1e9, label="V-I and bias, referred to the control")
+    for name, values in parts.items():
+        ax.semilogx(offsets, values, "-" if name == "total" else "--", lw=1.5 if name == "total" else 1.0,
+                    label=name)
     ax.axvline(1e6, color="grey", lw=0.5)
     name = os.path.basename(os.path.normpath(folder))
-    ax.set_title(f"{name}: .noise densities; estimate at 1 MHz {got['pn_1mhz_dbc']:.1f} dBc/Hz "
-                 f"(ring alone {got['ring_free_1mhz_dbc']:.1f} free-running)", fontsize=8)
+    ax.set_title(f"locked phase noise at 1.00 GHz, {name}: an estimate from .noise", fontsize=9)
     ax.set_xlabel("offset (Hz)")
-    ax.set_ylabel("nV/rtHz")
+    ax.set_ylabel("dBc/Hz")
     ax.legend(fontsize=7)
     fig.text(0.01, 0.005, f"run {run}; python -m nunloop.plotloop noise", fontsize=6)
     fig.tight_layout()

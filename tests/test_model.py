@@ -91,6 +91,16 @@ def test_swapped_detector_sign_locks_on_the_falling_branch():
     assert t_swapped > 10e-9                      # that point is unstable for it
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the negated curve is the same curve moved by 180 deg, "
+                                        "so the swapped loop slips and locks on the other branch")
+def test_swapped_detector_sign_does_not_lock():
+    right = triangle()
+    swapped = Detector(DEG, -right.volts)
+    start = dict(phase0_rad=math.pi / 2 + 0.05 / 0.23, x0=0.05, vc0=0.05)
+    t_swapped, _ = model.lock_time(swapped, linear_vco(), TYPICAL, 1.05e9, 0.0, t_stop=250e-9, **start)
+    assert math.isnan(t_swapped)
+
+
 # 3. parameters from synthetic block data
 
 FIT_FREQ = np.logspace(5, math.log10(3e9), 451)   # 100 kHz..3 GHz, 100 points a decade

@@ -33,7 +33,7 @@ complementary CMOS levels for the detector and into CLK for the next stage.
 | block | what it is |
 |---|---|
 | bias_gen | Vgs/R reference (the Vgs of a long NMOS across a res_high_po) with a ratioed NMOS loop and source-degenerated PMOS output units, 50 uA each on IPD, IVI and IBUF. A start-up kick pulls the PMOS gate node down until a replica unit senses current, and is off in use. |
-| pd_gilbert | two Gilbert cores on shared res_high_po loads (1.3 kohm), REF on the lower pair of one core and LO on the lower pair of the other, 150 uA tail each. One shared 0.85 kohm resistor above both loads sets the output common mode. REF enters through 0.4 pF MIM capacitors, LO through a MIM divider to the same gate swing. |
+| pd_gilbert | two Gilbert cores on shared res_high_po loads (1.3 kohm), REF on the lower pair of one core and LO on the lower pair of the other, 150 uA tail each. One shared 0.85 kohm resistor above both loads sets the output common mode. REF enters through 0.2 pF MIM capacitors, LO through a MIM divider to a similar gate swing. |
 | loop_filter | R1 of 2.7 kohm in each leg (4 kohm with the detector load), one floating R2-C-R2 branch (1 kohm, 2.5 pF, 1 kohm) and a floating 0.25 pF ripple capacitor |
 | vi_conv | source-degenerated NMOS pair (1.95 kohm) folded through a PMOS cascode into an NMOS output mirror. BAND0 adds an output leg and BAND1 drops a diode leg, so the four codes scale ICTL by 1 : g : g^2 : g^3 with g = 1.205 in current. |
 | csa_ring | wide-swing PMOS cascode master (ICTL is its drain) and three identical stages, each a PMOS cascode source into an NMOS input device and a diode-connected NMOS load. This is the drawn block (layout/csa_ring.tcl). |
@@ -48,7 +48,7 @@ slowest and code 3 the fastest, so a fast part (high f_test) takes a low code.
 |---|---|---|---|
 | VDD | supply | 1.62-1.98 V | the only supply of the IP |
 | VSS | ground | 0 V | ground and substrate |
-| REFP, REFN | input | differential, 0.4 Vpp a pin, any common mode | reference clock. Each pin drives two on-chip 0.4 pF MIM coupling capacitors into on-chip gate bias resistors. |
+| REFP, REFN | input | differential, 0.4 Vpp a pin, any common mode | reference clock. Each pin drives two on-chip 0.2 pF MIM coupling capacitors into on-chip gate bias resistors. |
 | BAND0, BAND1 | input | static CMOS | band code = 2 BAND1 + BAND0, set by the host from the band table before power-up or before a relock |
 | CLK | output | CMOS, VSS to VDD | clock to the next stage, sized for a sky130_fd_sc_hd__inv_4 input |
 
@@ -188,42 +188,71 @@ filter is
 
 F(s) = (1 + s tau2) / (1 + s (tau1 + tau2)),
 
-with tau1 = (RL + R1) 2C = 20 ns and tau2 = R2 2C = 5 ns from the loop_filter netlist (2C is the half-circuit
-value of the floating 2.5 pF). The floating 0.25 pF ripple capacitor adds a pole near 400 MHz. The loop was
-designed for K near 2 pi 250 MHz, which gives wn = sqrt(K / (tau1 + tau2)) near 2 pi 40 MHz and
-zeta = (wn / 2)(tau2 + 1/K) near 0.7. A multiplier locks at quadrature, and the static phase error is
-(w_ref - w_free) / K in radians, so a 10 % offset at 1.00 GHz costs about 23 deg at the design K. There is no
-frequency detector, so the band table must bring the free-running frequency within the loop's pull-in range.
+with tau1 = (RL + R1) 2C = 20 ns and tau2 = R2 2C = 5 ns by design (2C is the half-circuit value of the
+floating 2.5 pF). The floating 0.25 pF ripple capacitor adds a pole near 400 MHz. The loop was designed for
+K near 2 pi 250 MHz, which gives wn = sqrt(K / (tau1 + tau2)) near 2 pi 40 MHz and zeta = (wn / 2)(tau2 +
+1/K) near 0.7. A multiplier locks at quadrature, and the static phase error is (w_ref - w_free) / K in
+radians, so a 10 % offset at 1.00 GHz costs about 20 deg. There is no frequency detector, so the band table
+must bring the free-running frequency within the loop's pull-in range.
 
-Figures from the loop bench, per corner (K at the code the host's rule gives at that corner's temperature):
+The loop bench (nunloop/loopbench.py) measures each corner's blocks on their own: the detector's mean
+output against the lag of LO behind REF from 0 to 180 deg, the free-running frequency of every code against
+the differential control from -0.4 to +0.4 V, the filter's AC response from the detector's load resistors
+into the V-I (fitted to F(s) with the ripple pole), and .noise. At each reference it takes the code the
+host's rule gives, finds the control and phase at which the loop settles, and reads Kpd and Kvco there.
+These are the figures of run model_study (schematic blocks, extracted ring):
 
-| corner | K / 2 pi at 0.97 GHz | at 1.00 GHz | at 1.03 GHz | phase margin | fn | zeta | phase noise at 1 MHz |
-|---|---|---|---|---|---|---|---|
-| tt | {{loop:k_mhz_097:tt}} MHz | {{loop:k_mhz_100:tt}} MHz | {{loop:k_mhz_103:tt}} MHz | {{loop:pm_deg:tt}} deg | {{loop:fn_mhz:tt}} MHz | {{loop:zeta:tt}} | {{loop:pn_1mhz_dbc:tt}} dBc/Hz |
-| ss_cold | {{loop:k_mhz_097:ss_cold}} MHz | {{loop:k_mhz_100:ss_cold}} MHz | {{loop:k_mhz_103:ss_cold}} MHz | {{loop:pm_deg:ss_cold}} deg | {{loop:fn_mhz:ss_cold}} MHz | {{loop:zeta:ss_cold}} | {{loop:pn_1mhz_dbc:ss_cold}} dBc/Hz |
-| ff_hot | {{loop:k_mhz_097:ff_hot}} MHz | {{loop:k_mhz_100:ff_hot}} MHz | {{loop:k_mhz_103:ff_hot}} MHz | {{loop:pm_deg:ff_hot}} deg | {{loop:fn_mhz:ff_hot}} MHz | {{loop:zeta:ff_hot}} | {{loop:pn_1mhz_dbc:ff_hot}} dBc/Hz |
+| corner | tau1, tau2, ripple pole | K / 2 pi at 0.97, 1.00, 1.03 GHz | phase margin (worst) | fn, zeta at 1.00 GHz | K / 2 pi, codes 0 to 3 (mid control) |
+|---|---|---|---|---|---|
+| tt | 21.8 ns, 5.12 ns, 370 MHz | 287, 288, 288 MHz (code 2) | 59.1 deg | 41.2 MHz, 0.73 | 210, 250, 288, 332 MHz |
+| ss_cold | 27.0 ns, 6.35 ns, 298 MHz | 287, 287, 287 MHz (code 3) | 60.3 deg | 37.0 MHz, 0.80 | 199, 219, 261, 305 MHz |
+| ff_hot | 17.1 ns, 4.00 ns, 474 MHz | 257, 258, 258 MHz (code 0) | 56.0 deg | 44.1 MHz, 0.64 | 258, 299, 347, 396 MHz |
 
-The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis and its devices are
-silent in transient. The estimate has two parts. The control path's noise (detector, filter and V-I, from
-.noise at the locked operating point) is taken to ICTL and through the VCO gain to frequency noise. The ring's
-own device noise is taken through a linear model of the ring, in which each stage's drain noise current from
-.noise at its operating point, over the node's slew, is a timing jitter at every transition. Both are shaped
-by the closed loop at 1 MHz and added. The reference spur comes from the control ripple at twice the
-reference, about 30 mV peak to peak at tt in the demo run (doc/lock_tt.png, commit f1da0aa, schematic). By
-narrow-band FM through the VCO gain the spur is {{loop:spur_dbc:tt}} dBc at tt.
+K moves by a factor of 2.0 over every corner and code (199 to 396 MHz), and 1.12 over the codes that
+the host actually picks. The Python model (nunloop/model.py) integrates the phase equation with the
+measured detector curve and VCO curve, the lead-lag filter and the ripple pole as state equations, and
+slips cycles where the phase runs through them. At each corner's lowest K (code 0) and from a free-running
+frequency 10 % below or above the reference, from eight starting phases, it locks within 38.7 ns (tt),
+41.8 ns (ss_cold) and 40.1 ns (ff_hot) of the ring's start (`make model-study`, run model_study, model).
+
+### Phase noise and reference spur
+
+The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis and its devices
+are silent in transient. It has three parts, each taken as a noise at the control and through the VCO gain
+to phase, and shaped by the closed loop, S_phi = (Kvco / f)^2 S_v / |1 + L(f)|^2:
+
+- the control path: the detector (LO held in one state, REF parked), the filter and the V-I's input, from
+  .noise at the control;
+- the V-I with its bias and the ring master, from .noise at ICTL referred back to the control;
+- the ring's own devices, from the differential-ring expression of *Jitter and Phase Noise in Ring
+  Oscillators* (Hajimiri, Limotyrakis and Lee), L = (8 / 3 eta) N (kT / P) (VDD / Vchar + VDD / (I R))
+  (f0 / f)^2 with N = 3, eta = 0.75, P the three stages' current at VDD and both characteristic voltages
+  taken as half the measured ring swing. At tt it gives -97.3 dBc/Hz at 1 MHz free-running.
+
+| offset | 0.1 MHz | 1 MHz | 10 MHz | 100 MHz |
+|---|---|---|---|---|
+| tt | -115.2 | -122.0 | -120.1 | -118.5 dBc/Hz |
+| ss_cold | -114.7 | -121.8 | -119.2 | -118.9 dBc/Hz |
+| ff_hot | -115.7 | -122.3 | -121.3 | -119.3 dBc/Hz |
+
+(run model_study, model from .noise). The V-I and its bias dominate at every offset, and the estimate peaks
+near the loop's natural frequency. The reference's own noise is not included. The control carries a ripple
+at twice the reference of 29.9 mV peak to peak at tt and 22.7 mV at ss_cold over the last 40 cycles of the
+lock run, which by narrow-band FM through the VCO gain gives a spur at 2 f_ref of -46.4 dBc (tt) and
+-48.5 dBc (ss_cold) (run model_study, model from the extracted lock run).
 
 ## Power and start-up
 
-The IP draws 5.78 mW at tt while locked at 1.00 GHz (full_nunloop, extracted), the load inverter excluded.
-The power row runs at tt only. At an earlier state of the same blocks the lock runs gave 5.15 mW at ss_cold
-and 6.57 mW at ff_hot (c_lock_ss and c_lock_ff, commit 49fdce0, before the bias start-up rework, extracted).
+The IP draws {{power:tt}} mW at tt while locked at 1.00 GHz, the load inverter excluded ({{run:ci}},
+extracted). The power row runs at tt only; the lock runs of lk7 (extracted) gave 5.01-5.27 mW at ss_cold and
+6.39-6.69 mW at ff_hot over the three references.
 
-The bias reference settles in 16.3 ns at tt, 34.0 ns at ss_cold and 12.0 ns at ff_hot after the supply
-reaches 90 %, the worst of a 20 ns and a 10 us ramp (full_nunloop, schematic). Over 20 mismatch samples
-ss_cold reached 40.3 ns (su_mc20_corners, schematic), the thinnest margin. Lock from power-up is counted from the start
-of a 20 ns supply ramp and is the lock_time row above, 72.0 to 133.0 ns over the corners. The first
-full-swing CLK edge comes at 35.1 ns at tt and 45.8 ns at ss_cold (c_lock_tt and c_lock_ss, commit
-49fdce0, extracted).
+The bias reference and the blocks' bias networks settle within 5 % (current and voltage of each output, the
+outputs loaded by the blocks themselves) in {{startup:tt}} ns at tt, {{startup:ss_cold}} ns at ss_cold and
+{{startup:ff_hot}} ns at ff_hot after the supply reaches 90 %, the worst of a 20 ns and a 10 us ramp
+({{run:ci}}, schematic). Lock from power-up is counted from the start of a 20 ns supply ramp and is the
+lock_time row above. In the lock runs of model_study the ring runs steadily from 45 ns at tt and 56 ns at
+ss_cold, and the loop then locks in 15 and 33 ns (extracted).
 
 ## Changes from the GaAs loop
 
@@ -256,36 +285,37 @@ a device or a limit that the MESFET process did not.
 - There is no frequency detector, so capture relies on the band table and the production count. No recorded
   run changes the code while the loop is locked, so the relock time after a range change is not
   characterised.
-- The loop bench, the Python model of the lock transient and noise, and the model's planted fault are not
-  built yet, so loop_stability, natural_frequency, damping, phase_noise and model_agreement have no figures.
-  The phase noise will be an estimate from .noise, never a transient noise simulation.
+- The phase noise is an estimate from .noise and a stated ring model, never a transient noise simulation,
+  and leaves out the reference's own noise. The spur is estimated from the control ripple by narrow-band FM.
+- The loop bench's figures (phase margin, natural frequency, damping) come from the linear loop built on
+  each corner's block runs. The model's lock time is compared with the transistors at tt and ss_cold only,
+  as the specification asks.
 - pd_offset is judged on the schematic detector, as the specification asks.
 - Only the ring (csa_ring) is drawn. The other blocks are schematics with estimated wire loads, and the
   top-level wiring is estimated.
 - band_fit_crossed, f_free_mismatch and supply_step are missed and listed in signoff/pending.
 - Mismatch is sampled at tt only (lock_mismatch, f_free_mismatch, pd_offset's 30 samples).
-- At ss_cold ICTL still lags the bias by about 11 ns during start-up (c_ss, extracted), and the bias output
-  moves 4.2 % at the 1 ns edge of a 50 mV supply step at tt (bias_fin, schematic). Both are open in
-  doc/failures.md, and lock_time is met with them.
 
 ## Plots
 
 ![Lock from power-up](lock_transient.png)
 
-Lock from power-up at tt and ss_cold, 1.00 GHz: phase error and control of the extracted circuit beside the
-model's transient. Run {{plot:lock_transient}}; its generator comes with the model and is not yet in the project.
+Lock from power-up at tt and ss_cold, 1.00 GHz: the phase error of the extracted circuit, edge by edge, with
+the model's transient from the ring's start beside it (run model_study, `make loop-plots`, generator
+nunloop/plotloop.py).
 
 ![Free-running frequency against control](vco_curves.png)
 
-Free-running frequency against differential control, each code, extracted. Run {{plot:vco_curves}}; its
-generator comes with the loop bench and is not yet in the project.
+Free-running frequency against differential control at tt for each code, extracted ring (run model_study,
+`make loop-plots`, nunloop/plotloop.py). The grey lines are the three references.
 
 ![Phase noise](phase_noise.png)
 
-Estimated locked phase noise from .noise, its control-path and ring parts and the closed-loop total. Run
-{{plot:phase_noise}}; its generator comes with the loop bench and is not yet in the project.
+Estimated locked phase noise at tt and 1.00 GHz from .noise, its three parts and their sum (run
+model_study, `make loop-plots`, nunloop/plotloop.py).
 
 ![csa_ring layout](csa_ring_layout.png)
 
 The drawn ring, 55.6 x 39.0 um (layout1), generated by layout/png.py (`make layout-png`) from the GDS that
-layout/csa_ring.tcl builds. Run {{plot:csa_ring_layout}}.
+layout/csa_ring.tcl builds. The script is unchanged since layout1 (commit c8e2f64), and `make layout-png`
+at commit 8d72126 wrote the same picture (run layout_png).

@@ -283,7 +283,8 @@ there. Three recorded attempts, each at tt and ss_cold, 1.00 GHz:
 
 The model's planted-bug test of a swapped detector sign: a multiplier's mean output is even and periodic, so
 its negative is the same curve moved by 180 deg, and the loop locks on the other branch (tests/test_model.py
-checks that it ends 180 deg away). A swapped sign cannot make the loop fail to lock.
+checks that it ends 180 deg away). A swapped sign cannot make the loop fail to lock, so the case as first
+written, test_swapped_detector_sign_does_not_lock, stays in tests/test_model.py as a listed miss (xfail).
 
 ## Cases of the plan's second review
 

@@ -198,3 +198,30 @@ therefore runs the configurations side by side.
 | step10 | `signoff sim signoff/nunloop.toml lock --corner tt,ss_cold --at fref=1.03e9 --samples 0 -j 2 --out build/step10` | 10 ps lock step | lock 88.38 ns (tt) and 133 ns (ss_cold), as full_nunloop; 83.8 and 81.9 CPU s (count included) against 145-158 |
 | ci_clean3 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | adc3d9a | exit 0 in 1373 s on 8 cores, within the 25-minute budget; crossed SIGNOFF OPEN (band_fit_crossed 11.65 %), csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN with every failing row in signoff/pending; with the 10 ps lock step: lock_time 72.0-133.0 ns, lock_mismatch 80.4-110.3 ns, lock_crossed 82.0-190.0 ns, supply_step 17.8 / 20.9 / 33.6 deg, the other figures as full_nunloop and full_crossed; ngspice CPU: nunloop lock 58 min, crossed lock 20 min, supply_step 10 min |
 | qchk | scratch: the vi_headroom decks of ci_clean3 (tt, ss_cold, ff_hot) with the V-I start-up node Q of each of the four codes saved over the whole control sweep (-0.33 to +0.41 V differential) | adc3d9a | Q at most 0.109 V (ss_cold, codes 0 and 1), 0.076 (tt), 0.074 V (ff_hot): the start-up pull-downs MQ3 and MQ5 stay off in use; ND at least 0.69 V |
+
+## The loop bench, the model and the detector's start
+
+All on the extracted ring with every other block on its schematic. The loop and model benches are
+nunloop/loopbench.py with the block decks of nunloop/blocks.py; the model is nunloop/model.py.
+
+| run | command | at | what it gave |
+|---|---|---|---|
+| lp1 | `signoff sim signoff/nunloop.toml loop --corner tt --samples 0 -j 1 --out build/lp1` | 5ccd0c3 plus the loop bench (old detector) | pm 59.5 deg, fn 42.5 MHz, zeta 0.753, phase noise -122.4 dBc/Hz; tau1 21.8 ns, tau2 5.12 ns, ripple pole 370 MHz; K 222-350 MHz over the codes; 158 CPU s |
+| md1, md2 | `signoff sim signoff/nunloop.toml model --corner tt` (and `ss_cold`) `--at fref=1.00e9 --samples 0 -j 1` | as lp1 | model started at the first CLK edge: 47 against 90 ns (tt), 60 against 115 ns (ss_cold), 47.8 % both |
+| probe | scratch: md1's tt lock deck with the detector's IPD, outputs and LO, the bias outputs and ICTL saved, `ngspice -b` | as lp1 | IPD 0.23 V at 29 ns, 0.95 V at 90 ns; the detector's outputs sit at 1.79 V with no current until about 60 ns while the ring runs from 43 ns |
+| pdt1, pdo1 | `signoff sim ... lock --corner tt --at fref=1.00e9` and `pd_offset --corner tt,ss_cold`, `--samples 0` | detector tails and diode at W10/L0.5 | lock 65.0 ns at tt (was 90.0); offset 0.23 deg (tt), -0.03 deg (ss_cold) |
+| md3 | `signoff sim ... model --corner tt,ss_cold --at fref=1.00e9 --samples 0 -j 2` | as pdt1, model from the steady ring's start | 65.0 / 60 ns (7.7 %), 100 / 75 ns (25.0 %) |
+| pdt2 | `signoff sim ... lock --corner ss_cold,ff_hot --at fref=0.97e9,1.03e9 --samples 0 -j 3` | as pdt1 | ss_cold 86.6 and 122.4 ns, ff_hot 51.6 and 58.3 ns |
+| pdo2 | `signoff sim ... pd_offset --corner tt --samples 30 -j 2` | as pdt1 | 2.17 deg at 3 sigma (30 samples) |
+| su1 | `signoff sim ... startup --corner tt,ss_cold,ff_hot --samples 0 -j 3` | as pdt1, startup bench on the real blocks, voltages judged too | 37.9 (tt), 51.5 (ss_cold, over 50), 30.1 ns (ff_hot) |
+| su2, su3 | as su1 at ss_cold; at tt, ff_hot | REF coupling capacitors at 0.2 pF | 44.7 (ss_cold), 31.6 (tt), 24.8 ns (ff_hot) |
+| pdo3 | `signoff sim ... pd_offset --corner tt,ss_cold,ff_hot --samples 0 -j 3` | as su2 | -0.16, -0.39, +0.09 deg; Kpd 0.222, 0.242, 0.196 V/rad |
+| md4 | as md3 | as su2 | 60.0 / 61 ns (1.6 %), 89.0 / 75 ns (15.8 %) |
+| f1 | scratch copy with tests/faults/filter_zero_bypassed.patch applied, `signoff sim ... loop --corner tt` | as su2 | tau2 0, pm 8.9 deg, zeta 0.079: loop_stability and damping fail |
+| f2 | scratch copy with tests/faults/startup_leg_cut.patch applied, `signoff sim ... startup --corner tt,ss_cold,ff_hot` | as su2, new startup bench | settle_ns has no value at every corner: bias_startup fails |
+| lk7 | `signoff sim ... lock --corner tt,ss_cold,ff_hot --at fref=0.97e9,1.00e9,1.03e9 --samples 0 -j 3` | 56e2c58 | tt 70.1 / 60.0 / 60.2 ns, ss_cold 82.5 / 89.0 / 103.9 ns, ff_hot 53.6 / 55.0 / 55.4 ns at 0.97 / 1.00 / 1.03 GHz; power 5.77 mW (tt, 1.00 GHz); duty 50.1-52.7 %; 82-97 CPU s a run |
+| lp7 | `signoff sim ... loop --corner tt,ss_cold,ff_hot --samples 0 -j 3` | 56e2c58 | pm 59.1 (tt), 60.3 (ss_cold), 56.0 deg (ff_hot); fn 41.2, 37.0, 44.1 MHz; zeta 0.73, 0.80, 0.64; phase noise -122.0 to -121.8 dBc/Hz |
+| md7 | as md3 | 56e2c58, LO-to-CLK delay as a circular mean | 60.0 / 61 ns (1.6 %), 89.0 / 79 ns (11.3 %) |
+| ss7 | `signoff sim ... supply_step --corner tt,ss_cold,ff_hot --samples 0 -j 3` | 56e2c58 | step 21.83, 34.76, 18.24 deg; ripple 13.83, 27.52, 10.58 deg |
+| model_study | `make model-study JOBS=5` | 8d72126 | the loop and model benches as lp7 and md7, the same figures; the model's acquisition from +-10 % at each corner's lowest K (code 0: 209, 199, 257 MHz) within 38.7, 41.8, 40.1 ns of the ring's start, worst of eight starting phases; phase noise at 0.1 / 1 / 10 / 100 MHz -115.2 / -122.0 / -120.1 / -118.5 dBc/Hz at tt; control ripple 29.9 mV p-p (tt), 22.7 mV (ss_cold), spur at 2 f_ref -46.4 and -48.5 dBc; the plots doc/lock_transient.png, doc/vco_curves.png and doc/phase_noise.png (`make loop-plots RUN=model_study`, with nunloop/plotloop.py as committed beside the plots) |
+| layout_png | `make layout-png` | 8d72126 | doc/csa_ring_layout.png, the same file as committed |
