@@ -134,11 +134,12 @@ def loop():
     show("cpu_s", c["cpu"])
 
 
-def first_edge_state(time, vec, fref, vdd, free_hz, periods=4, tolerance=0.2):
+def first_edge_state(time, vec, fref, vdd, free_hz, periods=4, tolerance=0.05):
     """The ring's start in a transistor lock run: the first CLK rising edge from which each of the
     next `periods` periods lies within `tolerance` of the free-running period at the control there
     (free_hz, a function of the control), the phase error at the first reference edge after it
-    (degrees) and the control there."""
+    (degrees) and the control there. From then on the ring runs at the frequency its control gives,
+    which is what the model assumes: at ss_cold the ring runs some 10 ns before its bias has settled."""
     ref = waves.crossings(time, vec["vref"], 0.0, "rise")
     clk = waves.crossings(time, vec["clk"], vdd / 2, "rise")
     start = None

@@ -186,3 +186,19 @@ def test_a_ring_that_never_runs_at_its_free_frequency_fails():
     time, vec = ring_start_waves()
     with pytest.raises(loopbench.BenchError):
         loopbench.first_edge_state(time, vec, 1e9, 1.8, lambda vc: 2e9)
+
+
+def test_ring_start_waits_for_the_free_running_frequency():
+    # CLK from 20 ns at 0.92 GHz, 8 % slow while its bias settles, then at 1 GHz from 30 ns
+    step = 2e-12
+    time = np.arange(0, 60e-9, step)
+    freq = np.where(time < 30e-9, 0.92e9, 1.0e9)
+    phase = np.cumsum(freq) * step
+    clk = np.where((time >= 20e-9) & (phase % 1.0 < 0.5), 1.8, 0.0)
+    vref = np.where((time / 1e-9) % 1.0 < 0.5, 0.2, -0.2)
+    vec = {"vref": vref, "clk": clk, "vctl": np.zeros_like(time)}
+    t0, _, _ = loopbench.first_edge_state(time, vec, 1e9, 1.8, lambda vc: 1e9)
+    assert 30e-9 <= t0 <= 32e-9
+    # a 20 % tolerance takes the slow ring as running
+    t_loose, _, _ = loopbench.first_edge_state(time, vec, 1e9, 1.8, lambda vc: 1e9, tolerance=0.2)
+    assert t_loose < 22e-9

@@ -32,8 +32,9 @@ complementary CMOS levels for the detector and into CLK for the next stage.
 
 | block | what it is |
 |---|---|
-| bias_gen | Vgs/R reference (the Vgs of a long NMOS across a res_high_po) with a ratioed NMOS loop and source-degenerated PMOS output units, 50 uA each on IPD, IVI and IBUF. A start-up kick pulls the PMOS gate node down until a replica unit senses current, and is off in use. |
-| pd_gilbert | two Gilbert cores on shared res_high_po loads (1.3 kohm), REF on the lower pair of one core and LO on the lower pair of the other, 150 uA tail each. One shared 0.85 kohm resistor above both loads sets the output common mode. REF enters through 0.2 pF MIM capacitors, LO through a MIM divider to a similar gate swing. |
+| bias_gen | Vgs/R reference (the Vgs of a long NMOS across a res_high_po) with a ratioed NMOS loop and source-degenerated PMOS output units of 50 uA: two on IPD (100 uA), one each on IVI and IBUF. A start-up kick pulls the PMOS gate node down until a replica unit senses current, and is off in use. |
+| pd_gilbert | two Gilbert cores on shared res_high_po loads (1.3 kohm), REF on the lower pair of one core and LO on the lower pair of the other, 150 uA tail each. One shared 0.85 kohm resistor above both loads sets the output common mode. REF enters through 0.4 pF MIM capacitors, LO through a MIM divider to a similar gate swing. The
+detector takes 100 uA of bias, so its gate-bias network charges while the ring starts. |
 | loop_filter | R1 of 2.7 kohm in each leg (4 kohm with the detector load), one floating R2-C-R2 branch (1 kohm, 2.5 pF, 1 kohm) and a floating 0.25 pF ripple capacitor |
 | vi_conv | source-degenerated NMOS pair (1.95 kohm) folded through a PMOS cascode into an NMOS output mirror. BAND0 adds an output leg and BAND1 drops a diode leg, so the four codes scale ICTL by 1 : g : g^2 : g^3 with g = 1.205 in current. |
 | csa_ring | wide-swing PMOS cascode master (ICTL is its drain) and three identical stages, each a PMOS cascode source into an NMOS input device and a diode-connected NMOS load. This is the drawn block (layout/csa_ring.tcl). |
@@ -48,7 +49,7 @@ slowest and code 3 the fastest, so a fast part (high f_test) takes a low code.
 |---|---|---|---|
 | VDD | supply | 1.62-1.98 V | the only supply of the IP |
 | VSS | ground | 0 V | ground and substrate |
-| REFP, REFN | input | differential, 0.4 Vpp a pin, any common mode | reference clock. Each pin drives two on-chip 0.2 pF MIM coupling capacitors into on-chip gate bias resistors. |
+| REFP, REFN | input | differential, 0.4 Vpp a pin, any common mode | reference clock. Each pin drives two on-chip 0.4 pF MIM coupling capacitors into on-chip gate bias resistors. |
 | BAND0, BAND1 | input | static CMOS | band code = 2 BAND1 + BAND0, set by the host from the band table before power-up or before a relock |
 | CLK | output | CMOS, VSS to VDD | clock to the next stage, sized for a sky130_fd_sc_hd__inv_4 input |
 
@@ -200,20 +201,20 @@ output against the lag of LO behind REF from 0 to 180 deg, the free-running freq
 the differential control from -0.4 to +0.4 V, the filter's AC response from the detector's load resistors
 into the V-I (fitted to F(s) with the ripple pole), and .noise. At each reference it takes the code the
 host's rule gives, finds the control and phase at which the loop settles, and reads Kpd and Kvco there.
-These are the figures of run model_study (schematic blocks, extracted ring):
+These are the figures of run model_study2 (schematic blocks, extracted ring):
 
 | corner | tau1, tau2, ripple pole | K / 2 pi at 0.97, 1.00, 1.03 GHz | phase margin (worst) | fn, zeta at 1.00 GHz | K / 2 pi, codes 0 to 3 (mid control) |
 |---|---|---|---|---|---|
-| tt | 21.8 ns, 5.12 ns, 370 MHz | 287, 288, 288 MHz (code 2) | 59.1 deg | 41.2 MHz, 0.73 | 210, 250, 288, 332 MHz |
-| ss_cold | 27.0 ns, 6.35 ns, 298 MHz | 287, 287, 287 MHz (code 3) | 60.3 deg | 37.0 MHz, 0.80 | 199, 219, 261, 305 MHz |
-| ff_hot | 17.1 ns, 4.00 ns, 474 MHz | 257, 258, 258 MHz (code 0) | 56.0 deg | 44.1 MHz, 0.64 | 258, 299, 347, 396 MHz |
+| tt | 21.8 ns, 5.12 ns, 370 MHz | 294, 294, 294 MHz (code 2) | 59.3 deg | 41.7 MHz, 0.74 | 220, 256, 294, 339 MHz |
+| ss_cold | 27.0 ns, 6.35 ns, 298 MHz | 294, 294, 295 MHz (code 3) | 60.4 deg | 37.5 MHz, 0.81 | 204, 224, 267, 312 MHz |
+| ff_hot | 17.1 ns, 4.00 ns, 474 MHz | 264, 264, 264 MHz (code 0) | 56.3 deg | 44.6 MHz, 0.65 | 264, 307, 356, 406 MHz |
 
-K moves by a factor of 2.0 over every corner and code (199 to 396 MHz), and 1.12 over the codes that
+K moves by a factor of 2.0 over every corner and code (204 to 406 MHz), and 1.12 over the codes that
 the host actually picks. The Python model (nunloop/model.py) integrates the phase equation with the
 measured detector curve and VCO curve, the lead-lag filter and the ripple pole as state equations, and
 slips cycles where the phase runs through them. At each corner's lowest K (code 0) and from a free-running
-frequency 10 % below or above the reference, from eight starting phases, it locks within 38.7 ns (tt),
-41.8 ns (ss_cold) and 40.1 ns (ff_hot) of the ring's start (`make model-study`, run model_study, model).
+frequency 10 % below or above the reference, from eight starting phases, it locks within 37.4 ns (tt),
+43.3 ns (ss_cold) and 40.1 ns (ff_hot) of the ring's start (`make model-study`, run model_study2, model).
 
 ### Phase noise and reference spur
 
@@ -227,19 +228,20 @@ to phase, and shaped by the closed loop, S_phi = (Kvco / f)^2 S_v / |1 + L(f)|^2
 - the ring's own devices, from the differential-ring expression of *Jitter and Phase Noise in Ring
   Oscillators* (Hajimiri, Limotyrakis and Lee), L = (8 / 3 eta) N (kT / P) (VDD / Vchar + VDD / (I R))
   (f0 / f)^2 with N = 3, eta = 0.75, P the three stages' current at VDD and both characteristic voltages
-  taken as half the measured ring swing. At tt it gives -97.3 dBc/Hz at 1 MHz free-running.
+  taken as half the measured ring swing. At 1 MHz it gives -97.3 (tt), -99.3 (ss_cold) and -95.2 dBc/Hz
+  (ff_hot) free-running.
 
 | offset | 0.1 MHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|
-| tt | -115.2 | -122.0 | -120.1 | -118.5 dBc/Hz |
-| ss_cold | -114.7 | -121.8 | -119.2 | -118.9 dBc/Hz |
-| ff_hot | -115.7 | -122.3 | -121.3 | -119.3 dBc/Hz |
+| tt | -115.4 | -122.2 | -120.3 | -118.6 dBc/Hz |
+| ss_cold | -114.8 | -121.9 | -119.4 | -118.9 dBc/Hz |
+| ff_hot | -115.9 | -122.5 | -121.6 | -119.3 dBc/Hz |
 
-(run model_study, model from .noise). The V-I and its bias dominate at every offset, and the estimate peaks
+(run model_study2, model from .noise). The V-I and its bias dominate at every offset, and the estimate peaks
 near the loop's natural frequency. The reference's own noise is not included. The control carries a ripple
-at twice the reference of 29.9 mV peak to peak at tt and 22.7 mV at ss_cold over the last 40 cycles of the
-lock run, which by narrow-band FM through the VCO gain gives a spur at 2 f_ref of -46.4 dBc (tt) and
--48.5 dBc (ss_cold) (run model_study, model from the extracted lock run).
+at twice the reference of 31.1 mV peak to peak at tt and 23.6 mV at ss_cold over the last 40 cycles of the
+lock run, which by narrow-band FM through the VCO gain gives a spur at 2 f_ref of -46.1 dBc (tt) and
+-48.2 dBc (ss_cold) (run model_study2, model from the extracted lock run).
 
 ## Power and start-up
 
@@ -301,18 +303,18 @@ a device or a limit that the MESFET process did not.
 ![Lock from power-up](lock_transient.png)
 
 Lock from power-up at tt and ss_cold, 1.00 GHz: the phase error of the extracted circuit, edge by edge, with
-the model's transient from the ring's start beside it (run model_study, `make loop-plots`, generator
+the model's transient from the ring's start beside it (run model_study2, `make loop-plots`, generator
 nunloop/plotloop.py).
 
 ![Free-running frequency against control](vco_curves.png)
 
-Free-running frequency against differential control at tt for each code, extracted ring (run model_study,
+Free-running frequency against differential control at tt for each code, extracted ring (run model_study2,
 `make loop-plots`, nunloop/plotloop.py). The grey lines are the three references.
 
 ![Phase noise](phase_noise.png)
 
 Estimated locked phase noise at tt and 1.00 GHz from .noise, its three parts and their sum (run
-model_study, `make loop-plots`, nunloop/plotloop.py).
+model_study2, `make loop-plots`, nunloop/plotloop.py).
 
 ![csa_ring layout](csa_ring_layout.png)
 

@@ -170,10 +170,17 @@ schematic in ngspice at the corner named.
   the transistors. A probe of the tt lock run showed why: the detector's IPD node rose from 0.23 V at
   29 ns to 0.95 V at 90 ns, so the tails carried no current and the control stayed at zero until about
   60 ns while the ring ran from 43 ns. IPD's 50 uA had to charge about 4.5 pF of tail and diode gates
-  (seven W40/L2 devices) and 1.2 pF of REF and LO gate-bias capacitors. Fix: tails and diode at W10/L0.5
-  (the same W/L, so the same Vdsat, at a sixteenth of the gate area) and the REF coupling capacitors at
-  0.2 pF. Lock at 1.00 GHz went from 90 to 60 ns at tt and from 115 to 89 ns at ss_cold (lk7), and
-  pd_offset at tt came out at 2.17 deg, 3 sigma of 30 samples (pdo2, before the capacitor change).
+  (seven W40/L2 devices) and 1.2 pF of REF and LO gate-bias capacitors. Attempts:
+  1. Tails and diode at W10/L0.5, the same W/L at a sixteenth of the area (pdt1): lock at 1.00 GHz from
+     90 to 65 ns at tt, but the bias network still took 51.5 ns to settle at ss_cold on the real-block
+     start-up bench (su1).
+  2. As 1 with the REF coupling capacitors at 0.2 pF (su2, lk7): 44.7 ns at ss_cold and lock 60 ns at tt,
+     89 ns at ss_cold. The short tails lost 6 % of Kpd to channel-length modulation, and the crossed part
+     tt_rclo (the band_fit_crossed point, 11.75 % off) no longer pulled in within 245 ns at 1.00 GHz
+     (ci_clean4, killed after its spec stage).
+  3. Fix: IPD at 100 uA from two bias_gen output units, the diode W40/L1 under a 3 kohm shift, tails
+     W20/L1 (160 um2 of gate in all) and the REF capacitors back at 0.4 pF (su5, cr5, pdo6): 43.1 ns at
+     ss_cold, Kpd 0.228 V/rad at tt, and tt_rclo locks in 186 ns (it took 190 ns before any change).
 
 ## vi_conv
 
@@ -264,8 +271,8 @@ schematic in ngspice at the corner named.
   final value while the load's gate network is still charging. Fix: the bench now loads the outputs with
   the blocks themselves (the detector with REF parked and LO held by the buffer, the filter and V-I with the
   ring master's diode, the buffer with its ring inputs low) and judges each output's voltage as well as its
-  current. On the old detector this gave 51.5 ns at ss_cold (su1), over the 50 ns limit; with the
-  detector's smaller tails and REF capacitors it gives 44.7 ns (su2).
+  current. With the detector's first smaller tails this gave 51.5 ns at ss_cold (su1), over the 50 ns
+  limit; with the detector at 100 uA it gives 43.1 ns (su5; see pd_gilbert).
 
 ## Loop model (model_agreement)
 
@@ -279,7 +286,8 @@ there. Three recorded attempts, each at tt and ss_cold, 1.00 GHz:
    detector's was the median of angles that straddle zero at ss_cold (2.8 and 356.1 deg at neighbouring
    control levels), so the model started some 110 deg away from the transistors' phase.
 3. The REF coupling capacitors at 0.2 pF (md4: 1.6 % and 15.8 %), then the LO-to-CLK delay as a circular
-   mean within +-180 deg (md7): 1.6 % and 11.3 %.
+   mean within +-180 deg (md7): 1.6 % and 11.3 %. On the final detector (100 uA, L 1 tails, 0.4 pF) the
+   figures are in doc/runs.md (model_study2).
 
 The model's planted-bug test of a swapped detector sign: a multiplier's mean output is even and periodic, so
 its negative is the same curve moved by 180 deg, and the loop locks on the other branch (tests/test_model.py
