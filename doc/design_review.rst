@@ -38,9 +38,9 @@ First review
      - high
      - Kpd and Kvco come from one reference. The loop bench prints K at every corner and code, and the
        model runs lock from +-10 % at each corner's lowest K (`make model-study`).
-     - Fixed. K 199-396 MHz over every corner and code, 257-288 MHz at the codes the host picks; the model
-       locks from +-10 % at the lowest K (code 0) within 41.8 ns of the ring's start (model_study); lock_time
-       in CI.
+     - Fixed. K 204-406 MHz over every corner and code, 264-295 MHz at the codes the host picks; the model
+       locks from +-10 % at the lowest K (code 0) within 43.3 ns of the ring's start (model_study2);
+       lock_time in CI.
    * - R4
      - The host's switch-over temperature is never tested and the bench cannot pick a code at 27 C.
      - medium
@@ -56,22 +56,23 @@ First review
        once running.
      - Fixed. The startup bench now loads the outputs with the blocks themselves and judges each output's
        voltage as well as its current, after the loop model showed the detector starting 20 ns after the
-       ring (doc/failures.md). bias_startup 24.8-44.7 ns (su2, su3); the fault startup_leg_cut is caught
-       by bias_startup (f2).
+       ring (doc/failures.md); the detector's bias was reworked to meet it. bias_startup 22.9-43.1 ns (su4,
+       su5); the fault startup_leg_cut is caught by bias_startup (f2).
    * - R6
      - A model of gain and offset alone cannot track lock time.
      - medium
      - The model integrates the nonlinear phase equation from the detector's measured curve, the VCO's
        measured curve, the lead-lag filter and ripple pole as state equations, from the ring's start in the
        transistor run.
-     - Fixed. model_agreement 1.6 % (tt) and 11.3 % (ss_cold) (md7, model_study); three attempts in
+     - Fixed. model_agreement 1.6 % (tt) and 3.4 % (ss_cold) (md10); the attempts are in
        doc/failures.md.
    * - R7
      - The bench plan may overrun CI's 30 minutes.
      - medium
      - One run per distinct code, free-running runs from .ic over 30 ns, filter pre-charged in pd_offset.
-     - Met for now. A 300 ns lock run takes 0.21 to 0.25 CPU s per simulated ns; run2 took 200 s on 8
-       threads, ``make bands`` 11 CPU minutes (doc/runs.md).
+     - Within the specification's 30-minute aim, over the plan's 25 minutes: the clean-clone CI with the
+       loop and model benches took 1587 s on 8 cores (ci_clean5). A 245 ns lock run takes 82-97 CPU s
+       (lk7); the loop bench about 155 CPU s a corner and the model bench about 130 (model_study2).
    * - R8
      - A PMOS-pair buffer has no tail headroom at ss_cold.
      - medium
@@ -170,6 +171,8 @@ Third review
        configurations take about 185 CPU min (full_crossed, full_nunloop), so `make signoff` runs them side
        by side; .ci/run prints its total time (doc/runs.md). With the lock decks at a 10 ps largest step (the
        same lock times, run st) the clean-clone CI took 1373 s on 8 cores (ci_clean3), within the 25 minutes.
+       The loop and model benches and the model fault brought it to 1587 s (ci_clean5): over the plan's 25
+       minutes, within the specification's 30-minute aim.
    * - T6
      - A fast supply step moves the locked phase three times more than the static sensitivity predicts.
      - high

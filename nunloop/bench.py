@@ -94,13 +94,18 @@ def free_frequency(c, code, vdd, tag):
     return waves.frequency(edges, t_from=FREE_FROM_NS * 1e-9)
 
 
-def lock():
-    c = corner()
-    fref = env("FREF", float)
+def counted_code(c, fref):
+    """The production count of this part, printed, and the code the host's rule gives it at power-up."""
     table = bands.read_table(TABLE)
     f_test = production_count(c)
     show("f_test_ghz", f_test / 1e9, digits=5)
-    code = bands.code_at_power_up(table, f_test, c["temp"], fref)
+    return bands.code_at_power_up(table, f_test, c["temp"], fref)
+
+
+def lock():
+    c = corner()
+    fref = env("FREF", float)
+    code = counted_code(c, fref)
     text = deck.lock_deck(c["header"], c["netlist"], c["top"], c["vdd"], code, fref,
                           wave="lock.txt")
     cpu, time, vec = simulate(c, "lock", text)

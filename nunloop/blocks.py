@@ -355,12 +355,16 @@ def noise_deck(header, netlist, vdd, code, control_cm, wave_control="noise_contr
                  netlist, body, control)
 
 
-def read_noise(path):
-    """(frequency in Hz, spectral density in V/rtHz) from a noise run's wrdata file."""
+def _load(path):
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as err:
         raise BlockError(f"cannot read {path}: {err}") from err
+
+
+def read_noise(path):
+    """(frequency in Hz, spectral density in V/rtHz) from a noise run's wrdata file."""
+    data = _load(path)
     if data.shape[0] < 10 or data.shape[1] != 2:
         raise BlockError(f"{path}: {data.shape} is not a noise spectrum")
     if not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
@@ -370,10 +374,7 @@ def read_noise(path):
 
 def read_filter(path):
     """(frequency in Hz, complex response) from the filter run's wrdata file."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as err:
-        raise BlockError(f"cannot read {path}: {err}") from err
+    data = _load(path)
     if data.shape[0] < 20 or data.shape[1] != 4:
         raise BlockError(f"{path}: {data.shape} is not a filter response")
     if not np.all(np.isfinite(data)):

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from . import bands, blocks, deck, lockmeas, model, spice, waves
-from .bench import BenchError, corner, env, production_count, show, TABLE
+from .bench import BenchError, corner, counted_code, env, production_count, show, TABLE
 
 OFFSET_HZ = 1e6
 RING_STAGES = 3
@@ -158,13 +158,10 @@ def first_edge_state(time, vec, fref, vdd, free_hz, periods=4, tolerance=0.05):
 
 
 def model_bench():
-    """The transistor lock from power-up and the model's, from the ring's first edge on."""
+    """The transistor lock from power-up and the model's, from the ring's start on."""
     c = corner()
     fref = env("FREF", float)
-    table = bands.read_table(TABLE)
-    f_test = production_count(c)
-    show("f_test_ghz", f_test / 1e9, digits=5)
-    code = bands.code_at_power_up(table, f_test, c["temp"], fref)
+    code = counted_code(c, fref)
     show("code", code)
     det, common, _ = detector(c)
     curve, rows = vco(c, code, common)

@@ -113,11 +113,16 @@ def plot_vco(folder, png, run):
     for fref in bands.REFERENCES_GHZ:
         ax.axhline(fref, color="grey", lw=0.5)
     name = os.path.basename(os.path.normpath(folder))
-    ax.set_title(f"free-running frequency against control, {name}", fontsize=9)
-    ax.set_xlabel("differential control VCP - VCN (V)")
-    ax.set_ylabel("f (GHz)")
+    finish(fig, ax, f"free-running frequency against control, {name}", "differential control VCP - VCN (V)",
+           "f (GHz)", f"run {run}; python -m nunloop.plotloop vco", png)
+
+
+def finish(fig, ax, title, xlabel, ylabel, footer, png):
+    ax.set_title(title, fontsize=9)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
     ax.legend(fontsize=7)
-    fig.text(0.01, 0.005, f"run {run}; python -m nunloop.plotloop vco", fontsize=6)
+    fig.text(0.01, 0.005, footer, fontsize=6)
     fig.tight_layout()
     fig.savefig(png)
 
@@ -171,13 +176,8 @@ def plot_noise(folder, png, run):
                     label=name)
     ax.axvline(1e6, color="grey", lw=0.5)
     name = os.path.basename(os.path.normpath(folder))
-    ax.set_title(f"locked phase noise at 1.00 GHz, {name}: an estimate from .noise", fontsize=9)
-    ax.set_xlabel("offset (Hz)")
-    ax.set_ylabel("dBc/Hz")
-    ax.legend(fontsize=7)
-    fig.text(0.01, 0.005, f"run {run}; python -m nunloop.plotloop noise", fontsize=6)
-    fig.tight_layout()
-    fig.savefig(png)
+    finish(fig, ax, f"locked phase noise at 1.00 GHz, {name}: an estimate from .noise", "offset (Hz)", "dBc/Hz",
+           f"run {run}; python -m nunloop.plotloop noise", png)
 
 
 def main(argv):

@@ -286,8 +286,12 @@ there. Three recorded attempts, each at tt and ss_cold, 1.00 GHz:
    detector's was the median of angles that straddle zero at ss_cold (2.8 and 356.1 deg at neighbouring
    control levels), so the model started some 110 deg away from the transistors' phase.
 3. The REF coupling capacitors at 0.2 pF (md4: 1.6 % and 15.8 %), then the LO-to-CLK delay as a circular
-   mean within +-180 deg (md7): 1.6 % and 11.3 %. On the final detector (100 uA, L 1 tails, 0.4 pF) the
-   figures are in doc/runs.md (model_study2).
+   mean within +-180 deg (md7): 1.6 % and 11.3 %.
+
+On the reworked detector (100 uA, L 1 tails, 0.4 pF) the same model gave 0.05 % and 24.7 % (model_study2):
+at ss_cold the ring ran steadily from 57 ns but some 10 % slow until its bias settled near 67 ns, so the
+transistors slipped once where the model did not. The model now starts once the periods lie within 5 % of
+the free-running period the control gives (run tol, scratch, then md10): 1.6 % and 3.4 %.
 
 The model's planted-bug test of a swapped detector sign: a multiplier's mean output is even and periodic, so
 its negative is the same curve moved by 180 deg, and the loop locks on the other branch (tests/test_model.py

@@ -225,3 +225,14 @@ nunloop/loopbench.py with the block decks of nunloop/blocks.py; the model is nun
 | ss7 | `signoff sim ... supply_step --corner tt,ss_cold,ff_hot --samples 0 -j 3` | 56e2c58 | step 21.83, 34.76, 18.24 deg; ripple 13.83, 27.52, 10.58 deg |
 | model_study | `make model-study JOBS=5` | 8d72126 | the loop and model benches as lp7 and md7, the same figures; the model's acquisition from +-10 % at each corner's lowest K (code 0: 209, 199, 257 MHz) within 38.7, 41.8, 40.1 ns of the ring's start, worst of eight starting phases; phase noise at 0.1 / 1 / 10 / 100 MHz -115.2 / -122.0 / -120.1 / -118.5 dBc/Hz at tt; control ripple 29.9 mV p-p (tt), 22.7 mV (ss_cold), spur at 2 f_ref -46.4 and -48.5 dBc; the plots doc/lock_transient.png, doc/vco_curves.png and doc/phase_noise.png (`make loop-plots RUN=model_study`, with nunloop/plotloop.py as committed beside the plots) |
 | layout_png | `make layout-png` | 8d72126 | doc/csa_ring_layout.png, the same file as committed |
+| ci_clean4 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 8d72126 | pytest 173 passed; csa_ring SIGNOFF PASS; crossed SIGNOFF FAIL: lock_crossed gave no lock at tt_rclo, 1.00 GHz (code 0, final phase 185.9 deg) and band_fit_crossed 11.75 %; nunloop spec 11 of 13 items (f_free_mismatch 0.0233, supply_step 34.76 deg, both pending), in 1485 s with other runs sharing the machine. Stopped during the faults stage, as the detector was then reworked |
+| cr4 | `signoff sim signoff/crossed.toml lock --corner tt_rclo --at fref=1.00e9 --samples 0 -j 1 --out build/cr4` | detector at 100 uA with W10/L0.5 tails and 0.4 pF REF capacitors | still no lock within 245 ns: the beat slows and the control creeps up, nearly locked at 232 ns |
+| su4, pdo5 | `signoff sim ... startup --corner tt,ss_cold,ff_hot`; `pd_offset vi_headroom --corner tt,ss_cold,ff_hot` (pdo4 was the same before the detector benches fed 100 uA) | as cr4 | bias_startup 28.5, 41.3, 22.9 ns; Kpd 0.222, 0.239, 0.197 V/rad; vi_headroom 0.400, 0.121, 0.672 V |
+| lk8 | `signoff sim ... lock --corner tt --at fref=1.00e9` | as cr4 | 62.0 ns, 5.86 mW |
+| su5, cr5, pdo6 | as su4 (ss_cold, tt), cr4, pdo5's pd_offset | tails W20/L1, diode W40/L1 (commit 7ec6d26) | bias_startup 43.1 (ss_cold), 30.3 ns (tt); tt_rclo locks at 1.00 GHz in 186 ns; Kpd 0.228, 0.247, 0.202 V/rad; offset 0.34, 0.07, 0.76 deg |
+| model_study2 | `make model-study JOBS=5` | 7ec6d26 | pm 59.3 (tt), 60.4 (ss_cold), 56.3 deg (ff_hot); fn 41.7, 37.5, 44.6 MHz; zeta 0.74, 0.81, 0.65; phase noise -122.2, -121.9, -122.5 dBc/Hz; K 204-406 MHz over every corner and code; the model's acquisition from +-10 % at the lowest K within 37.4, 43.3, 40.1 ns of the ring's start; phase noise at tt -115.4 / -122.2 / -120.3 / -118.6 dBc/Hz at 0.1 / 1 / 10 / 100 MHz; control ripple 31.1 mV (tt), 23.6 mV (ss_cold), spur -46.1 and -48.2 dBc; model_agreement 0.05 % (tt) and 24.7 % (ss_cold) with the model started once the periods were within 20 % |
+| tol | scratch (a script over model_study2's model folders): the model's start at 20, 10, 5 and 3 % period tolerance over 4 and 8 periods | 7ec6d26 | tt: start 45-46 ns, model 62-63 against 62.0 ns; ss_cold: 57 ns and 67 ns at 20 and 10 %, 68-75 ns and 86-92 ns at 5 and 3 %, against 89.0 ns: the ss_cold ring runs about 10 % slow for 10 ns while its bias settles |
+| md10 | `signoff sim ... model --corner tt,ss_cold --at fref=1.00e9 --samples 0 -j 2 --out build/md10` | 92f0b24 (5 % over 4 periods) | 62.0 / 63 ns (1.6 %), 89.0 / 86 ns (3.4 %) |
+| lk9 | `signoff sim ... lock supply_step --corner tt,ss_cold,ff_hot --at fref=0.97e9,1.00e9,1.03e9 --samples 0 -j 3 --out build/lk9` (supply_step ran once per reference, and was stopped after the figures were in) | 7ec6d26 | lock tt 55.7 / 62.0 / 66.1 ns, ss_cold 83.5 / 89.0 / 104.9 ns, ff_hot 58.8 / 63.0 / 61.2 ns at 0.97 / 1.00 / 1.03 GHz; power 5.88 mW (tt, 1.00 GHz); supply_step 21.58 (tt), 34.41 (ss_cold), 18.17 deg (ff_hot), ripple 13.56, 25.97 deg |
+| ci_clean5 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 92f0b24 | exit 0 in 1587 s on 8 cores, over the plan's 25 minutes and within the specification's 30-minute aim; pytest 174 passed, 1 xfailed (the listed miss); crossed SIGNOFF OPEN (band_fit_crossed 11.66 %; lock_crossed 56.7-186.0 ns; bias_startup_crossings 28.2-38.9 ns; vi_headroom_crossings 0.121, 0.122 V); csa_ring SIGNOFF PASS; nunloop SIGNOFF OPEN, spec 11 of 13 in 1421 s, faults 2 of 2 (startup_leg_cut, filter_zero_bypassed); every figure of the README's table |
+| ff30, ff30b | scratch copies: `signoff sim signoff/nunloop.toml f_free --corner tt --samples 30 -j 7`, with bias_gen's second IPD unit moved to the end of the cell, then also with the detector's tails back at W40/L2 (diode W80/L2) | 92f0b24 | f_free_mismatch 0.0298 and 0.0298 (ci_clean5: 0.0313): the detector's tails do not set the spread |
