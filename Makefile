@@ -18,7 +18,7 @@ $(PYTHON): requirements.txt
 	touch $(PYTHON)
 
 demo: venv
-	signoff sim $(CONFIG) lock --corner tt --at fref=1.00e9 --out build/demo
+	signoff sim $(CONFIG) lock --corner tt --at fref=1.00e9 --samples 0 -j 1 --out build/demo
 	$(PYTHON) -m nunloop.plot build/demo doc/lock_tt.png
 
 pytest: venv
@@ -79,7 +79,7 @@ loop-plots:
 	$(PYTHON) -m nunloop.plotloop noise $(RUN) doc/phase_noise.png $(LOOPS)/tt
 
 sim: venv
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT),)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT),) --samples 0
 
 # csa_ring drawn by the kit's device generators in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

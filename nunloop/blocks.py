@@ -31,6 +31,11 @@ RL_W, RL_L = 1.41, 4.45
 
 NOISE_FROM_HZ, NOISE_TO_HZ = 1e5, 1e9
 
+# Largest time step of the detector and VCO runs. 10 ps against 5 ps (tt, scratch run step_blocks) moved no
+# VCO level's frequency by more than 0.05 % and no detector point by more than 0.1 mV, for 57 % and 70 % of
+# the CPU time.
+STEP_PS = 10.0
+
 
 class BlockError(RuntimeError):
     pass
@@ -126,7 +131,7 @@ def detector_deck(header, netlist, vdd, degs=DETECTOR_DEG):
                "  end",
                "  alterparam vid = $&vguess",
                "  reset",
-               f"  tran 2p {DETECTOR_NS:g}n 0 5p",
+               f"  tran 2p {DETECTOR_NS:g}n 0 {STEP_PS:g}p",
                f"  meas tran vop avg v(outp) from={DETECTOR_FROM_NS:g}n to={DETECTOR_TO_NS:g}n",
                f"  meas tran von avg v(outn) from={DETECTOR_FROM_NS:g}n to={DETECTOR_TO_NS:g}n",
                f"  meas tran iop avg i(vmp) from={DETECTOR_FROM_NS:g}n to={DETECTOR_TO_NS:g}n",
@@ -213,7 +218,7 @@ def vco_deck(header, netlist, vdd, code, control_cm, levels=CONTROL_V, wave="vco
         ".ic v(p1)=0.2 v(p2)=0.7",
     ]
     control = ["save v(clk) v(lop) v(lon) i(vmi) v(p1) v(vcp) v(vcn)",
-               f"tran 5p {t:g}n",
+               f"tran {STEP_PS:g}p {t:g}n",
                "let lo = v(lop) - v(lon)",
                "let ictl = -i(vmi)",
                "let vctl = v(vcp) - v(vcn)",

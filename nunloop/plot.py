@@ -40,7 +40,7 @@ def plot(wave, png, fref=1.00e9, vdd=1.8):
     bottom.set_xlabel("time from supply ramp start (ns)")
     bottom.legend(loc="lower right", fontsize=8)
     bottom.grid(alpha=0.3)
-    fig.suptitle("nunloop lock at tt, 1.00 GHz (schematic; made by make demo, nunloop/plot.py)", fontsize=10)
+    fig.suptitle("nunloop lock at tt, 1.00 GHz (extracted ring; made by make demo, nunloop/plot.py)", fontsize=10)
     fig.tight_layout()
     fig.savefig(png)
 

@@ -236,3 +236,6 @@ nunloop/loopbench.py with the block decks of nunloop/blocks.py; the model is nun
 | lk9 | `signoff sim ... lock supply_step --corner tt,ss_cold,ff_hot --at fref=0.97e9,1.00e9,1.03e9 --samples 0 -j 3 --out build/lk9` (supply_step ran once per reference, and was stopped after the figures were in) | 7ec6d26 | lock tt 55.7 / 62.0 / 66.1 ns, ss_cold 83.5 / 89.0 / 104.9 ns, ff_hot 58.8 / 63.0 / 61.2 ns at 0.97 / 1.00 / 1.03 GHz; power 5.88 mW (tt, 1.00 GHz); supply_step 21.58 (tt), 34.41 (ss_cold), 18.17 deg (ff_hot), ripple 13.56, 25.97 deg |
 | ci_clean5 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 92f0b24 | exit 0 in 1587 s on 8 cores, over the plan's 25 minutes and within the specification's 30-minute aim; pytest 174 passed, 1 xfailed (the listed miss); crossed SIGNOFF OPEN (band_fit_crossed 11.66 %; lock_crossed 56.7-186.0 ns; bias_startup_crossings 28.2-38.9 ns; vi_headroom_crossings 0.121, 0.122 V); csa_ring SIGNOFF PASS; nunloop SIGNOFF OPEN, spec 11 of 13 in 1421 s, faults 2 of 2 (startup_leg_cut, filter_zero_bypassed); every figure of the README's table |
 | ff30, ff30b | scratch copies: `signoff sim signoff/nunloop.toml f_free --corner tt --samples 30 -j 7`, with bias_gen's second IPD unit moved to the end of the cell, then also with the detector's tails back at W40/L2 (diode W80/L2) | 92f0b24 | f_free_mismatch 0.0298 and 0.0298 (ci_clean5: 0.0313): the detector's tails do not set the spread |
+| step_blocks | scratch: ci_clean5's tt loop folder (header and netlist) with the detector deck and the code-2 VCO deck of nunloop/blocks.py at a 5 ps and a 10 ps largest step, `ngspice -b`, measured by nunloop.blocks | 2d52fda | VCO 649.48 / 1071.34 / 1430.18 MHz at -0.4 / 0 / +0.4 V at 5 ps against 649.41 / 1071.06 / 1429.77 at 10 ps (at most 0.05 % apart), 22.3 against 12.6 CPU s; detector within 0.1 mV at every phase, 18.7 against 13.0 CPU s |
+| st10 | `signoff sim signoff/nunloop.toml loop model --corner tt --at fref=1.00e9 --samples 0 -j 2 --out build/st10` | 10 ps block runs | pm 59.24 deg (59.25 at 5 ps), fn 41.68 MHz, zeta 0.741, phase noise -122.2 dBc/Hz; model 63 against 62.0 ns (1.6 %) |
+| demo2 | `make demo` (lock at tt, 1.00 GHz, `--samples 0`, then nunloop/plot.py) | 2d52fda plus the 10 ps block runs (the lock deck is unchanged) | doc/lock_tt.png: lock 62 ns, control ripple about 30 mV p-p, extracted ring |
