@@ -41,7 +41,7 @@ CWK CLK 0 9f
 
 .control
 set num_threads=1
-save i(VMA) i(VMB) i(VMC) i(VS) v(VDD) v(IPD) v(IVI) v(IBUF) v(XPD.GP) v(XPD.GB)
+save i(VMA) i(VMB) i(VMC) i(VS) v(VDD) v(IPD) v(IVI) v(IBUF)
 
 * operating point at full supply
 op

@@ -70,9 +70,9 @@ First review
      - The bench plan may overrun CI's 30 minutes.
      - medium
      - One run per distinct code, free-running runs from .ic over 30 ns, filter pre-charged in pd_offset.
-     - Within the specification's 30-minute aim, over the plan's 25 minutes: the clean-clone CI with the
-       loop and model benches took 1587 s on 8 cores (ci_clean5). A 245 ns lock run takes 82-97 CPU s
-       (lk7); the loop bench about 155 CPU s a corner and the model bench about 130 (model_study2).
+     - Met. The clean-clone CI with the loop and model benches took 1479 s on 8 cores (ci_clean6), after
+       the block runs went to a 10 ps largest step (1587 s before, ci_clean5). A 245 ns lock run takes
+       82-97 CPU s (lk7); the loop bench about 76 CPU s a corner and the model bench about 83 (st10).
    * - R8
      - A PMOS-pair buffer has no tail headroom at ss_cold.
      - medium
@@ -171,8 +171,8 @@ Third review
        configurations take about 185 CPU min (full_crossed, full_nunloop), so `make signoff` runs them side
        by side; .ci/run prints its total time (doc/runs.md). With the lock decks at a 10 ps largest step (the
        same lock times, run st) the clean-clone CI took 1373 s on 8 cores (ci_clean3), within the 25 minutes.
-       The loop and model benches and the model fault brought it to 1587 s (ci_clean5): over the plan's 25
-       minutes, within the specification's 30-minute aim.
+       The loop and model benches and the model fault brought it to 1587 s (ci_clean5); with the block runs
+       at a 10 ps largest step it took 1479 s (ci_clean6), within the 25 minutes.
    * - T6
      - A fast supply step moves the locked phase three times more than the static sensitivity predicts.
      - high

@@ -80,33 +80,33 @@ Rows marked stretch are printed and gate nothing.
 
 | row | limit | figure | run, view | state |
 |---|---|---|---|---|
-| lock_typical | at most 200 ns, tt | tt: 55.7, 62.0 and 66.1 ns at 0.97, 1.00 and 1.03 GHz | ci_clean5, extracted | met |
-| lock_time | at most 200 ns, every corner | tt as lock_typical; ss_cold 83.5, 89.0 and 104.9 ns; ff_hot 58.8, 63.0 and 61.2 ns at 0.97, 1.00 and 1.03 GHz | ci_clean5, extracted | met |
-| band_fit | at most 10 % | tt 3.41-7.43 %, ss_cold 3.52-7.37 %, ff_hot 4.35-9.75 % over -40, 25 and 85 C and 1.62 and 1.98 V; worst ff_hot at -40 C, 1.98 V | ci_clean5, extracted | met |
-| supply_sensitivity | at most 0.3 | tt 0.0863, ss_cold 0.1513, ff_hot 0.0932, on the 1.00 GHz code | ci_clean5, extracted | met |
-| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | mean +- 3 sigma from -2.18 to +2.87 deg over 30 samples at tt; nominal devices +0.34 (tt), +0.07 (ss_cold), +0.76 deg (ff_hot) | ci_clean5 (samples), pdo6 (nominal), schematic | met |
-| power | at most 7 mW, tt | tt 5.88 mW, locked at 1.00 GHz | ci_clean5, extracted | met |
-| bias_startup | at most 50 ns | tt 30.3, ss_cold 43.1, ff_hot 24.3 ns, worst of the 20 ns and 10 us ramps, outputs loaded by the blocks themselves | ci_clean5, schematic | met |
-| vi_headroom | at least 0.1 V | tt 0.400, ss_cold 0.120, ff_hot 0.672 V | ci_clean5, schematic | met |
-| ring_free | at most 0.1 | tt 0.0645, ss_cold 0.0747, ff_hot 0.0749, ring alone at 300 uA; DRC clean, LVS matched | layout1, extracted; csa_ring passed again in ci_clean5 | met |
-| lock_mismatch | at most 200 ns, 30 samples, tt, 0.97 GHz | tt 55.7 to 86.6 ns | ci_clean5, extracted | met |
-| f_free_mismatch | sigma/mean of f_test at most 0.008, 30 samples, tt | tt 0.0313 | ci_clean5, extracted | missed, pending |
-| supply_step | at most 10 deg for a 50 mV step with a 1 ns edge | tt 21.58, ss_cold 34.41, ff_hot 18.17 deg (50 mV of 20 MHz ripple: 13.56, 25.97, 10.59 deg) | ci_clean5, extracted | missed, pending |
-| duty_cycle (stretch) | 45 to 55 %, 1.00 GHz | tt 50.4, ss_cold 52.6, ff_hot 50.2 % | ci_clean5, extracted | met |
-| loop_stability | phase margin at least 45 deg, worst reference | tt 59.3, ss_cold 60.4, ff_hot 56.3 deg | ci_clean5, model from block runs (extracted ring) | met |
-| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt 41.7, ss_cold 37.5, ff_hot 44.6 MHz | ci_clean5, model from block runs | met |
-| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt 0.74, ss_cold 0.81, ff_hot 0.65 | ci_clean5, model from block runs | met |
-| phase_noise (stretch) | at most -95 dBc/Hz at 1 MHz | tt -122.2, ss_cold -121.9, ff_hot -122.5 dBc/Hz | ci_clean5, model estimate from .noise | met |
-| model_agreement | model lock time within 25 % of the transistors, 1.00 GHz | tt 1.6 % (63 against 62.0 ns), ss_cold 3.4 % (86 against 89.0 ns) | ci_clean5, model against the extracted lock run | met |
+| lock_typical | at most 200 ns, tt | tt: 55.7, 62.0 and 66.1 ns at 0.97, 1.00 and 1.03 GHz | ci_clean6, extracted | met |
+| lock_time | at most 200 ns, every corner | tt as lock_typical; ss_cold 83.5, 89.0 and 104.9 ns; ff_hot 58.8, 63.0 and 61.2 ns at 0.97, 1.00 and 1.03 GHz | ci_clean6, extracted | met |
+| band_fit | at most 10 % | tt 3.41-7.43 %, ss_cold 3.52-7.37 %, ff_hot 4.35-9.75 % over -40, 25 and 85 C and 1.62 and 1.98 V; worst ff_hot at -40 C, 1.98 V | ci_clean6, extracted | met |
+| supply_sensitivity | at most 0.3 | tt 0.0863, ss_cold 0.1513, ff_hot 0.0932, on the 1.00 GHz code | ci_clean6, extracted | met |
+| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | mean +- 3 sigma from -2.18 to +2.87 deg over 30 samples at tt; nominal devices +0.34 (tt), +0.07 (ss_cold), +0.76 deg (ff_hot) | ci_clean6 (samples), pdo6 (nominal), schematic | met |
+| power | at most 7 mW, tt | tt 5.88 mW, locked at 1.00 GHz | ci_clean6, extracted | met |
+| bias_startup | at most 50 ns | tt 30.3, ss_cold 43.1, ff_hot 24.3 ns, worst of the 20 ns and 10 us ramps, outputs loaded by the blocks themselves | ci_clean6, schematic | met |
+| vi_headroom | at least 0.1 V | tt 0.400, ss_cold 0.120, ff_hot 0.672 V | ci_clean6, schematic | met |
+| ring_free | at most 0.1 | tt 0.0645, ss_cold 0.0747, ff_hot 0.0749, ring alone at 300 uA; DRC clean, LVS matched | layout1, extracted; csa_ring passed again in ci_clean6 | met |
+| lock_mismatch | at most 200 ns, 30 samples, tt, 0.97 GHz | tt 55.7 to 86.6 ns | ci_clean6, extracted | met |
+| f_free_mismatch | sigma/mean of f_test at most 0.008, 30 samples, tt | tt 0.0313 | ci_clean6, extracted | missed, pending |
+| supply_step | at most 10 deg for a 50 mV step with a 1 ns edge | tt 21.58, ss_cold 34.41, ff_hot 18.17 deg (50 mV of 20 MHz ripple: 13.56, 25.97, 10.59 deg) | ci_clean6, extracted | missed, pending |
+| duty_cycle (stretch) | 45 to 55 %, 1.00 GHz | tt 50.4, ss_cold 52.6, ff_hot 50.2 % | ci_clean6, extracted | met |
+| loop_stability | phase margin at least 45 deg, worst reference | tt 59.2, ss_cold 60.4, ff_hot 56.3 deg | ci_clean6, model from block runs (extracted ring) | met |
+| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt 41.7, ss_cold 37.4, ff_hot 44.6 MHz | ci_clean6, model from block runs | met |
+| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt 0.74, ss_cold 0.81, ff_hot 0.65 | ci_clean6, model from block runs | met |
+| phase_noise (stretch) | at most -95 dBc/Hz at 1 MHz | tt -122.2, ss_cold -121.9, ff_hot -122.5 dBc/Hz | ci_clean6, model estimate from .noise | met |
+| model_agreement | model lock time within 25 % of the transistors, 1.00 GHz | tt 1.6 % (63 against 62.0 ns), ss_cold 3.4 % (86 against 89.0 ns) | ci_clean6, model against the extracted lock run | met |
 
 With the passives crossed against the transistors, and at the block crossings:
 
 | row | limit | figure | run, view | state |
 |---|---|---|---|---|
-| lock_crossed | at most 200 ns | tt_rchi 80.4, 79.0, 83.5 ns; tt_rclo 99.0, 186.0, 69.9 ns; ss_rclo 56.7, 59.0, 61.2 ns; ff_rchi 62.9, 60.0, 61.2 ns at 0.97, 1.00, 1.03 GHz | ci_clean5, extracted | met |
-| band_fit_crossed | at most 10 % | 3.35 to 11.66 %, worst tt_rclo at -40 C, 1.62 V, 1.00 GHz on code 0; 31 of 32 points within 10 % | ci_clean5, extracted | missed, pending |
-| bias_startup_crossings | at most 50 ns | ss_cold_rnom 38.9, ff_hot_low 38.2, ss_rclo_cold 35.0, ff_rchi_hot 31.8, tt_rchi_nom 32.4, tt_rclo_nom 28.2 ns, outputs loaded by the blocks themselves | ci_clean5, schematic | met |
-| vi_headroom_crossings | at least 0.1 V | ss_cold_rnom 0.121 V, ss_rclo_cold 0.122 V | ci_clean5, schematic | met |
+| lock_crossed | at most 200 ns | tt_rchi 80.4, 79.0, 83.5 ns; tt_rclo 99.0, 186.0, 69.9 ns; ss_rclo 56.7, 59.0, 61.2 ns; ff_rchi 62.9, 60.0, 61.2 ns at 0.97, 1.00, 1.03 GHz | ci_clean6, extracted | met |
+| band_fit_crossed | at most 10 % | 3.35 to 11.66 %, worst tt_rclo at -40 C, 1.62 V, 1.00 GHz on code 0; 31 of 32 points within 10 % | ci_clean6, extracted | missed, pending |
+| bias_startup_crossings | at most 50 ns | ss_cold_rnom 38.9, ff_hot_low 38.2, ss_rclo_cold 35.0, ff_rchi_hot 31.8, tt_rchi_nom 32.4, tt_rclo_nom 28.2 ns, outputs loaded by the blocks themselves | ci_clean6, schematic | met |
+| vi_headroom_crossings | at least 0.1 V | ss_cold_rnom 0.121 V, ss_rclo_cold 0.122 V | ci_clean6, schematic | met |
 
 Three rows are missed and stand in signoff/pending with their best figures.
 
@@ -246,16 +246,16 @@ lock run, which by narrow-band FM through the VCO gain gives a spur at 2 f_ref o
 
 ## Power and start-up
 
-The IP draws 5.88 mW at tt while locked at 1.00 GHz, the load inverter excluded (ci_clean5,
+The IP draws 5.88 mW at tt while locked at 1.00 GHz, the load inverter excluded (ci_clean6,
 extracted). The power row runs at tt only; the lock runs of lk7 (extracted) gave 5.01-5.27 mW at ss_cold and
 6.39-6.69 mW at ff_hot over the three references.
 
 The bias reference and the blocks' bias networks settle within 5 % (current and voltage of each output, the
 outputs loaded by the blocks themselves) in 30.3 ns at tt, 43.1 ns at ss_cold and
 24.3 ns at ff_hot after the supply reaches 90 %, the worst of a 20 ns and a 10 us ramp
-(ci_clean5, schematic). Lock from power-up is counted from the start of a 20 ns supply ramp and is the
+(ci_clean6, schematic). Lock from power-up is counted from the start of a 20 ns supply ramp and is the
 lock_time row above. In the model bench's lock runs at 1.00 GHz the ring runs at the frequency its control
-gives from 46 ns at tt and 68 ns at ss_cold, and the loop then locks in 16 and 21 ns (ci_clean5,
+gives from 46 ns at tt and 68 ns at ss_cold, and the loop then locks in 16 and 21 ns (ci_clean6,
 extracted).
 
 ## Changes from the GaAs loop
@@ -305,7 +305,7 @@ a device or a limit that the MESFET process did not.
 ![Lock from power-up](lock_transient.png)
 
 Lock from power-up at tt and ss_cold, 1.00 GHz: the phase error of the extracted circuit, edge by edge, with
-the model's transient from the ring's start beside it (run ci_clean5, the model bench's folders, drawn by
+the model's transient from the ring's start beside it (run ci_clean6, the model bench's folders, drawn by
 `python -m nunloop.plotloop lock`; `make loop-plots` draws the same from `make model-study`).
 
 ![Free-running frequency against control](vco_curves.png)
