@@ -95,7 +95,7 @@ the band code from design/bands.csv by f_test, its temperature range and the ref
 25 C and the hot code from 25 C up, changing to hot at 30 C and back to cold at 20 C. A change of code
 while running costs a relock, and an f_test outside the table is an error. `make bands` draws the
 thresholds from a population of simulated parts (the sign-off corners, passives crossed against
-transistors and ten mismatch samples at tt; 119 CPU minutes on the extracted ring).
+transistors and ten mismatch samples at tt; 116 CPU minutes on the extracted ring, bands_run2).
 
 ## Files
 

@@ -147,7 +147,9 @@ The table was drawn by `make bands` (nunloop/makebands.py) from a population of 
 bands_run2, extracted). The population holds the three sign-off corners, the four crossed corners and ten
 mismatch samples at tt, each counted and then run free on every code at -40, 20, 30 and 85 C and at 1.62 and
 1.98 V. design/bands.csv names its generator and the netlists it was drawn from on its first line, and
-design/population.csv keeps every point. Between two codes the threshold sits where a slow part on the lower
+design/population.csv keeps every point. The table was drawn before the detector's bias was reworked
+(doc/failures.md); band_fit and band_fit_crossed in ci_clean6 run the reworked circuit against it, and the
+sign-off parts' f_test moved by at most 0.05 % (0.88956 to 0.8895 GHz at tt). Between two codes the threshold sits where a slow part on the lower
 code and a fast part on the higher one miss the reference by the same amount. The outer thresholds sit 2 %
 beyond the population's lowest and highest f_test.
 
