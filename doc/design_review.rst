@@ -56,8 +56,8 @@ First review
        once running.
      - Fixed. The startup bench now loads the outputs with the blocks themselves and judges each output's
        voltage as well as its current, after the loop model showed the detector starting 20 ns after the
-       ring (doc/failures.md); the detector's bias was reworked to meet it. bias_startup 22.9-43.1 ns (su4,
-       su5); the fault startup_leg_cut is caught by bias_startup (f2).
+       ring (doc/failures.md); the detector's bias was reworked to meet it. bias_startup 24.3-43.1 ns
+       (ci_clean6); the fault startup_leg_cut is caught by bias_startup (f2, ci_clean6).
    * - R6
      - A model of gain and offset alone cannot track lock time.
      - medium

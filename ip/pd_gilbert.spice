@@ -9,7 +9,7 @@
 * from IBIAS, quads from TOP (VDD - 0.25 V), so the two cores switch alike.
 .subckt pd_gilbert VDD VSS REFP REFN LOP LON IBIAS OUTP OUTN
 
-* bias diode under a level shift; IBIAS sits at the lower-pair gate bias (about 0.98 V at tt)
+* bias diode under a level shift; IBIAS sits at the lower-pair gate bias (about 1.04 V at tt)
 * 3 kohm at 100 uA keeps the tails about 0.3 V above their Vdsat. L 1 holds the 1:2 ratios at
 * unequal Vds; the gates (160 um2 in all) are kept small, since IBIAS's 100 uA charges them, and the
 * REF and LO gate-bias capacitors below, while the loop starts

@@ -35,7 +35,7 @@ def run_deck(c, name, text):
 def detector(c):
     log = run_deck(c, "detector", blocks.detector_deck(c["header"], c["netlist"], c["vdd"]))
     deg, volts, common = blocks.parse_detector(log)
-    return model.Detector(deg, volts), common, (deg, volts)
+    return model.Detector(deg, volts), common
 
 
 def vco(c, code, common):
@@ -86,7 +86,7 @@ def loop():
     table = bands.read_table(TABLE)
     f_test = production_count(c)
     show("f_test_ghz", f_test / 1e9, digits=5)
-    det, common, _ = detector(c)
+    det, common = detector(c)
     show("detector_cm_v", common)
     curves = {code: vco(c, code, common) for code in bands.CODES}
     codes = {fref: bands.code_at_power_up(table, f_test, c["temp"], fref * 1e9)
@@ -163,7 +163,7 @@ def model_bench():
     fref = env("FREF", float)
     code = counted_code(c, fref)
     show("code", code)
-    det, common, _ = detector(c)
+    det, common = detector(c)
     curve, rows = vco(c, code, common)
     filt = loop_filter(c, code, common)
 

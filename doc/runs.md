@@ -241,3 +241,4 @@ nunloop/loopbench.py with the block decks of nunloop/blocks.py; the model is nun
 | demo2 | `make demo` (lock at tt, 1.00 GHz, `--samples 0`, then nunloop/plot.py) | 2d52fda plus the 10 ps block runs (the lock deck is unchanged) | doc/lock_tt.png: lock 62 ns, control ripple about 30 mV p-p, extracted ring |
 | ci_clean6 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | f591cd7 | exit 0 in 1479 s on 8 cores, within the 25-minute budget; pytest 174 passed, 1 xfailed (the listed miss); crossed SIGNOFF OPEN (band_fit_crossed 11.66 %), csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN (spec 11 of 13 in 1326 s: f_free_mismatch 0.0313 and supply_step 34.41 deg, both pending; faults 2 of 2). Every figure as ci_clean5 but the loop bench's, which moved in the last digit with the 10 ps block runs (pm 59.24, 60.41, 56.27 deg; fn 41.68, 37.44, 44.61 MHz; zeta 0.741, 0.810, 0.646); doc/lock_transient.png from its model bench folders |
 | su6 | `signoff sim signoff/nunloop.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/su6` | after ci_clean6: benches/startup.sp without the two probe vectors it saved and never used | 30.3, 43.1, 24.3 ns, as ci_clean6 |
+| rv1 | `signoff sim signoff/nunloop.toml loop model --corner tt --at fref=1.00e9 --samples 0 -j 2 --out build/rv1` | after the review mends (the loop bench's detector helper returns two values; a comment in ip/pd_gilbert.spice) | pm 59.24 deg, fn 41.68 MHz, zeta 0.741, phase noise -122.2 dBc/Hz, model 1.566 %: as ci_clean6 |
