@@ -31,6 +31,10 @@ RL_W, RL_L = 1.41, 4.45
 
 NOISE_FROM_HZ, NOISE_TO_HZ = 1e5, 1e9
 
+# V-I AC run: from well below to well above the loop's crossover (near 60 MHz)
+VI_FROM_HZ, VI_TO_HZ = 1e5, 3e9
+VI_LOW_MAX_DEG = 2.0
+
 # Largest time step of the detector and VCO runs. 10 ps against 5 ps (tt, scratch run step_blocks) moved no
 # VCO level's frequency by more than 0.05 % and no detector point by more than 0.1 mV, for 57 % and 70 % of
 # the CPU time.
@@ -310,6 +314,67 @@ def filter_deck(header, netlist, vdd, code, control_cm, wave="filter.txt"):
     return _deck(f"loop_filter AC into the V-I, code {code}", header, netlist, body, control)
 
 
+def vi_deck(header, netlist, vdd, code, control_cm, wave="vi.txt"):
+    """Differential AC from the V-I's control pins to ICTL, the V-I at the code in use, biased by
+    bias_gen and loaded by the ring. Three responses, each against the voltage reached at VCP - VCN
+    (so the source's 1 kohm a leg and the V-I's input load, which the filter run holds, do not enter):
+    pin, the current into the ring's ICTL pin through a 0 V sensing source; node, the voltage of the
+    ring master's node ICTL, the gate of every stage's source device; ring, the current out of the
+    ring's VSS pin, that is its three stages' current (and 0.2 of the master's in the cascode gate's
+    1:10 copies), through a second sensing source.
+
+    The loop takes ring. The ring's frequency follows its stages' current, a copy of the master's
+    through the ICTL node: the master's own pole (1/gm against the 200 fF MIM to VDD, four 80 um
+    gates and the wiring; its cascode node XM turns it into a peak) and the stages' cascode nodes lie
+    between the pin current and the stages, and the VCO curves hold them only at DC. Measured (run
+    lv1, tt, code 2): at the loop's 62.4 MHz crossover the pin current alone lags 13.4 deg and the
+    stages' current 17.9 deg, while the node's voltage peaks by 17 % near 100 MHz. The master and the
+    stages' cascodes add some 4.5 deg, a quarter of the lag, so they belong in the response."""
+    body = [f"VDD vdd 0 {vdd:g}", ""]
+    body = _bias(body)
+    body += [
+        "",
+        "* control: each leg driven about the detector's output common mode through 1 kohm",
+        f"Vcm cm 0 {control_cm:.4f}",
+        "Vap dp cm dc 0 ac 0.5",
+        "Van dn cm dc 0 ac 0.5 180",
+        f"Rcp dp vcp {VCO_SOURCE_OHM:g}",
+        f"Rcn dn vcn {VCO_SOURCE_OHM:g}",
+        "Cwvp vcp 0 9f",
+        "Cwvn vcn 0 9f",
+        "",
+        *_band(code),
+        "Xvi vdd 0 vcp vcn band0 band1 ivi ictl vi_conv",
+        "* bench sensing source between the V-I and the ring's ICTL pin",
+        "Vmi ictl ictlr 0",
+        "Cwictl ictlr 0 11f",
+        "* and between the ring's VSS pin and ground: its three stages' current (and the 1:10 copy of",
+        "* its cascode bias) leaves there, the V-I's does not",
+        "Vrs rvss 0 0",
+        "Xring vdd rvss ictlr p1 p2 p3 csa_ring",
+        "Cwp1 p1 0 7f",
+        "Cwp2 p2 0 7f",
+        "Cwp3 p3 0 7f",
+    ]
+    control = ["save v(vcp) v(vcn) v(ictlr) i(vmi) i(vrs)",
+               f"ac dec 50 {VI_FROM_HZ:g} {VI_TO_HZ:g}",
+               "* both signed so that a rising VCP - VCN gives a positive low-frequency value: the V-I",
+               "* sinks more current out of ICTL and pulls the master's node down",
+               "let vd = v(vcp) - v(vcn)",
+               "let hpin = -i(vmi) / vd",
+               "let hnode = -v(ictlr) / vd",
+               "let hring = i(vrs) / vd",
+               "let pre = real(hpin)",
+               "let pim = imag(hpin)",
+               "let nre = real(hnode)",
+               "let nim = imag(hnode)",
+               "let rre = real(hring)",
+               "let rim = imag(hring)",
+               "set wr_singlescale=false",
+               f"wrdata {wave} pre pim nre nim rre rim"]
+    return _deck(f"vi_conv control to ICTL AC into the ring, code {code}", header, netlist, body, control)
+
+
 def noise_deck(header, netlist, vdd, code, control_cm, wave_control="noise_control.txt",
                wave_vi="noise_vi.txt"):
     """Two circuits in one deck, each with its own bias. The first is the control path: the detector
@@ -388,3 +453,33 @@ def read_filter(path):
     if np.any(data[:, 0] != data[:, 2]) or np.any(np.diff(data[:, 0]) <= 0):
         raise BlockError(f"{path}: the frequency columns disagree or do not rise")
     return data[:, 0], data[:, 1] + 1j * data[:, 3]
+
+
+VI_RESPONSES = ("pin", "node", "ring")
+VI_LOOP = "ring"   # the response the loop takes (vi_deck)
+
+
+def read_vi(path):
+    """(frequency in Hz, {name: complex response}) from the V-I run's wrdata file, one response for
+    each of VI_RESPONSES. Each must start positive and real: a response whose lowest point is
+    negative or turned by more than VI_LOW_MAX_DEG is not a low-frequency value (a swapped sign, or
+    a range started too high)."""
+    data = _load(path)
+    width = 4 * len(VI_RESPONSES)
+    if data.shape[0] < 20 or data.shape[1] != width:
+        raise BlockError(f"{path}: {data.shape} is not a V-I response of {width} columns")
+    if not np.all(np.isfinite(data)):
+        raise BlockError(f"{path}: a value is not a number")
+    freq = data[:, 0]
+    if any(np.any(data[:, col] != freq) for col in range(2, width, 2)) or np.any(np.diff(freq) <= 0) \
+            or freq[0] <= 0:
+        raise BlockError(f"{path}: the frequency columns disagree or do not rise")
+    responses = {}
+    for k, name in enumerate(VI_RESPONSES):
+        h = data[:, 4 * k + 1] + 1j * data[:, 4 * k + 3]
+        if h[0].real <= 0 or abs(math.degrees(np.angle(h[0]))) > VI_LOW_MAX_DEG:
+            raise BlockError(f"{path}: the {name} response starts at {h[0]:.4g}, not positive and real")
+        if np.any(np.abs(h) == 0):
+            raise BlockError(f"{path}: the {name} response is zero at a point")
+        responses[name] = h
+    return freq, responses

@@ -54,6 +54,16 @@ def loop_filter(c, code, common):
     return model.fit_filter(freq, h)
 
 
+def vi_response(c, code, common):
+    """The V-I's measured control-to-ring response at this code, as the loop takes it (the ring's
+    stages' current, which the ring master's node sets: see blocks.vi_deck), and the pin current's."""
+    wave = f"vi{code}.txt"
+    run_deck(c, f"vi{code}", blocks.vi_deck(c["header"], c["netlist"], c["vdd"], code, common, wave=wave))
+    freq, responses = blocks.read_vi(os.path.join(c["dir"], wave))
+    return (model.Response(freq, responses[blocks.VI_LOOP], name=f"V-I response, code {code}"),
+            model.Response(freq, responses["pin"], name=f"V-I pin current, code {code}"))
+
+
 def noise(c, code, common):
     """Noise densities at OFFSET_HZ in V/rtHz at the control: the control path's and the V-I's."""
     control_wave, vi_wave = f"noise_control{code}.txt", f"noise_vi{code}.txt"
@@ -81,7 +91,9 @@ def ring_psd(rows, vc, vdd, temp_c, kvco, offset_hz=OFFSET_HZ):
 
 def loop():
     """K, phase margin, natural frequency, damping and the phase-noise estimate at 1 MHz at each
-    reference's code, and K at every code."""
+    reference's code, and K at every code. The phase margin and the noise take the V-I's measured
+    response at the code in use (its -3 dB frequency and its lag at the crossover are printed, with
+    those of the pin current alone); the natural frequency and damping are K's and the filter's."""
     c = corner()
     table = bands.read_table(TABLE)
     f_test = production_count(c)
@@ -100,16 +112,19 @@ def loop():
         op = model.operating_point(det, curve, filt, float(curve(0.0)))
         show(f"k_code{code}_mhz", op["k"] / (2 * math.pi) / 1e6)
 
-    densities = {code: noise(c, code, common) for code in sorted(set(codes.values()))}
+    in_use = sorted(set(codes.values()))
+    densities = {code: noise(c, code, common) for code in in_use}
+    responses = {code: vi_response(c, code, common) for code in in_use}
     margins, noises = [], []
     for fref, code in codes.items():
         tag = f"{int(round(fref * 100)):03d}"
         op = model.operating_point(det, curves[code][0], filt, fref * 1e9)
-        lin = model.linear_loop(op["k"], filt)
+        vi, pin = responses[code]
+        lin = model.linear_loop(op["k"], filt, vi)
         control_nv, vi_nv = densities[code]
         ring_v2, ring_free_dbc = ring_psd(curves[code][1], op["vc"], c["vdd"], c["temp"], op["kvco"])
         pn = model.phase_noise_dbc(OFFSET_HZ, control_nv ** 2 + vi_nv ** 2 + ring_v2, op["kvco"], op["k"],
-                                   filt)
+                                   filt, vi)
         margins.append(lin["pm_deg"])
         noises.append(pn)
         show(f"code_{tag}", code)
@@ -119,6 +134,11 @@ def loop():
         show(f"kvco_{tag}_mhz_per_v", op["kvco"] / 1e6)
         show(f"k_{tag}_mhz", op["k"] / (2 * math.pi) / 1e6)
         show(f"pm_{tag}_deg", lin["pm_deg"])
+        show(f"fc_{tag}_mhz", lin["fc_hz"] / 1e6)
+        show(f"vi_pole_{tag}_mhz", vi.corner_hz() / 1e6)
+        show(f"vi_lag_{tag}_deg", lin["response_lag_deg"])
+        show(f"vi_pin_pole_{tag}_mhz", pin.corner_hz() / 1e6)
+        show(f"vi_pin_lag_{tag}_deg", -math.degrees(float(pin.phase_rad(lin["fc_hz"]))))
         show(f"fn_{tag}_mhz", lin["fn_hz"] / 1e6)
         show(f"zeta_{tag}", lin["zeta"])
         show(f"control_noise_{tag}_nv_rthz", control_nv * 1e9)

@@ -6,7 +6,10 @@ F(s), and a ring oscillator f(vc), with phi the lag of CLK behind REF in radians
     dphi/dt = 2 pi (f_ref - f(vc))
     F(s)    = H0 (1 + s tau2) / ((1 + s (tau1 + tau2)) (1 + s tr))
 
-The loop gain K = H0 Kpd 2 pi Kvco holds H0, so the open loop is L(s) = K (F(s) / H0) / s.
+The loop gain K = H0 Kpd 2 pi Kvco holds H0, so the open loop is L(s) = K (F(s) / H0) / s. Kvco is
+measured at DC, so what lies between the control and the ring's current at loop frequencies (the V-I's
+output-mirror pole, the ring master's node) enters as a measured response G(f), normalised to 1 at its
+lowest frequency: L(s) = K (F(s) / H0) G(s) / s.
 """
 
 import math
@@ -201,6 +204,58 @@ class Filter:
                 f"ripple={self.ripple:.4g}, h0={self.h0:.4g})")
 
 
+class Response:
+    """A measured small-signal response G(f), normalised to its magnitude at its lowest frequency, so
+    that the DC gain stays where it was measured (in Kvco). Between the measured points log|G| and the
+    unwrapped phase are each linear in log f; below the lowest point G is 1, and above the highest
+    there is no value (ModelError)."""
+
+    LOW_MAX_DEG = 2.0   # the lowest point must be a low-frequency value: real and positive
+
+    def __init__(self, freq_hz, h_complex, name="response"):
+        self.name = name
+        freq = _array(f"{name} frequency", freq_hz, FIT_MIN_POINTS)
+        h = np.asarray(h_complex, dtype=complex)
+        if h.ndim != 1 or len(h) != len(freq):
+            raise ModelError(f"{name} has {h.size} points, frequency {len(freq)}")
+        if not np.all(np.isfinite(h)) or np.any(h == 0):
+            raise ModelError(f"{name}: a value is not a finite, non-zero number")
+        if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+            raise ModelError(f"{name} frequency is not positive and strictly rising")
+        if h[0].real <= 0 or abs(math.degrees(np.angle(h[0]))) > self.LOW_MAX_DEG:
+            raise ModelError(f"{name} starts at {h[0]:.4g}, not positive and real: no low-frequency value")
+        g = h / abs(h[0])   # the lowest point's small lag stays
+        self.freq = freq
+        self._logf = np.log(freq)
+        self._logmag = np.log(np.abs(g))
+        self._phase = np.unwrap(np.angle(g))
+
+    def _at(self, freq_hz, values):
+        f = _positive_array(f"{self.name} frequency", freq_hz)
+        if np.any(f > self.freq[-1] * (1 + 1e-9)):
+            raise ModelError(f"{self.name} is measured up to {self.freq[-1]:.4g} Hz, asked at {f.max():.4g} Hz")
+        return _out(np.interp(np.log(f), self._logf, values))
+
+    def __call__(self, freq_hz):
+        return np.exp(self._at(freq_hz, self._logmag) + 1j * self._at(freq_hz, self._phase))
+
+    def phase_rad(self, freq_hz):
+        """angle G in rad, unwrapped from the lowest frequency's, which is within LOW_MAX_DEG of 0."""
+        return self._at(freq_hz, self._phase)
+
+    def corner_hz(self):
+        """The lowest frequency at which |G| falls to 1 / sqrt(2), interpolated in log f."""
+        level = math.log(1 / math.sqrt(2))
+        below = np.nonzero(self._logmag <= level)[0]
+        if len(below) == 0:
+            raise ModelError(f"{self.name} does not fall by 3 dB up to {self.freq[-1]:.4g} Hz")
+        k = below[0]
+        if k == 0:
+            raise ModelError(f"{self.name} starts 3 dB down")
+        x0, x1, y0, y1 = self._logf[k - 1], self._logf[k], self._logmag[k - 1], self._logmag[k]
+        return math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
+
+
 # filter fit
 
 def _levy_guess(freq, h, passes=4):
@@ -271,33 +326,53 @@ def operating_point(det, vco, filt, f_ref):
     return dict(phase_rad=phase, vc=vc, kpd=kpd, kvco=kvco, k=k)
 
 
-def open_loop(k, filt, freq_hz):
-    """L(jw) = K (F(jw) / H0) / (jw)."""
+def open_loop(k, filt, freq_hz, response=None):
+    """L(jw) = K (F(jw) / H0) G(jw) / (jw), with G = 1 when no measured response is given."""
     s = 1j * TWO_PI * np.asarray(freq_hz, dtype=float)
-    return k * (filt.transfer(freq_hz) / filt.h0) / s
+    loop = k * (filt.transfer(freq_hz) / filt.h0) / s
+    return loop if response is None else loop * response(freq_hz)
 
 
-def open_loop_phase(filt, w):
+def open_loop_phase(filt, w, response=None):
     """angle L(jw) in rad at w in rad/s, summed over its factors so that it does not wrap."""
-    return (-math.pi / 2 + math.atan(w * filt.tau2) - math.atan(w * filt.tau)
-            - math.atan(w * filt.ripple))
+    phase = (-math.pi / 2 + math.atan(w * filt.tau2) - math.atan(w * filt.tau)
+             - math.atan(w * filt.ripple))
+    return phase if response is None else phase + float(response.phase_rad(w / TWO_PI))
 
 
-def linear_loop(k, filt):
-    """Natural frequency, damping, phase margin and crossover of the linearised loop."""
+CROSSOVER_GRID = 400   # log-spaced points over the search band, to find the last crossing of |L| = 1
+
+
+def linear_loop(k, filt, response=None):
+    """Natural frequency, damping, phase margin and crossover of the linearised loop.
+
+    The natural frequency and the damping are those of the second-order loop of K and the filter,
+    wn = sqrt(K / (tau1 + tau2)) and zeta = (wn / 2)(tau2 + 1 / K): the figures the specification
+    gives for the loop's dynamics, with neither the ripple pole nor the measured response in them.
+    The crossover and the phase margin are of the whole open loop, the ripple pole and the measured
+    response G (when given) included; the crossover is the highest frequency at which |L| falls
+    through 1, and it must lie within G's measured range. response_lag_deg is -angle G there."""
     k = _number("loop gain K", k, positive=True)
     wn = math.sqrt(k / filt.tau)
     zeta = wn / 2 * (filt.tau2 + 1 / k)
-    # |L| falls monotonically from K/w (w << 1/tau) to below 1e-3 at w = 1e3 K
+    # without G, |L| falls monotonically from K/w (w << 1/tau) to below 1e-3 at w = 1e3 K
     w_lo = 1e-3 * min(k, 1 / filt.tau, 1 / filt.ripple)
     w_hi = 1e3 * k
+    if response is not None:
+        w_hi = min(w_hi, TWO_PI * response.freq[-1])
 
     def log_gain(logw):
-        return math.log(abs(open_loop(k, filt, math.exp(logw) / TWO_PI)))
+        return math.log(abs(open_loop(k, filt, math.exp(logw) / TWO_PI, response)))
 
-    wc = math.exp(brentq(log_gain, math.log(w_lo), math.log(w_hi), xtol=1e-12, rtol=1e-12))
-    pm = 180.0 + math.degrees(open_loop_phase(filt, wc))
-    return dict(fn_hz=wn / TWO_PI, zeta=zeta, pm_deg=pm, fc_hz=wc / TWO_PI)
+    grid = np.linspace(math.log(w_lo), math.log(w_hi), CROSSOVER_GRID)
+    gains = np.array([log_gain(x) for x in grid])
+    if gains[0] <= 0 or gains[-1] >= 0:
+        raise ModelError(f"|L| does not fall through 1 between {w_lo / TWO_PI:.4g} and {w_hi / TWO_PI:.4g} Hz")
+    last = np.nonzero(gains > 0)[0][-1]
+    wc = math.exp(brentq(log_gain, grid[last], grid[last + 1], xtol=1e-12, rtol=1e-12))
+    pm = 180.0 + math.degrees(open_loop_phase(filt, wc, response))
+    lag = 0.0 if response is None else -math.degrees(float(response.phase_rad(wc / TWO_PI)))
+    return dict(fn_hz=wn / TWO_PI, zeta=zeta, pm_deg=pm, fc_hz=wc / TWO_PI, response_lag_deg=lag)
 
 
 # lock transient
@@ -360,8 +435,9 @@ def lock_time(det, vco, filt, f_ref, t_start, phase0_rad, t_stop, x0=0.0, vc0=0.
 
 # noise and spur
 
-def phase_noise_dbc(offset_hz, control_psd_v2_hz, kvco_hz_per_v, k, filt):
-    """L(f) in dBc/Hz from control noise S_v, through Kvco, shaped by the closed loop."""
+def phase_noise_dbc(offset_hz, control_psd_v2_hz, kvco_hz_per_v, k, filt, response=None):
+    """L(f) in dBc/Hz from control noise S_v, through Kvco (and the measured response G, when given),
+    shaped by the closed loop."""
     offset = _positive_array("offset", offset_hz)
     s_v = _positive_array("control noise", control_psd_v2_hz)
     kvco = _number("Kvco", kvco_hz_per_v, positive=True)
@@ -369,7 +445,9 @@ def phase_noise_dbc(offset_hz, control_psd_v2_hz, kvco_hz_per_v, k, filt):
     if s_v.shape not in ((), (1,), offset.shape):
         raise ModelError(f"control noise has {s_v.size} points, offset {offset.size}")
     s_phi_open = (kvco / offset) ** 2 * s_v                              # rad^2/Hz
-    s_phi = s_phi_open / np.abs(1 + open_loop(k, filt, offset)) ** 2     # closed loop
+    if response is not None:   # the control's noise reaches the ring through G, as its signal does
+        s_phi_open = s_phi_open * np.abs(response(offset)) ** 2
+    s_phi = s_phi_open / np.abs(1 + open_loop(k, filt, offset, response)) ** 2     # closed loop
     return _out(10 * np.log10(s_phi / 2))
 
 

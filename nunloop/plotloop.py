@@ -145,7 +145,7 @@ def curves(folder):
 
 def noise_parts(folder, offsets_hz):
     """Closed-loop phase noise in dBc/Hz at each offset, 1.00 GHz: the control path, the V-I with
-    its bias, the ring's own noise and their sum."""
+    its bias, the ring's own noise and their sum, with the V-I's measured response in the loop."""
     from .loopbench import ring_psd
 
     got = figures(folder)
@@ -155,6 +155,8 @@ def noise_parts(folder, offsets_hz):
     op = model.operating_point(det, vco, filt, 1.00e9)
     f1, control = blocks.read_noise(os.path.join(folder, f"noise_control{code}.txt"))
     f2, vi = blocks.read_noise(os.path.join(folder, f"noise_vi{code}.txt"))
+    freq, responses = blocks.read_vi(os.path.join(folder, f"vi{code}.txt"))
+    response = model.Response(freq, responses[blocks.VI_LOOP], name=f"V-I response, code {code}")
     parts = {"control path": [], "V-I and bias": [], "ring": [], "total": []}
     for offset in offsets_hz:
         psd = {"control path": float(np.interp(math.log(offset), np.log(f1), control ** 2)),
@@ -163,7 +165,7 @@ def noise_parts(folder, offsets_hz):
                                 offset_hz=offset)[0]}
         psd["total"] = sum(psd.values())
         for name, value in psd.items():
-            parts[name].append(model.phase_noise_dbc(offset, value, op["kvco"], op["k"], filt))
+            parts[name].append(model.phase_noise_dbc(offset, value, op["kvco"], op["k"], filt, response))
     return parts
 
 

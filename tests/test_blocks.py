@@ -127,9 +127,76 @@ def test_a_broken_filter_file_fails(tmp_path, change):
         blocks.read_filter(str(tmp_path / "f.txt"))
 
 
+def write_vi(path, freq, responses, other_freq=None):
+    columns = []
+    for k, h in enumerate(responses):
+        other = freq if other_freq is None or k < 2 else other_freq
+        columns += [freq, h.real, other, h.imag]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def vi_poles(freq, poles=(300e6, 500e6, 350e6), gains=(6e-4, 0.16, 2e-3)):
+    return [g / (1 + 1j * freq / p) for g, p in zip(gains, poles)]
+
+
+def test_vi_file_gives_each_response_by_name(tmp_path):
+    # pin, node and ring in the deck's order: a pole at 300, 500 and 350 MHz, each -45 deg there
+    freq = np.logspace(5, math.log10(3e9), 226)
+    write_vi(tmp_path / "vi.txt", freq, vi_poles(freq))
+    got_f, got = blocks.read_vi(str(tmp_path / "vi.txt"))
+    assert got_f == pytest.approx(freq)
+    assert sorted(got) == sorted(blocks.VI_RESPONSES)
+    for name, pole, gain in zip(("pin", "node", "ring"), (300e6, 500e6, 350e6), (6e-4, 0.16, 2e-3)):
+        at = np.interp(math.log(pole), np.log(freq), np.degrees(np.angle(got[name])))
+        assert at == pytest.approx(-45.0, abs=0.1), name
+        assert got[name][0].real == pytest.approx(gain, rel=1e-6)
+    assert blocks.VI_LOOP in blocks.VI_RESPONSES
+
+
+def test_the_vi_deck_writes_what_its_reader_reads(tmp_path):
+    header, netlist = tmp_path / "h.spice", tmp_path / "n.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    text = blocks.vi_deck(str(header), str(netlist), 1.8, 2, 1.36, wave="vi2.txt")
+    wrdata = re.search(r"^wrdata vi2.txt (.+)$", text, re.MULTILINE)
+    assert wrdata and len(wrdata.group(1).split()) == 2 * len(blocks.VI_RESPONSES)
+    assert re.search(r"^Rb1 vdd band1 1k$", text, re.MULTILINE)      # code 2: BAND1 high, BAND0 low
+    assert re.search(r"^Rb0 0 band0 1k$", text, re.MULTILINE)
+    assert re.search(r"^Xring vdd rvss ictlr p1 p2 p3 csa_ring$", text, re.MULTILINE)
+    assert re.search(r"^ac dec 50 100000 3e\+09$", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("change", ["nan", "columns", "frequency", "sign", "turned"])
+def test_a_broken_vi_file_fails(tmp_path, change):
+    freq = np.logspace(5, math.log10(3e9), 226)
+    responses = vi_poles(freq)
+    other = None
+    if change == "nan":
+        responses[2][40] = np.nan
+    elif change == "frequency":
+        other = freq * 1.01
+    elif change == "sign":
+        responses[2] = -responses[2]          # the ring's current read the wrong way round
+    elif change == "turned":
+        responses[0] = responses[0] * np.exp(1j * math.radians(5.0))
+    if change == "columns":
+        np.savetxt(tmp_path / "vi.txt", np.column_stack([freq, responses[0].real, freq, responses[0].imag]))
+    else:
+        write_vi(tmp_path / "vi.txt", freq, responses, other_freq=other)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_vi(str(tmp_path / "vi.txt"))
+
+
+def test_a_garbled_vi_file_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.read_vi("tests/cases/vi_garbled.txt")
+
+
 def test_a_missing_run_file_fails(tmp_path):
     with pytest.raises(blocks.BlockError):
         blocks.read_filter(str(tmp_path / "none.txt"))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_vi(str(tmp_path / "none.txt"))
     with pytest.raises(blocks.BlockError):
         blocks.read_noise(str(tmp_path / "none.txt"))
 

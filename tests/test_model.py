@@ -35,6 +35,15 @@ def closed_forms(k, filt):
 
 # 1. a linear loop against its closed forms
 
+HAND = Filter(16e-9, 4e-9, 1e-15)            # the hand phase margin's filter
+VI_FREQ = np.logspace(5, math.log10(3e9), 226)   # the V-I run's grid: 100 kHz..3 GHz, 50 points a decade
+
+
+def one_pole(pole_hz, gain=6e-4):
+    """A V-I with one pole, in A/V: the gain drops out when the loop normalises it."""
+    return gain / (1 + 1j * VI_FREQ / pole_hz)
+
+
 def test_phase_step_rings_at_the_closed_form_wn_and_zeta():
     # ripple pole at 20 ps, so the third pole moves the pair by under 1 %: tau = 22 ns, K = 1.445e9 /s,
     # wn = 2.563e8 rad/s, zeta = 0.345
@@ -217,6 +226,17 @@ BAD = {
     "noise unequal": lambda: model.phase_noise_dbc([1e6, 1e7], [1e-16] * 3, 1e9, 1e9, TYPICAL),
     "noise nan": lambda: model.phase_noise_dbc([1e6], [math.nan], 1e9, 1e9, TYPICAL),
     "spur beyond narrow band": lambda: model.reference_spur_dbc(0.2, 1e8, 1e9),
+    "response nan": lambda: model.Response(VI_FREQ, np.where(VI_FREQ > 1e8, np.nan, one_pole(200e6))),
+    "response zero": lambda: model.Response(VI_FREQ, np.where(VI_FREQ > 1e8, 0.0, one_pole(200e6))),
+    "response sign swapped": lambda: model.Response(VI_FREQ, -one_pole(200e6)),
+    "response turned": lambda: model.Response(VI_FREQ, 1j * one_pole(200e6)),
+    "response unequal": lambda: model.Response(VI_FREQ, one_pole(200e6)[1:]),
+    "response too few": lambda: model.Response(VI_FREQ[::60], one_pole(200e6)[::60]),
+    "response falling frequency": lambda: model.Response(VI_FREQ[::-1], one_pole(200e6)),
+    "response above its range": lambda: model.Response(VI_FREQ, one_pole(200e6))(5e9),
+    "response never 3 dB down": lambda: model.Response(VI_FREQ, one_pole(1e12)).corner_hz(),
+    "crossover beyond the response": lambda: model.linear_loop(
+        1e9, HAND, model.Response(VI_FREQ[VI_FREQ < 30e6], one_pole(200e6)[VI_FREQ < 30e6])),
 }
 
 
@@ -273,3 +293,65 @@ def test_a_transient_beyond_its_budget_fails(monkeypatch):
     monkeypatch.setattr(model, "EVAL_BUDGET", 1)
     with pytest.raises(ModelError):
         model.simulate_lock(triangle(), linear_vco(), TYPICAL, 1e9, 0.0, 0.0, 50e-9)
+
+
+# 7. the V-I's measured response in the loop
+
+@pytest.mark.parametrize("pole_hz, fc_hz, pm_deg, lag_deg", [
+    (100e6, 40.552e6, 34.573, 22.074),
+    (200e6, 42.109e6, 45.435, 11.890),
+    (400e6, 42.582e6, 51.451, 6.077),
+])
+def test_a_one_pole_response_takes_its_lag_from_the_margin(pole_hz, fc_hz, pm_deg, lag_deg):
+    # The hand loop (K = 1e9 /s, tau1 = 16 ns, tau2 = 4 ns: fc 42.750 MHz, pm 57.600 deg) with a pole
+    # at fp: |L| = 1 where, with x = w^2, (tau^2 / wp^2) x^3 + (tau^2 + 1 / wp^2) x^2 + (1 - K^2 tau2^2) x
+    # - K^2 = 0; pm = 90 + atan(w tau2) - atan(w tau) - atan(w / wp). At 100, 200, 400 MHz: fc 40.552,
+    # 42.109, 42.582 MHz and pm 34.573, 45.435, 51.451 deg, the pole's lag there 22.074, 11.890, 6.077
+    # deg. A factor of 2 in the pole moves the margin by 6 deg or more, a lead in place of the lag
+    # by twice the lag.
+    loop = model.linear_loop(1e9, HAND, model.Response(VI_FREQ, one_pole(pole_hz)))
+    assert loop["fc_hz"] == pytest.approx(fc_hz, rel=1e-4)
+    assert loop["pm_deg"] == pytest.approx(pm_deg, abs=0.02)
+    assert loop["response_lag_deg"] == pytest.approx(lag_deg, abs=0.02)
+    assert loop["fn_hz"] == pytest.approx(35.588e6, rel=1e-4)   # K's and the filter's, as without it
+    assert loop["zeta"] == pytest.approx(0.5590, rel=1e-3)
+
+
+def test_a_one_pole_response_gives_its_corner_and_phase():
+    response = model.Response(VI_FREQ, one_pole(200e6))
+    assert response.corner_hz() == pytest.approx(200e6, rel=2e-3)
+    assert math.degrees(response.phase_rad(200e6)) == pytest.approx(-45.0, abs=0.02)
+    assert abs(response(1e5)) == pytest.approx(1.0)
+    assert response(50.0) == pytest.approx(1.0, abs=1e-3)   # held below the measured range
+
+
+def test_a_flat_response_changes_nothing():
+    flat = model.Response(VI_FREQ, np.full(len(VI_FREQ), 2.5e-3 + 0j))
+    bare, with_flat = model.linear_loop(1e9, HAND), model.linear_loop(1e9, HAND, flat)
+    for key in ("fn_hz", "zeta", "pm_deg", "fc_hz"):
+        assert with_flat[key] == pytest.approx(bare[key], rel=1e-9)
+    assert with_flat["response_lag_deg"] == pytest.approx(0.0, abs=1e-9)
+    assert bare["pm_deg"] == pytest.approx(57.600, abs=0.01)
+    offsets = [1e5, 1e6, 1e8]
+    assert model.phase_noise_dbc(offsets, 1e-16, 1e9, 1e9, TYPICAL, flat) == \
+        pytest.approx(model.phase_noise_dbc(offsets, 1e-16, 1e9, 1e9, TYPICAL), abs=1e-9)
+
+
+def test_a_peaking_response_moves_the_crossover_up():
+    # |G| = 1.2 from 20 MHz up, phase 0: the loop crosses where |L| = 1 / 1.2, as with K 1.2 times
+    # larger, while fn and zeta stay K's
+    peak = np.where(VI_FREQ >= 20e6, 1.2, 1.0) + 0j
+    loop = model.linear_loop(1e9, HAND, model.Response(VI_FREQ, peak))
+    bigger = model.linear_loop(1.2e9, HAND)
+    assert loop["fc_hz"] == pytest.approx(bigger["fc_hz"], rel=1e-6)
+    assert loop["pm_deg"] == pytest.approx(bigger["pm_deg"], abs=1e-6)
+    assert loop["fn_hz"] == pytest.approx(35.588e6, rel=1e-4)
+
+
+def test_a_response_in_the_noise_shapes_it_through_the_loop():
+    # far above the crossover the closed loop is open (|L| near 0.0015 at 2.9 GHz): S_phi = (Kvco / f)^2
+    # |G|^2 S_v, so a one-pole G at 200 MHz takes 10 log10(1 + (2.9e9 / 2e8)^2) = 23.248 dB there
+    response = model.Response(VI_FREQ, one_pole(200e6))
+    bare = model.phase_noise_dbc(2.9e9, 1e-16, 1e9, 1e9, TYPICAL)
+    shaped = model.phase_noise_dbc(2.9e9, 1e-16, 1e9, 1e9, TYPICAL, response)
+    assert bare - shaped == pytest.approx(23.248, abs=0.05)
