@@ -328,7 +328,7 @@ def vi_deck(header, netlist, vdd, code, control_cm, wave="vi.txt"):
     gates and the wiring; its cascode node XM turns it into a peak) and the stages' cascode nodes lie
     between the pin current and the stages, and the VCO curves hold them only at DC. Measured (run
     lv1, tt, code 2): at the loop's 62.4 MHz crossover the pin current alone lags 13.4 deg and the
-    stages' current 17.9 deg, while the node's voltage peaks by 17 % near 100 MHz. The master and the
+    stages' current 18.0 deg, while the node's voltage peaks by 19 % near 110 MHz. The master and the
     stages' cascodes add some 4.5 deg, a quarter of the lag, so they belong in the response."""
     body = [f"VDD vdd 0 {vdd:g}", ""]
     body = _bias(body)

@@ -212,6 +212,17 @@ These are the figures of run model_study2 (schematic blocks, extracted ring):
 | ss_cold | 27.0 ns, 6.35 ns, 298 MHz | 294, 294, 295 MHz (code 3) | 60.4 deg | 37.5 MHz, 0.81 | 204, 224, 267, 312 MHz |
 | ff_hot | 17.1 ns, 4.00 ns, 474 MHz | 264, 264, 264 MHz (code 0) | 56.3 deg | 44.6 MHz, 0.65 | 264, 307, 356, 406 MHz |
 
+The VCO curves give Kvco at DC only; between the control and the ring's stages lie the V-I's output-mirror
+pole at ND and the ring master's node. The loop bench now also runs the V-I's control-to-ICTL AC response
+(100 kHz to 3 GHz, biased by bias_gen and loaded by the ring, at each code in use) and multiplies the
+ring's stages' current, normalised to its low-frequency value, into the open loop; fn and zeta stay those of
+K and the filter. The phase margin falls from 59.2 (tt), 60.4 (ss_cold) and 56.3 deg (ff_hot) (run lv0,
+without it) to 41.4, 43.6 and 39.3 deg (run lv1): the response is 3 dB down at 330, 341 and 333 MHz and
+lags 18.0, 16.8 and 17.3 deg at the 62.4, 59.5 and 60.8 MHz crossover, of which the pin current alone
+(ND's pole) gives 13.4, 13.0 and 11.8 deg and the ring master and the stages' cascodes the rest.
+loop_stability (at least 45 deg) is missed at every corner. These figures come from the model built on
+block runs of the schematic blocks with the extracted ring.
+
 K moves by a factor of 2.0 over every corner and code (204 to 406 MHz), and 1.12 over the codes that
 the host actually picks. The Python model (nunloop/model.py) integrates the phase equation with the
 measured detector curve and VCO curve, the lead-lag filter and the ripple pole as state equations, and

@@ -242,3 +242,7 @@ nunloop/loopbench.py with the block decks of nunloop/blocks.py; the model is nun
 | ci_clean6 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | f591cd7 | exit 0 in 1479 s on 8 cores, within the 25-minute budget; pytest 174 passed, 1 xfailed (the listed miss); crossed SIGNOFF OPEN (band_fit_crossed 11.66 %), csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN (spec 11 of 13 in 1326 s: f_free_mismatch 0.0313 and supply_step 34.41 deg, both pending; faults 2 of 2). Every figure as ci_clean5 but the loop bench's, which moved in the last digit with the 10 ps block runs (pm 59.24, 60.41, 56.27 deg; fn 41.68, 37.44, 44.61 MHz; zeta 0.741, 0.810, 0.646); doc/lock_transient.png from its model bench folders |
 | su6 | `signoff sim signoff/nunloop.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/su6` | after ci_clean6: benches/startup.sp without the two probe vectors it saved and never used | 30.3, 43.1, 24.3 ns, as ci_clean6 |
 | rv1 | `signoff sim signoff/nunloop.toml loop model --corner tt --at fref=1.00e9 --samples 0 -j 2 --out build/rv1` | after the review mends (the loop bench's detector helper returns two values; a comment in ip/pd_gilbert.spice) | pm 59.24 deg, fn 41.68 MHz, zeta 0.741, phase noise -122.2 dBc/Hz, model 1.566 %: as ci_clean6 |
+| lv0 | `signoff sim signoff/nunloop.toml loop --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/lv0` | 4fa7967 (the linear loop of K and the filter) | pm 59.24 (tt, code 2), 60.41 (ss_cold, code 3), 56.27 deg (ff_hot, code 0); fn 41.68, 37.44, 44.61 MHz; zeta 0.741, 0.810, 0.646; phase noise -122.2, -121.9, -122.5 dBc/Hz; 170 s wall on 2 jobs; model from block runs, schematic blocks with the extracted ring |
+| lv1 | as lv0, `--out build/lv1` | 6444c1a (the V-I's control-to-ring AC response in the open loop) | pm 41.40 (tt), 43.62 (ss_cold), 39.27 deg (ff_hot): loop_stability missed at every corner; the V-I's response 3 dB down at 330.3, 340.9, 333.4 MHz, lagging 17.96, 16.78, 17.31 deg at the 62.4, 59.5, 60.8 MHz crossover; the pin current alone 328.1, 315.2, 376.6 MHz and 13.44, 13.01, 11.75 deg; fn, zeta and phase noise as lv0; the V-I run about 1.5 CPU s a code; 166 s wall on 2 jobs; model from block runs, schematic blocks with the extracted ring |
+| lv1_pin | scratch: a script over lv1's folders, the 1.00 GHz loop with the pin current's response in place of the stages' | 6444c1a | pm 46.04 (tt), 47.53 (ss_cold), 44.81 deg (ff_hot) at 60.8, 58.7, 58.9 MHz crossovers: ND's pole alone takes 11.5-13.2 deg of margin, the ring master and the stages' cascodes 3.9-5.5 deg more |
+| mv1 | `signoff sim signoff/nunloop.toml model --corner tt --at fref=1.00e9 --samples 0 -j 1 --out build/mv1` | 6444c1a | lock 62.03 ns, model 63 ns, 1.566 %: as rv1 (the model bench does not take the V-I's response); 95 s wall; model against the extracted ring |
