@@ -1,4 +1,4 @@
-# nunloop: make demo, make test, make bands, make crossed, make model-study, make loop-plots, make sim BENCH=... CORNER=...
+# nunloop: make demo, make test, make bands, make crossed, make model-study, make loop-plots, make ripple-sweep, make doc-plots RUN=..., make sim BENCH=... CORNER=...
 
 PYTHON  := build/venv/bin/python
 CONFIG  := signoff/nunloop.toml
@@ -7,7 +7,8 @@ CORNER  ?= tt
 AT      ?=
 JOBS    ?= $(shell nproc)
 
-.PHONY: demo test pytest signoff bands crossed crossings sim venv clean layout layout-png model-study loop-plots
+.PHONY: demo test pytest signoff bands crossed crossings sim venv clean layout layout-png model-study loop-plots \
+	ripple-sweep doc-plots lock-plot edge-plot
 
 venv: $(PYTHON)
 
@@ -17,9 +18,10 @@ $(PYTHON): requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $(PYTHON)
 
-demo: venv
+# the lock at tt, 1.00 GHz, and its plot in build/demo (the committed doc/lock_tt.png is make lock-plot's)
+demo: venv layout
 	signoff sim $(CONFIG) lock --corner tt --at fref=1.00e9 --samples 0 -j 1 --out build/demo
-	$(PYTHON) -m nunloop.plot build/demo doc/lock_tt.png
+	$(PYTHON) -m nunloop.plot demo build/demo build/demo/lock_tt.png
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -48,7 +50,7 @@ bands: venv
 
 # passives crossed against transistors, a design study outside sign-off: each crossed part counted,
 # its code looked up, and locked at 1.00 GHz
-crossed: venv
+crossed: venv layout
 	signoff sim design/crossed.toml f_free lock --corner tt_rchi,tt_rclo,ss_rclo,ff_rchi \
 	  --at fref=1.00e9 --samples 0 -j $(JOBS) --out build/crossed
 
@@ -78,8 +80,32 @@ loop-plots:
 	$(PYTHON) -m nunloop.plotloop vco $(RUN) doc/vco_curves.png $(LOOPS)/tt
 	$(PYTHON) -m nunloop.plotloop noise $(RUN) doc/phase_noise.png $(LOOPS)/tt
 
-sim: venv
+sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT),) --samples 0
+
+# 50 mV of supply ripple while locked at 1.00 GHz, one supply_ripple run a corner and frequency (a record,
+# no row: signoff run leaves the bench out), then the table of peak deviations and each corner's worst
+RIPPLE_CORNERS ?= tt,ss_cold,ff_hot
+RIPPLE_MHZ ?= 10,20,30,40,50,70,100
+ripple-sweep: venv layout
+	signoff sim $(CONFIG) supply_ripple --corner $(RIPPLE_CORNERS) --at ripple_mhz=$(RIPPLE_MHZ) \
+	  --samples 0 -j $(JOBS) --out build/ripple-sweep
+	$(PYTHON) -m nunloop.ripple build/ripple-sweep $(RIPPLE_CORNERS) $(RIPPLE_MHZ)
+
+# The committed plots, each drawn from the run folder build/RUN, whose name it prints in the title: a
+# signoff run or signoff sim that ran lock at tt, 1.00 GHz (lock-plot) and supply_step at tt (edge-plot),
+# e.g. make doc-plots RUN=signoff/nunloop after make test, or make edge-plot RUN=edge1 after
+# signoff sim signoff/nunloop.toml supply_step --corner tt --samples 0 --out build/edge1
+RUN_GIVEN = $(filter command line environment,$(origin RUN))
+doc-plots: lock-plot edge-plot
+
+lock-plot: venv
+	@test -n "$(RUN_GIVEN)" -a -d "build/$(RUN)" || { echo "lock-plot: give RUN=, a run folder in build/" >&2; exit 1; }
+	$(PYTHON) -m nunloop.plot $(RUN) build/$(RUN) doc/lock_tt.png
+
+edge-plot: venv
+	@test -n "$(RUN_GIVEN)" -a -d "build/$(RUN)" || { echo "edge-plot: give RUN=, a run folder in build/" >&2; exit 1; }
+	$(PYTHON) -m nunloop.edgeplot $(RUN) build/$(RUN) doc/supply_step.png
 
 # csa_ring drawn by the kit's device generators in Magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,4 +1,5 @@
-"""Command benches run by signoff: lock, band_fit, vco_supply, f_free, free_run and supply_step.
+"""Command benches run by signoff: lock, band_fit, vco_supply, f_free, free_run, supply_step and
+supply_ripple.
 
 Each reads its corner from the SIGNOFF_* variables, writes its decks into SIGNOFF_DIR, runs them,
 and prints its figures as `name = number`, with cpu_s, the CPU seconds of all its ngspice runs. A
@@ -62,14 +63,13 @@ def show(name, value, digits=4):
     print(f"{name} = {text}")
 
 
-def simulate(c, name, text):
+def simulate(c, name, text, names=deck.SAVED):
     path = os.path.join(c["dir"], name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
     cpu = spice.run(path, os.path.join(c["dir"], name + ".log"))
     c["cpu"] += cpu
-    time, vec = waves.read_wrdata(os.path.join(c["dir"], name + ".txt"),
-                                  ["vref", "clk", "isup", "vsup", "vctl"])
+    time, vec = waves.read_wrdata(os.path.join(c["dir"], name + ".txt"), names)
     return cpu, time, vec
 
 
@@ -203,33 +203,71 @@ def free_run():
     show("cpu_s", c["cpu"])
 
 
+def disturbed_run(c, code, fref, name, supply_lines, tstop_ns=disturb.STOP_NS, probes=()):
+    """The lock deck from power-up with its supply line replaced by `supply_lines`, run as NAME.
+    Returns (cpu, time, vec) with SAVED and the probes' vectors."""
+    text = deck.lock_deck(c["header"], c["netlist"], c["top"], c["vdd"], code, fref,
+                          tstop_ns=tstop_ns, wave=f"{name}.txt", probes=probes)
+    plain = f"Vsup sup 0 PWL(0 0 {deck.RAMP_NS:g}n {c['vdd']:g})"
+    if plain not in text:
+        raise BenchError("the lock deck's supply line has changed: cannot disturb it")
+    text = text.replace(plain, "\n".join(supply_lines), 1)
+    return simulate(c, name, text, deck.SAVED + [p.name for p in probes])
+
+
 def supply_step():
-    """Lock at 1.00 GHz, then a supply step and, in a second run, supply ripple (review T6)."""
+    """Lock at 1.00 GHz, then a supply step and, in a second run, supply ripple (review T6). The step
+    run also writes P1, ICTL's legs and the IP's supply pin, for the edge's plot and its figures."""
     c = corner()
-    fref = 1.00e9
+    fref = disturb.FREF_HZ
     table = bands.read_table(TABLE)
     f_test = production_count(c)
     show("f_test_ghz", f_test / 1e9, digits=5)
     code = bands.code_at_power_up(table, f_test, c["temp"], fref)
     show("code", code)
-    for name, lines in (("step", disturb.step_supply(c["vdd"], deck.RAMP_NS)),
-                        ("ripple", disturb.ripple_supply(c["vdd"], deck.RAMP_NS))):
-        text = deck.lock_deck(c["header"], c["netlist"], c["top"], c["vdd"], code, fref,
-                              tstop_ns=disturb.STOP_NS, wave=f"{name}.txt")
-        plain = f"Vsup sup 0 PWL(0 0 {deck.RAMP_NS:g}n {c['vdd']:g})"
-        if plain not in text:
-            raise BenchError("the lock deck's supply line has changed: cannot disturb it")
-        text = text.replace(plain, "\n".join(lines), 1)
-        cpu, time, vec = simulate(c, name, text)
-        t_lock, deviation = disturb.measure(time, vec, fref, c["vdd"])
-        show(f"{name}_lock_ns", t_lock * 1e9)
-        show(f"{name}_deg", deviation)
-        show(f"{name}_cpu_s", cpu)
+    cpu, time, vec = disturbed_run(c, code, fref, "step", disturb.step_supply(c["vdd"], deck.RAMP_NS),
+                                   probes=disturb.edge_probes())
+    t_lock, deviation = disturb.measure(time, vec, fref, c["vdd"])
+    show("step_lock_ns", t_lock * 1e9)
+    show("step_deg", deviation)
+    if math.isfinite(t_lock):
+        edge = disturb.measure_edge(time, vec, fref)
+        show("step_p1_deg", edge["p1_deg"])
+        show("step_ictl_ua", edge["ictl_ua"])
+        show("step_ictl_pct", edge["ictl_pct"])
+    show("step_cpu_s", cpu)
+    cpu, time, vec = disturbed_run(c, code, fref, "ripple", disturb.ripple_supply(c["vdd"], deck.RAMP_NS))
+    t_lock, deviation = disturb.measure(time, vec, fref, c["vdd"])
+    show("ripple_lock_ns", t_lock * 1e9)
+    show("ripple_deg", deviation)
+    show("ripple_cpu_s", cpu)
+    show("cpu_s", c["cpu"])
+
+
+def supply_ripple():
+    """Lock at 1.00 GHz, then RIPPLE_V of supply ripple at SIGNOFF_RIPPLE_MHZ, for `make ripple-sweep`;
+    no row judges it."""
+    c = corner()
+    fref = disturb.FREF_HZ
+    ripple_hz = env("RIPPLE_MHZ", float) * 1e6
+    if not 0 < ripple_hz <= disturb.RIPPLE_MAX_HZ:
+        raise BenchError(f"ripple at {ripple_hz / 1e6:g} MHz: the bench takes above 0 up to "
+                         f"{disturb.RIPPLE_MAX_HZ / 1e6:g} MHz")
+    code = counted_code(c, fref)
+    show("code", code)
+    cpu, time, vec = disturbed_run(c, code, fref, "ripple",
+                                   disturb.ripple_supply(c["vdd"], deck.RAMP_NS, ripple_hz),
+                                   tstop_ns=disturb.ripple_stop_ns(ripple_hz))
+    t_lock, deviation = disturb.measure(time, vec, fref, c["vdd"])
+    show("ripple_mhz", ripple_hz / 1e6)
+    show("ripple_lock_ns", t_lock * 1e9)
+    show("ripple_deg", deviation)
+    show("ripple_cpu_s", cpu)
     show("cpu_s", c["cpu"])
 
 
 COMMANDS = {"lock": lock, "band_fit": band_fit, "vco_supply": vco_supply, "free_run": free_run,
-            "f_free": f_free, "supply_step": supply_step}
+            "f_free": f_free, "supply_step": supply_step, "supply_ripple": supply_ripple}
 
 
 def main(argv):

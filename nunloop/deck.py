@@ -14,6 +14,14 @@ LOAD_FF = 20.0
 SAVED = ["vref", "clk", "isup", "vsup", "vctl"]
 
 
+class Probe:
+    """A vector written after SAVED: its column name, the ngspice expression for it, and the
+    vectors that expression needs saved."""
+
+    def __init__(self, name, expression, saved):
+        self.name, self.expression, self.saved = name, expression, list(saved)
+
+
 def _common(vdd, code, ref_lines, supply_line, kick):
     band0, band1 = code & 1, code >> 1
     lines = [
@@ -40,18 +48,20 @@ def _common(vdd, code, ref_lines, supply_line, kick):
     return lines
 
 
-def _control(tstop_ns, step_ps, wave):
+def _control(tstop_ns, step_ps, wave, probes=()):
+    saved = " ".join(v for p in probes for v in p.saved)
     return [
         ".control",
         "set num_threads=1",
-        "save v(refp) v(refn) v(clk) i(vsup) v(sup) v(xdut.vcp) v(xdut.vcn)",
+        "save v(refp) v(refn) v(clk) i(vsup) v(sup) v(xdut.vcp) v(xdut.vcn)" + (" " + saved if saved else ""),
         f"tran {step_ps:g}p {tstop_ns:g}n",
         "let vref = v(refp) - v(refn)",
         "let isup = -i(vsup)",
         "let vsup = v(sup)",
         "let vctl = v(xdut.vcp) - v(xdut.vcn)",
+        *[f"let {p.name} = {p.expression}" for p in probes],
         "set wr_singlescale=false",
-        f"wrdata {wave} vref v(clk) isup vsup vctl",
+        f"wrdata {wave} vref v(clk) isup vsup vctl" + "".join(" " + p.name for p in probes),
         ".endc",
     ]
 
@@ -66,8 +76,9 @@ LOCK_STEP_PS = 10.0
 
 
 def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=LOCK_STOP_NS, step_ps=LOCK_STEP_PS,
-              wave="wave.txt"):
-    """Power-up from 0 V over RAMP_NS with the reference running from t = 0."""
+              wave="wave.txt", probes=()):
+    """Power-up from 0 V over RAMP_NS with the reference running from t = 0; the wave file holds
+    SAVED and then each probe's vector."""
     period_ps = 1e12 / fref_hz
     half = period_ps / 2 - REF_EDGE_PS
     low, high = REF_CM_V - REF_SWING_V / 2, REF_CM_V + REF_SWING_V / 2
@@ -80,11 +91,11 @@ def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=LOCK_STOP_NS, s
     supply = f"Vsup sup 0 PWL(0 0 {RAMP_NS:g}n {vdd:g})"
     body = _common(vdd, code, ref, supply, kick=False)
     return _assemble("nunloop lock from power-up", header, netlist, top, body,
-                     _control(tstop_ns, step_ps, wave))
+                     _control(tstop_ns, step_ps, wave, probes))
 
 
 def free_deck(header, netlist, top, vdd, code, tstop_ns=30.0, step_ps=5.0, wave="wave.txt",
-              temp_c=None):
+              temp_c=None, probes=()):
     """Supply steady at vdd, reference parked at its common mode, ring started by .ic; at the
     header's temperature, or at temp_c where given."""
     ref = [
@@ -96,7 +107,7 @@ def free_deck(header, netlist, top, vdd, code, tstop_ns=30.0, step_ps=5.0, wave=
     supply = f"Vsup sup 0 {vdd:g}"
     body = _common(vdd, code, ref, supply, kick=True)
     return _assemble("nunloop free-running, reference parked", header, netlist, top, body,
-                     _control(tstop_ns, step_ps, wave), temp_c)
+                     _control(tstop_ns, step_ps, wave, probes), temp_c)
 
 
 def _assemble(title, header, netlist, top, body, control, temp_c=None):

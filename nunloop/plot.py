@@ -1,7 +1,12 @@
-"""Plot of a lock run: control voltage and phase error against time."""
+"""Plot of a lock run: control voltage and phase error against time; and the run-folder helpers that
+the edge plot shares.
+
+    python -m nunloop.plot RUN_NAME FOLDER OUT.png    (the lock at tt, 1.00 GHz, found under FOLDER)
+"""
 
 import glob
 import os
+import re
 import sys
 
 import matplotlib
@@ -9,18 +14,70 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import lockmeas, waves  # noqa: E402
+from . import deck, lockmeas, waves  # noqa: E402
 
 
-def find_wave(folder):
-    found = sorted(glob.glob(os.path.join(folder, "**", "lock.txt"), recursive=True))
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as err:
+        raise waves.WaveError(f"cannot read {path}: {err}") from err
+
+
+def header_of(folder):
+    """Corner, supply, reference (None if the header sets none) and whether the run is a mismatch
+    sample, from a run folder's header.spice."""
+    path = os.path.join(folder, "header.spice")
+    text = read_text(path)
+    first = text.splitlines()[0].split() if text.strip() else []
+    vdd = re.search(r"^\.param vdd=(\S+)", text, re.MULTILINE)
+    if len(first) < 2 or first[0] != "*" or not vdd:
+        raise waves.WaveError(f"{path}: no corner line or no .param vdd")
+    fref = re.search(r"^\.param fref=(\S+)", text, re.MULTILINE)
+    sample = re.search(r"^\.param MC_MM_SWITCH=(\S+)", text, re.MULTILINE)
+    return {"corner": first[1], "vdd": float(vdd.group(1)),
+            "fref": float(fref.group(1)) if fref else None,
+            "sample": bool(sample) and float(sample.group(1)) != 0}
+
+
+def views(folder):
+    """Which blocks the run simulated from an extracted layout, from the cells.spice signoff wrote."""
+    text = read_text(os.path.join(folder, "cells.spice"))
+    extracted = re.findall(r"^\* (\S+), extracted", text, re.MULTILINE)
+    if extracted == ["csa_ring"]:
+        return "extracted ring, every other block schematic"
+    if not extracted:
+        return "every block schematic"
+    return "extracted " + ", ".join(extracted) + ", the rest schematic"
+
+
+def find_run(folder, wave, corner="tt", fref=None):
+    """The nominal (not a mismatch sample) run folder under `folder` that holds `wave` at `corner` (and
+    at `fref`, where given), as signoff lays them out (spec/BENCH/RUN), outside any planted fault's copy;
+    the first by name where several equal runs are there."""
+    found = []
+    for path in sorted(glob.glob(os.path.join(folder, "**", wave), recursive=True)):
+        run = os.path.dirname(path)
+        parts = os.path.relpath(run, folder).split(os.sep)
+        if len(parts) < 3 or parts[-3] != "spec" or any(p.startswith("fault") for p in parts):
+            continue
+        head = header_of(run)
+        if head["corner"] != corner or head["sample"]:
+            continue
+        if fref is not None and (head["fref"] is None or abs(head["fref"] - fref) > 1e-6 * fref):
+            continue
+        found.append(run)
     if not found:
-        raise waves.WaveError(f"no lock.txt under {folder}: run the lock bench first")
+        at = "" if fref is None else f" at {fref / 1e9:.2f} GHz"
+        raise waves.WaveError(f"no {wave} of corner {corner}{at} under {folder}: run its bench first")
     return found[0]
 
 
-def plot(wave, png, fref=1.00e9, vdd=1.8):
-    time, vec = waves.read_wrdata(wave, ["vref", "clk", "isup", "vsup", "vctl"])
+def plot(run_name, folder, png, fref=1.00e9):
+    head = header_of(folder)
+    vdd = head["vdd"]
+    time, vec = waves.read_wrdata(os.path.join(folder, "lock.txt"), deck.SAVED)
     ref = waves.crossings(time, vec["vref"], 0.0, "rise")
     clk = waves.crossings(time, vec["clk"], vdd / 2, "rise")
     times, errors = lockmeas.phase_errors(ref, clk, 1.0 / fref)
@@ -40,17 +97,31 @@ def plot(wave, png, fref=1.00e9, vdd=1.8):
     bottom.set_xlabel("time from supply ramp start (ns)")
     bottom.legend(loc="lower right", fontsize=8)
     bottom.grid(alpha=0.3)
-    fig.suptitle("nunloop lock at tt, 1.00 GHz (extracted ring; made by make demo, nunloop/plot.py)", fontsize=10)
+    fig.suptitle(f"nunloop lock at {head['corner']}, {fref / 1e9:.2f} GHz, run {run_name}\n"
+                 f"({views(folder)}; nunloop/plot.py)", fontsize=9)
     fig.tight_layout()
     fig.savefig(png)
+    plt.close(fig)
+
+
+def draw(tool, draw_run, run_name, root, png, wave, corner="tt", fref=None):
+    """Find the run under `root` and draw it with draw_run(run_name, folder, png); 0, or 1 with the
+    reason on stderr."""
+    try:
+        folder = find_run(root, wave, corner, fref)
+        draw_run(run_name, folder, png)
+    except waves.WaveError as err:
+        print(f"{tool}: {err}", file=sys.stderr)
+        return 1
+    print(f"{tool}: {png} from {folder}")
+    return 0
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python -m nunloop.plot RUN_FOLDER OUT.png", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: python -m nunloop.plot RUN_NAME FOLDER OUT.png", file=sys.stderr)
         return 2
-    plot(find_wave(argv[1]), argv[2])
-    return 0
+    return draw("plot", plot, argv[1], argv[2], argv[3], "lock.txt", "tt", 1.00e9)
 
 
 if __name__ == "__main__":

@@ -61,9 +61,19 @@ filter's zero resistors bypassed, phase margin 8.9 deg) and ring_layout_crossed 
 ## Using it
 
 ```
-make demo     # the lock at tt, 1.00 GHz, and doc/lock_tt.png (control voltage and phase error)
+make demo     # the venv and the layout, then the lock at tt, 1.00 GHz, and build/demo/lock_tt.png
 make test     # what CI runs: pytest, then signoff run on each configuration in signoff/
 ```
+
+`make demo`, `make sim` and `make crossed` build the venv and the ring's layout first; the demo's plot
+(control voltage and phase error) goes to build/demo. The committed plots are drawn from a named run folder
+in build/, whose name each prints in its title: `make lock-plot RUN=NAME` draws doc/lock_tt.png from the lock
+at tt, 1.00 GHz under build/NAME, `make edge-plot RUN=NAME` draws doc/supply_step.png (CLK's and the ring
+node P1's phase against REF, ICTL and the supply around the 50 mV step) from the supply_step run at tt under
+build/NAME, and `make doc-plots RUN=NAME` draws both (after `make test`, RUN=signoff/nunloop).
+`make ripple-sweep` runs supply_ripple, 50 mV of supply ripple while locked at 1.00 GHz, at 10 to 100 MHz at
+tt, ss_cold and ff_hot, one run each, and prints each corner's peak deviations and its worst frequency; no
+row reads it, so `signoff run` leaves it out (RIPPLE_CORNERS and RIPPLE_MHZ narrow it).
 
 `make model-study` runs the loop bench at the three corners and the model bench at tt and ss_cold, then
 records what CI has no time for: the model's acquisition from +-10 % at each corner's lowest loop gain, the

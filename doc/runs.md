@@ -242,3 +242,13 @@ nunloop/loopbench.py with the block decks of nunloop/blocks.py; the model is nun
 | ci_clean6 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | f591cd7 | exit 0 in 1479 s on 8 cores, within the 25-minute budget; pytest 174 passed, 1 xfailed (the listed miss); crossed SIGNOFF OPEN (band_fit_crossed 11.66 %), csa_ring SIGNOFF PASS, nunloop SIGNOFF OPEN (spec 11 of 13 in 1326 s: f_free_mismatch 0.0313 and supply_step 34.41 deg, both pending; faults 2 of 2). Every figure as ci_clean5 but the loop bench's, which moved in the last digit with the 10 ps block runs (pm 59.24, 60.41, 56.27 deg; fn 41.68, 37.44, 44.61 MHz; zeta 0.741, 0.810, 0.646); doc/lock_transient.png from its model bench folders |
 | su6 | `signoff sim signoff/nunloop.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/su6` | after ci_clean6: benches/startup.sp without the two probe vectors it saved and never used | 30.3, 43.1, 24.3 ns, as ci_clean6 |
 | rv1 | `signoff sim signoff/nunloop.toml loop model --corner tt --at fref=1.00e9 --samples 0 -j 2 --out build/rv1` | after the review mends (the loop bench's detector helper returns two values; a comment in ip/pd_gilbert.spice) | pm 59.24 deg, fn 41.68 MHz, zeta 0.741, phase noise -122.2 dBc/Hz, model 1.566 %: as ci_clean6 |
+
+## The supply edge plot and the ripple sweep
+
+On the extracted ring with every other block on its schematic, on branch edge before its first commit.
+
+| run | command | at | what it gave |
+|---|---|---|---|
+| vec_check | scratch: the free-running deck (code 1, 5 ns) with `@m.xdut.xvi.xmo0.msky130_fd_pr__nfet_01v8[id]` and the XMO1 vector saved, once with a 0 V source in series with ICTL between the V-I and the ring, once with a leg named that does not exist, `ngspice -b` | edge, before its first commit | the legs' sum (289 + 59 uA) within 0.3 % of the series source's current; the wrong name gives "no such vector" in the log and no wave file, which spice.run and read_wrdata refuse |
+| edge1 | `signoff sim signoff/nunloop.toml supply_step --corner tt --samples 0 -j 1 --out build/edge1`, then `make edge-plot RUN=edge1` | edge, before its first commit | step 21.58 deg, ripple 13.56 deg (as ci_clean6); P1 16.89 deg; ICTL 386.4 uA before the edge (code 2), its largest cycle-mean change after it 2.54 %; step run 69.5 CPU s with the extra vectors against 66.0 for the ripple run of the same length without them; doc/supply_step.png |
+| ripple_try | `make ripple-sweep RIPPLE_CORNERS=tt RIPPLE_MHZ=10,40 JOBS=2` | edge, before its first commit | tt: 6.19 deg at 10 MHz, 30.94 deg at 40 MHz (13.56 at 20 MHz in edge1); 106 and 83 CPU s |
