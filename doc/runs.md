@@ -252,3 +252,5 @@ On the extracted ring with every other block on its schematic, on branch edge be
 | vec_check | scratch: the free-running deck (code 1, 5 ns) with `@m.xdut.xvi.xmo0.msky130_fd_pr__nfet_01v8[id]` and the XMO1 vector saved, once with a 0 V source in series with ICTL between the V-I and the ring, once with a leg named that does not exist, `ngspice -b` | edge, before its first commit | the legs' sum (289 + 59 uA) within 0.3 % of the series source's current; the wrong name gives "no such vector" in the log and no wave file, which spice.run and read_wrdata refuse |
 | edge1 | `signoff sim signoff/nunloop.toml supply_step --corner tt --samples 0 -j 1 --out build/edge1`, then `make edge-plot RUN=edge1` | edge, before its first commit | step 21.58 deg, ripple 13.56 deg (as ci_clean6); P1 16.89 deg; ICTL 386.4 uA before the edge (code 2), its largest cycle-mean change after it 2.54 %; step run 69.5 CPU s with the extra vectors against 66.0 for the ripple run of the same length without them; doc/supply_step.png |
 | ripple_try | `make ripple-sweep RIPPLE_CORNERS=tt RIPPLE_MHZ=10,40 JOBS=2` | edge, before its first commit | tt: 6.19 deg at 10 MHz, 30.94 deg at 40 MHz (13.56 at 20 MHz in edge1); 106 and 83 CPU s |
+| demo3 | `make demo` in a fresh clone (`git clone` of 69f0f73, empty HOME): venv, layout, lock at tt, 1.00 GHz, plot | 69f0f73 | exit 0 in 90 s wall (venv install, Magic layout, 63 CPU s of ngspice); lock 62.03 ns, 5.878 mW; build/demo/lock_tt.png written, the clone's tree left clean |
+| lock1 | `signoff sim signoff/nunloop.toml lock --corner tt --at fref=1.00e9 --samples 0 -j 1 --out build/lock1`, then `make lock-plot RUN=lock1` | 69f0f73 | lock 62.03 ns, 5.878 mW, duty 50.36 %: as demo2 and ci_clean6; doc/lock_tt.png redrawn, its title naming lock1 |
