@@ -21,12 +21,20 @@ XMN3B D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps
 XMN2A PG D1 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ Vds 0.30 V at ss_cold, 1.62 V
 
 * PMOS unit: 50 uA in W200/L0.5 over 4 kohm (0.2 V)
+* Cascodes (W40/L0.15, gate on PG, body on own source): with PG held to VDD a supply edge left the
+* units' drains, which sat on the NMOS diodes below, to take the edge across the units' gate-drain and
+* drain capacitance, and IVI moved 4.2 % on a 50 mV, 1 ns step. The cascode's Vsg exceeds the unit's
+* (L 0.15 against L 0.5 at 5x the density), so the unit keeps 0.14 V (ss, -40 C, 1.62 V) to 0.33 V
+* (ff, 85 C) of Vsd with PG as its gate; IVI's step falls to 1.2 % (bias bench, scratch b0 against b1).
+* The IPD units stay uncascoded: the detector's tail sits near 1.04 V at tt and has no room.
 * L 0.5 and body on its own source keep Vsg near 1.12 V at ss_cold, so PG sits 0.3 V above VSS
 * at 1.62 V; the degeneration brings a Vt offset down to about 0.4 % of current a mV
 XRS2 VDD S2 VDD sky130_fd_pr__res_high_po w=5.73 l=69
-XMP2 X PG S2 S2 sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ RB branch
+XMP2 K2 PG S2 S2 sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ RB branch
+XMK2 X PG K2 K2 sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cascode
 XRS1 VDD S1 VDD sky130_fd_pr__res_high_po w=5.73 l=69
-XMP1 D1 PG S1 S1 sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ MN1 and MN3
+XMP1 K1 PG S1 S1 sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ MN1 and MN3
+XMK1 D1 PG K1 K1 sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cascode
 XRSD VDD SD VDD sky130_fd_pr__res_high_po w=0.69 l=67 $ 32 kohm
 XMPD PG PG SD SD sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ eighth unit
 
@@ -45,10 +53,15 @@ XRSA VDD SA VDD sky130_fd_pr__res_high_po w=5.73 l=69
 XMPA IPD PG SA SA sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
 XRSA2 VDD SA2 VDD sky130_fd_pr__res_high_po w=5.73 l=69
 XMPA2 IPD PG SA2 SA2 sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
-XRSB VDD SB VDD sky130_fd_pr__res_high_po w=5.73 l=69
-XMPB IVI PG SB SB sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
-XRSC VDD SC VDD sky130_fd_pr__res_high_po w=5.73 l=69
-XMPC IBUF PG SC SC sky130_fd_pr__pfet_01v8 W=200 L=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48
+* IVI's and IBUF's units 1 % wider and less degenerated: cascoded, they lose the channel-length share that
+* the bare units' high Vsd gave (IVI 50.27 against 50.79 uA at tt, 1.0 % low; 0.7 % at ss, -40 C, 1.3 % at
+* ff, 85 C), and the band table was drawn on the bare units' currents
+XRSB VDD SB VDD sky130_fd_pr__res_high_po w=5.73 l=68.3
+XMPB KB PG SB SB sky130_fd_pr__pfet_01v8 W=202 L=0.5 nf=10 ad=29.29 as=35.15 pd=204.9 ps=245.9
+XMKB IVI PG KB KB sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cascode
+XRSC VDD SC VDD sky130_fd_pr__res_high_po w=5.73 l=68.3
+XMPC KC PG SC SC sky130_fd_pr__pfet_01v8 W=202 L=0.5 nf=10 ad=29.29 as=35.15 pd=204.9 ps=245.9
+XMKC IBUF PG KC KC sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ cascode
 
 * start-up, last in the netlist so that the core's and the outputs' mismatch draws do not move when
 * it changes: S high pulls PG down until a small replica unit (MSK) sees current in the units, or RB's
@@ -82,4 +95,8 @@ CW10B SA2 VSS 1f
 CW11 SB VSS 1f
 CW12 SC VSS 1f
 CW13 SENSE VSS 1f
+CW14 K1 VSS 1f
+CW15 K2 VSS 1f
+CW16 KB VSS 1f
+CW17 KC VSS 1f
 .ends

@@ -4,8 +4,31 @@
 * bias: own diode for the 50 uA from bias_gen, PMOS reference for the heads
 XBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.8 V at 50 uA
 XBM PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 into PMOS diode
-XBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS reference diode
+XBP PB PB VDDF VDDF sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS reference diode
 CPB PB VSS 1f
+
+* the front ends' own rail, VDDF, filtered from VDD: 1 kohm and 40 pF, 40 ns
+* The front end's self-biased input holds its mean through a 10 ns RC, and the inverter's trip point
+* moves with its rail: a fast VDD step left the input off the trip point until the RC caught up, and
+* moved CLK and LO by 13-16 deg (ss, -40 C) in the first cycles, before the loop could act (supply_step
+* deck, scratch runs with the front ends on a quiet rail: 7.9 deg at ss, -40 C). Filtered, the rail
+* moves slower than the input's RC, so the input follows the trip point. The front ends draw 85 uA
+* (ss, -40 C) to 180 uA (ff, 85 C), so the drop is 85-180 mV; the heads still sit near their rail.
+XRF VDD VDDF VSS sky130_fd_pr__res_high_po w=2 l=5.5 $ about 1 kohm
+XCF1 VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ MOS cap, about 10 pF
+XCF2 VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ MOS cap, about 10 pF
+XCF3 VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ MOS cap, about 10 pF
+XCF4 VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ MOS cap, about 10 pF
+* power-up bypass: the 40 ns RC would hold the front ends (and so LO and CLK) some 40 ns behind the
+* supply's ramp (first CLK edge at 76 ns against 37-57 ns, tt, -40 C, R and C high, scratch v6). MBY
+* shorts the resistor while GBY, held to VSS by its 200 fF and drawn to VDD by 300 kohm, is low: it
+* opens some 40-60 ns after a fast ramp and never closes on a slow one. In use GBY sits at VDD; a 50 mV
+* step leaves MBY with at most 50 mV of Vsg, off.
+XMBY VDDF GBY VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 50 ohm on
+XRBY VDD GBY VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40 $ about 300 kohm
+XCBY GBY VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF: 60 ns
+CVDDF VDDF VSS 5f
+CGBY GBY VSS 1f
 
 * front ends
 * Each ring node is coupled through a MIM cap onto a current-starved inverter whose output feeds its own
@@ -15,11 +38,11 @@ CPB PB VSS 1f
 * equal loads; the one on P3 drives only a copy of the next inverter.
 XC1 A1 P1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, 10x the inverter input
 XR1 B1 A1 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 95 kohm, RC near 10 ns
-XH11 H1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
-XH12 H1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XH11 H1 PB VDDF VDDF sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XH12 H1 PB VDDF VDDF sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
 XF11 F1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
 XF12 F1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
-XP1 B1 A1 H1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small input, light ring load
+XP1 B1 A1 H1 VDDF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small input, light ring load
 XN1 B1 A1 F1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small input, light ring load
 CA1 A1 VSS 1f
 CB1 B1 VSS 1f
@@ -28,11 +51,11 @@ CF1 F1 VSS 1f
 
 XC2 A2 P2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as P1 side
 XR2 B2 A2 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ as P1 side
-XH21 H2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
-XH22 H2 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XH21 H2 PB VDDF VDDF sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XH22 H2 PB VDDF VDDF sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
 XF21 F2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
 XF22 F2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
-XP2 B2 A2 H2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as P1 side
+XP2 B2 A2 H2 VDDF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as P1 side
 XN2 B2 A2 F2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as P1 side
 CA2 A2 VSS 1f
 CB2 B2 VSS 1f
@@ -41,11 +64,11 @@ CF2 F2 VSS 1f
 
 XC3 A3 P3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as P1 side
 XR3 B3 A3 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ as P1 side
-XH31 H3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
-XH32 H3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XH31 H3 PB VDDF VDDF sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
+XH32 H3 PB VDDF VDDF sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
 XF31 F3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
 XF32 F3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
-XP3 B3 A3 H3 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as P1 side
+XP3 B3 A3 H3 VDDF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as P1 side
 XN3 B3 A3 F3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as P1 side
 CA3 A3 VSS 1f
 CB3 B3 VSS 1f

@@ -1,21 +1,24 @@
-* loop_filter: differential lead-lag, R1 per leg, floating R2-C-R2 and ripple cap
+* loop_filter: differential lead-lag, R1 per leg, floating R2-C-R2
 .subckt loop_filter INP INN OUTP OUTN VSS
 
-* series R1, 2.7 kohm (detector RL 1.3k + R1 = 4k)
-XR1P INP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=10.50
-XR1N INN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=10.50
+* With the V-I's measured response in the loop (its ND pole and the ring master's lag, 17-22 deg at the
+* crossover), the first cut's ripple cap and its tau2 left 39-44 deg of phase margin. The ripple cap is
+* gone: the V-I's input capacitance alone puts the ripple pole near 3.6 GHz, and the 2 GHz detector ripple
+* is synchronous with the clock. tau2 and tau1 grew by about 20 % and 15 % (R2, R1 and C) for the lead,
+* against damping at ss, -40 C (R and C high), which the specification holds at 0.9 or less: scratch runs
+* rnone, v5, v6 and the explored scalings of the measured loop, recorded in doc/failures.md.
 
-* zero branch R2, 1 kohm a side
-XR2P OUTP ZP VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
-XR2N OUTN ZN VSS sky130_fd_pr__res_high_po w=1.41 l=3.13
+* series R1, 3.1 kohm (detector RL 1.3k + R1 = 4.4k)
+XR1P INP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=12.06
+XR1N INN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=12.06
 
-* main C, 2.5 pF floating as two 1.25 pF halves, turned opposite ways
-XCA ZP ZN sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XCB ZN ZP sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+* zero branch R2, 1.15 kohm a side
+XR2P OUTP ZP VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
+XR2N OUTN ZN VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
-* ripple cap, 0.25 pF floating (C/10), split the same way
-XCRA OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XCRB OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+* main C, 2.6 pF floating as two 1.3 pF halves, turned opposite ways
+XCA ZP ZN sky130_fd_pr__cap_mim_m3_1 w=25.46 l=25.46
+XCB ZN ZP sky130_fd_pr__cap_mim_m3_1 w=25.46 l=25.46
 
 * wire loads
 CWZP ZP VSS 1f

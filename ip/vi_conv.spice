@@ -93,6 +93,14 @@ XCBC VBC VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF; bottom plate on V
 * for the first cut.
 XRS XN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ about 80 kohm, 17 uA
 
+* supply-edge charge balance: on a fast VDD step VBP lags VDD by the charge its VSS-side capacitance
+* (MKP's drain and overlap, MQ3, wiring) takes, and MPS passes 3.53x that charge into the fold; the
+* bias's IVI step adds the same sign. XN must rise with VDD too, so a capacitor from XN to VSS takes an
+* opposite charge out of the current that reaches ND. Sized on the supply_step deck (scratch runs,
+* 150 to 300 fF, tt, ss, -40 C and ff, 85 C): 200 fF brings ICTL's first-cycle kick from about 2 % to
+* 1.3 % at tt. Its pole with MC's 1/gm lies near 1.5 GHz.
+XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ about 150 fF; bottom plate on VSS
+
 * start-up: VBP carries about 0.8 pF (XCBP and the fold source's gate) from VDD and its own branch pulls
 * only 75 uA, so the fold would wait behind the bias; and the ring master's cascode gate
 * starts only once ICTL pulls its node down. While the fold is idle, ND sits below Vtn: MQ2 is off, MQ1
