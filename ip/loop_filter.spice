@@ -4,13 +4,13 @@
 * With the V-I's measured response in the loop (its ND pole and the ring master's lag, 17-22 deg at the
 * crossover), the first cut's ripple cap and its tau2 left 39-44 deg of phase margin. The ripple cap is
 * gone: the V-I's input capacitance alone puts the ripple pole near 3.6 GHz, and the 2 GHz detector ripple
-* is synchronous with the clock. tau2 and tau1 grew by about 20 % and 15 % (R2, R1 and C) for the lead,
+* is synchronous with the clock. tau2 and tau1 grew by about 20 % and 25 % (R2, R1 and C) for the lead,
 * against damping at ss, -40 C (R and C high), which the specification holds at 0.9 or less: scratch runs
-* rnone, v5, v6 and the explored scalings of the measured loop, recorded in doc/failures.md.
+* rnone, v5, v6, the first full run and the explored scalings of the measured loop (doc/failures.md).
 
-* series R1, 3.1 kohm (detector RL 1.3k + R1 = 4.4k)
-XR1P INP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=12.06
-XR1N INN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=12.06
+* series R1, 3.5 kohm (detector RL 1.3k + R1 = 4.8k)
+XR1P INP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=13.77
+XR1N INN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=13.77
 
 * zero branch R2, 1.15 kohm a side
 XR2P OUTP ZP VSS sky130_fd_pr__res_high_po w=1.41 l=3.6

@@ -423,5 +423,43 @@ off with signoff/csa_ring.toml.
   After the V-I rework the static sensitivity is 0.086 / 0.151 / 0.093 (full_nunloop), yet the step gives
   20.85 deg (tt), 33.66 (ss_cold), 17.79 (ff_hot): the static share was not the large one. The rework's
   doubled VBP branch adds about 3 deg (vi_conv section: d_sstep without it, 18.2 / 29.8 deg), and a VBP
-  cap of about 390 fF (scratch) gave 19.3 / 31.3 deg. State: open (supply_step in signoff/pending); the
-  fast path is the fold node's and the bias outputs' drain capacitance to the supply.
+  cap of about 390 fF (scratch) gave 19.3 / 31.3 deg. State then: open; taken up again below.
+- **Split by crossing, one made ideal at a time** (scratch copies of the supply_step step deck, tt, base
+  21.9 deg; the shares do not add). The V-I's IVI from a quiet bias: 15.6; the whole bias quiet: 15.7 (IPD
+  and IBUF carry almost none); the V-I on a quiet supply: 16.3; the ring on a quiet supply: 16.4; the buffer
+  on a quiet supply: 20.7; the detector: 22.3; the ring's G2 ideal: 21.4. VBP ideally tracking VDD: 10.2,
+  with ICTL then kicked negative by XN's own VSS-side capacitance. Zeroing the junctions of the ring's
+  cascode drains, the V-I's output legs or its fold cascode changed nothing. The ring alone with an ideal
+  ICTL moves about 3 deg (8-10 ps). A larger capacitor to VDD on VBP only spreads the same charge: the
+  phase is the integral of ICTL's excess, and that is MPS's transconductance times the charge VBP's
+  VSS-side capacitance takes (about 35 fF of fold-node equivalent).
+- **Attempt 1, the bias units cascoded** (bias_gen: W40/L0.15 PMOS cascodes with their gates on PG on the
+  RB branch, MN1's branch, IVI and IBUF). IVI's step on the edge fell from 4.2 % to 1.2 %; supply_step
+  17.15 / 30.23 / 14.59 deg at tt / ss_cold / ff_hot (run s1, extracted ring), from 21.58 / 34.41 / 18.17.
+  Kept; IVI came out 1.0 % low (the units lose their channel-length share), so the IVI and IBUF units
+  are 1 % wider and less degenerated.
+- **Attempt 2, a charge-balance capacitor from the V-I's fold node XN to VSS.** XN must rise with VDD, so
+  its VSS-side capacitance takes charge out of ND's current on the edge, opposite to VBP's lag and IVI's
+  step. 200 fF: 7.57 / 16.40 / 8.52 deg; 300 fF over-compensates at tt (8.78 / 15.75 / 8.29) (scratch
+  c200 and c300, step deck only). With ss_cold still at 16 deg the trajectories showed why: CLK jumped
+  16 deg within one cycle of the edge while the ring node P1 moved 1 deg. The buffer, not the loop.
+- **Attempt 3, the buffer's front ends on a filtered rail.** Each front end is a self-biased inverter
+  whose input holds its mean through a 10 ns RC; its trip point moves with its rail, so on a fast edge the
+  input sits off the trip point until the RC catches up, and the rising edge of B moves 26 ps (ss_cold,
+  probe runs). Front ends fully quiet (scratch qb_front): 5.4 / 7.9 / 5.5 deg; the CMOS stages quiet
+  instead made it worse (20.6 deg at ss_cold), as did removing one of the two heads (20.6) or starving the
+  heads into saturation with a 200 fF reservoir on H (14.9-16.0). An RC filter for the heads, the PMOS
+  reference diode and the input devices' wells, ideal elements in scratch: 200 ohm and 20 pF: 8.55 / 15.1 /
+  8.26; 200 ohm and 50 pF: 7.49 / 12.5 / 7.25; 1 kohm and 40 pF: 6.19 / 9.92 / 6.38. Kept as 1 kohm of
+  res_high_po and four 10 pF nfet gate capacitors (VDDF): the front ends draw 85-180 uA. A first cut wired
+  the MOS capacitors drain to VDDF and gate to VSS (22 fF instead of 40 pF) and gave 7.69 / 18.0 / 8.19
+  (run s2); corrected, 6.15 / 9.61 / 6.43 (run s3). The RC held CLK's first edge back from about 40 to
+  90 ns at ss_cold (lock 138-147 ns against 95-110): a PMOS bypass, on while a 300 kohm / 200 fF
+  power-up RC holds its gate low, brings the steady CLK back to 61 ns (v7 with an 8 um bypass: 130 ns;
+  v8 with 40 um: 110 ns).
+- **The loop's margin paid for the fold-node capacitor.** With the V-I's measured response in the loop
+  bench, XN's 200 fF added 3.4 deg of lag at the crossover (pm 41.1 to 37.7 at tt, lp0 and lp1). The loop
+  filter was reworked (Whole loop, below) and the capacitor settled at 150 fF: 5.41 / 9.11 / 6.23 deg with
+  the filter's first rework (scratch v7); 100 fF left ss_cold at 11.74 (v5). Halving MKP's width, the
+  NMOS cascode that puts VSS-side capacitance on VBP, made ss_cold worse (12.55 against 12.03, scratch).
+
