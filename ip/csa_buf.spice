@@ -21,18 +21,26 @@ XCF3 VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.5
 XCF4 VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ MOS cap, about 10 pF
 * power-up bypass: the 40 ns RC would hold the front ends (and so LO and CLK) some 40 ns behind the
 * supply's ramp (first CLK edge at 76 ns against 37-57 ns, tt, -40 C, R and C high, scratch v6). MBY
-* shorts the resistor while GBY, held to VSS by its 200 fF and drawn to VDD by 450 kohm (90 ns), is low.
-* It lets go after the loop has locked (about 110 ns at tt, less at ss, -40 C, more at ff, 85 C), so the
-* 85-180 mV droop of VDDF through the RC comes after acquisition: let go at 40-60 ns (300 kohm) the droop
-* fell into the acquisition and cost a cycle slip at ss, -40 C (lock 108 against 91 ns, model
-* agreement 29.7 %; scratch v11 against the first full run). The droop moves the locked CLK by 0.2 deg
-* (ss, -40 C) to 2 deg (tt) (v9, bypass held on, against the full run). On a slow ramp MBY never
-* conducts. In use GBY sits at VDD; a 50 mV step leaves MBY with at most 50 mV of Vsg, off.
-XMBY VDDF GBY VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 50 ohm on
-XRBY VDD GBY VSS sky130_fd_pr__res_xhigh_po w=0.35 l=60 $ about 450 kohm
-XCBY GBY VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF: 90 ns
+* shorts the resistor while GBY, held to VSS by its 200 fF and drawn to VDD by 600 kohm (120 ns), is
+* below the two inverters' threshold. It lets go after the loop has locked (about 0.7 of the RC after the
+* ramp), so the 85-180 mV droop of VDDF through the RC comes after acquisition: let go at 40-60 ns
+* (300 kohm) the droop fell into the acquisition and cost a cycle slip at ss, -40 C (lock 108 against
+* 91 ns, model agreement 29.7 %; scratch v11 against the first full run). The inverters make the release
+* an edge: with GBY on MBY's gate directly, MBY half on through 40-90 ns held the detector's bias node
+* 3 ns longer in the bias start-up bench (ss, -40 C: 50.4 against 47.8 ns, v11 and v12). The droop moves
+* the locked CLK by 0.2 deg (ss, -40 C) to 2 deg (tt) (v9, bypass held on, against the full run). On a
+* slow ramp GBY follows VDD and MBY never conducts; in use a 50 mV step does not reach the threshold.
+XMBY VDDF GBZ VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 50 ohm on
+XRBY VDD GBY VSS sky130_fd_pr__res_xhigh_po w=0.35 l=80 $ about 600 kohm
+XCBY GBY VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF: 120 ns
+XIP1 GBN GBY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverters:
+XIN1 GBN GBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ GBY's slow rise
+XIP2 GBZ GBN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ made one edge
+XIN2 GBZ GBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 CVDDF VDDF VSS 5f
 CGBY GBY VSS 1f
+CGBN GBN VSS 1f
+CGBZ GBZ VSS 1f
 
 * front ends
 * Each ring node is coupled through a MIM cap onto a current-starved inverter whose output feeds its own

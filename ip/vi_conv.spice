@@ -97,9 +97,11 @@ XRS XN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ about 80 kohm, 17 uA
 * (MKP's drain and overlap, MQ3, wiring) takes, and MPS passes 3.53x that charge into the fold; the
 * bias's IVI step adds the same sign. XN must rise with VDD too, so a capacitor from XN to VSS takes an
 * opposite charge out of the current that reaches ND. Sized on the supply_step deck (scratch runs,
-* 150 to 300 fF, tt, ss, -40 C and ff, 85 C): 200 fF brings ICTL's first-cycle kick from about 2 % to
-* 1.3 % at tt. Its pole with MC's 1/gm lies near 1.5 GHz.
-XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66 $ about 150 fF; bottom plate on VSS
+* 100 to 300 fF, tt, ss, -40 C and ff, 85 C): 200 fF brings ICTL's first-cycle kick from about 2 % to
+* 1.3 % at tt. It costs loop margin: 200 fF added 3.4 deg of lag at the crossover (loop bench, lp0
+* against lp1), so it is as small as the step allows at ss, -40 C: 9.5 deg with 175 fF against 10.1
+* with 150 fF (scratch v14, v12).
+XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35 $ about 175 fF; bottom plate on VSS
 
 * start-up: VBP carries about 0.8 pF (XCBP and the fold source's gate) from VDD and its own branch pulls
 * only 75 uA, so the fold would wait behind the bias; and the ring master's cascode gate
