@@ -180,3 +180,63 @@ Third review
        PG); supply_step bench and project row.
      - Open. 20.85 deg at tt, 33.66 at ss_cold, 17.79 at ff_hot for a 50 mV step (full_nunloop), with the
        static sensitivity down to 0.09-0.15; attempts in doc/failures.md; supply_step in signoff/pending.
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - state and the run that shows it
+   * - U1
+     - A 50 mV supply step with a 1 ns edge moves the locked CLK 21.6 / 34.4 / 18.2 deg (tt / ss_cold /
+       ff_hot); the kick was thought to enter at the bias-to-V-I crossing.
+     - high
+     - The crossings made ideal one at a time (doc/failures.md, supply_step). The bias units cascoded (IVI's
+       step on the edge 4.2 to 1.2 %); 150 fF from the V-I's fold node XN to VSS, whose charge on the edge
+       balances VBP's lag; the buffer's front ends, which turned out to move CLK and LO by 13-16 deg in the
+       first cycles at ss_cold (their self-biased inputs lag their rails' trip point), on a 1 kohm / 40 pF
+       rail with a power-up bypass. Datasheet plot of P1, ICTL and CLK through the edge.
+     - Fixed. supply_step 5.57 / 9.54 / 6.42 deg at tt / ss_cold / ff_hot (sig3, extracted ring); the edge
+       plot doc/supply_step.png from sig3; the ripple sweep in the datasheet, worst 28.0 deg at 70 MHz at
+       ss_cold (ripple2, no row). Each crossing's share is in doc/failures.md (scratch runs).
+   * - U2
+     - The end codes cannot reach a 3 sigma part at the slow or the fast end.
+     - high
+     - Planned: corners at both ends' worst edges with 30 mismatch samples each, the table's outer
+       thresholds from the end codes' reach, the reach won from span and drift first.
+     - Open: the yield work that follows the supply edge.
+   * - U3
+     - Matching bought by area meets ND's pole, headroom, power and start-up; the loop bench did not see ND's
+       pole.
+     - high
+     - The loop bench's linear loop takes the V-I's measured control-to-ring AC response (nunloop/blocks.py,
+       vi_deck). The margin it showed (39-44 deg) was won back by the loop filter: no ripple capacitor, R2
+       1.15x, R1 1.3x, C 1.05x (doc/failures.md, Whole loop).
+     - The bench part is done: loop_stability 49.2 / 52.8 / 45.8 deg with the response (sig3); tests of
+       the V-I deck and its reading in tests/test_blocks.py and tests/test_model.py. Each matching share
+       against ND's pole, vi_headroom, power and
+       start-up is open with the yield work; shortening the output mirror to L 0.75 gave 2.8 deg and was
+       not taken (f_test left the table, v4).
+   * - U4
+     - The top's wire loads cannot pass LVS, and every bench includes the top's schematic.
+     - high
+     - Planned: the estimated inter-block loads in a file of their own, included while the top is undrawn.
+     - Open: with the drawn blocks.
+   * - U5
+     - The yield rows overrun the CI budget before any block is drawn.
+     - medium
+     - Planned: one bench call a mismatch sample that sweeps its own edges, the free-running sweep as a make
+       target, a budget table of each row's CPU minutes.
+     - Open: with the yield work. The clean-clone CI time is in doc/runs.md (ci_clean7).
+   * - U6
+     - `make demo` fails on a fresh clone.
+     - medium
+     - demo, sim and crossed build the layout first; the demo writes its plot under build/demo; the
+       committed plots have their own targets (lock-plot, edge-plot) that name their run.
+     - Fixed. `make demo` on a fresh clone: exit 0 in 90 s (demo3), and again after the supply-edge rework (demo4, doc/runs.md).

@@ -23,38 +23,42 @@ The datasheet, doc/datasheet.md, gives the IP's pins, conditions, every figure b
 the loop's dynamics and noise, and the plots.
 
 The ring (csa_ring) is drawn (layout/csa_ring.tcl, doc/csa_ring_layout.png) and every whole-circuit figure
-below comes from its extraction (capacitance only) with every other block on its schematic. The runs are
+below (run sig3, `make signoff` at the commit that brought the supply-edge rework) comes from its extraction (capacitance only) with every other block on its schematic. The runs are
 listed in doc/runs.md. Corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot
 (1.98 V, 85 C, R and C low).
 
 | row | limit | figure | state |
 |---|---|---|---|
-| lock_typical | at most 200 ns | 55.7, 62.0, 66.1 ns at 0.97, 1.00, 1.03 GHz (ci_clean6, extracted ring) | met |
-| lock_time | at most 200 ns | tt 55.7-66.1 ns, ss_cold 83.5-104.9 ns, ff_hot 58.8-63.0 ns (ci_clean6, extracted ring) | met |
-| band_fit | at most 10 % | 3.41-9.75 %, worst ff_hot at -40 C, 1.98 V (ci_clean6, extracted ring) | met |
-| supply_sensitivity | at most 0.3 | 0.086 tt, 0.151 ss_cold, 0.093 ff_hot (ci_clean6, extracted ring) | met |
-| pd_offset | 3 sigma within 6 deg | 2.87 deg at tt, 30 samples (ci_clean6, schematic) | met |
-| power | at most 7 mW | 5.88 mW at tt, 1.00 GHz (ci_clean6, extracted ring) | met |
-| bias_startup | at most 50 ns | 30.3, 43.1, 24.3 ns, the outputs loaded by the blocks themselves (ci_clean6, schematic) | met |
-| loop_stability | phase margin at least 45 deg | 59.2 tt, 60.4 ss_cold, 56.3 ff_hot (ci_clean6, model from block runs with the extracted ring) | met |
-| model_agreement | at most 25 % | 1.6 % tt, 3.4 % ss_cold (ci_clean6, model against the extracted ring) | met |
-| natural_frequency, damping (stretch) | 30-50 MHz; 0.5-0.9 | 41.7, 37.4, 44.6 MHz; 0.74, 0.81, 0.65 (ci_clean6, model from block runs) | met |
-| phase_noise (stretch) | at most -95 dBc/Hz | -122.2, -121.9, -122.5 dBc/Hz at 1 MHz, an estimate from .noise (ci_clean6, model) | met |
-| duty_cycle (stretch) | 45-55 % | 50.4, 52.6, 50.2 % (ci_clean6, extracted ring) | met |
-| vi_headroom (project) | at least 0.1 V | 0.400, 0.120, 0.672 V (ci_clean6, schematic) | met |
+| lock_typical | at most 200 ns | 81.5, 81.0, 80.6 ns at 0.97, 1.00, 1.03 GHz (sig3, extracted ring) | met |
+| lock_time | at most 200 ns | tt 80.6-81.5 ns, ss_cold 92.8-117.5 ns, ff_hot 67.0-74.3 ns (sig3, extracted ring) | met |
+| band_fit | at most 10 % | 3.39-9.55 %, worst ff_hot at -40 C, 1.98 V (sig3, extracted ring) | met |
+| supply_sensitivity | at most 0.3 | 0.097 tt, 0.158 ss_cold, 0.106 ff_hot (sig3, extracted ring) | met |
+| pd_offset | 3 sigma within 6 deg | 2.87 deg at tt, 30 samples (sig3, schematic) | met |
+| power | at most 7 mW | 5.84 mW at tt, 1.00 GHz (sig3, extracted ring) | met |
+| bias_startup | at most 50 ns | 35.5, 47.8, 30.1 ns, the outputs loaded by the blocks themselves (sig3, schematic) | met |
+| loop_stability | phase margin at least 45 deg | 49.2 tt, 52.8 ss_cold, 45.8 ff_hot, with the V-I's measured control-to-ring response in the loop (sig3, model from block runs with the extracted ring) | met |
+| model_agreement | at most 25 % | 14.9 % tt, 5.3 % ss_cold (sig3, model against the extracted ring) | met |
+| natural_frequency, damping (stretch) | 30-50 MHz; 0.5-0.9 | 39.0, 35.3, 41.6 MHz; 0.79, 0.87, 0.68 (sig3, model from block runs) | met |
+| phase_noise (stretch) | at most -95 dBc/Hz | -122.3, -122.0, -122.5 dBc/Hz at 1 MHz, an estimate from .noise (sig3, model) | met |
+| duty_cycle (stretch) | 45-55 % | 48.8, 50.5, 48.4 % (sig3, extracted ring) | met |
+| vi_headroom (project) | at least 0.1 V | 0.400, 0.120, 0.672 V (sig3, schematic) | met |
 | ring_free (csa_ring.toml) | sens at most 0.1 | 0.064-0.075 (layout1, extracted; passed again in ci_clean6); DRC clean, LVS matched | met |
-| lock_crossed (project) | at most 200 ns | 56.7-186.0 ns, worst tt with R and C low at 1.00 GHz (ci_clean6, extracted ring) | met |
-| band_fit_crossed (project) | at most 10 % | 11.66 % at tt, R and C low, -40 C, 1.62 V; 31 of 32 points within 10 % (ci_clean6, extracted ring) | missed, pending |
-| bias_startup_crossings, vi_headroom_crossings (project) | 50 ns; 0.1 V | 28.2-38.9 ns at six crossings; 0.121, 0.122 V at ss, -40 C, 1.62 V (ci_clean6, schematic) | met |
-| lock_mismatch (project) | at most 200 ns | 55.7-86.6 ns over 30 samples at tt, 0.97 GHz (ci_clean6, extracted ring) | met |
-| f_free_mismatch (project) | sigma/mean at most 0.008 | 0.0313 (ci_clean6, extracted ring) | missed, pending |
-| supply_step (project) | at most 10 deg | 21.58 tt, 34.41 ss_cold, 18.17 ff_hot (ci_clean6, extracted ring) | missed, pending |
+| lock_crossed (project) | at most 200 ns | 64.0-142.0 ns, worst tt with R and C low at 1.00 GHz (sig3, extracted ring) | met |
+| band_fit_crossed (project) | at most 10 % | 11.72 % at tt, R and C low, -40 C, 1.62 V; 31 of 32 points within 10 % (sig3, extracted ring) | missed, pending |
+| bias_startup_crossings, vi_headroom_crossings (project) | 50 ns; 0.1 V | 32.2-43.1 ns at six crossings; 0.121, 0.122 V at ss, -40 C, 1.62 V (sig3, schematic) | met |
+| lock_mismatch (project) | at most 200 ns | 68.1-93.8 ns over 30 samples at tt, 0.97 GHz (sig3, extracted ring) | met |
+| f_free_mismatch (project) | sigma/mean at most 0.008 | 0.0302 (sig3, extracted ring) | missed, pending |
+| supply_step (project) | at most 10 deg | 5.57 tt, 9.54 ss_cold, 6.42 ff_hot for 50 mV with a 1 ns edge (sig3, extracted ring) | met |
 
 The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the loop bench takes the control path's and the V-I's noise from .noise and the ring's own
 noise from a stated ring model, each through the VCO gain and shaped by the closed loop (doc/datasheet.md).
 The planted faults are startup_leg_cut (bias_startup), filter_zero_bypassed (loop_stability: the loop
-filter's zero resistors bypassed, phase margin 8.9 deg) and ring_layout_crossed (LVS); each is caught.
+filter's zero resistors bypassed, phase margin -5.8 to -4.8 deg in sig3) and ring_layout_crossed (LVS); each is caught.
+
+Supply ripple is no row: 50 mV of ripple (100 mV peak to peak) while locked moves CLK by at most 10.4 deg
+at tt (70 MHz), 28.0 deg at ss_cold (70 MHz) and 11.1 deg at ff_hot (50 MHz), over 10 to 100 MHz (run
+ripple2, `make ripple-sweep`, extracted ring); the datasheet has the table.
 
 `signoff run` ends SIGNOFF OPEN: every row not met and every part not built is in signoff/pending.
 

@@ -32,13 +32,13 @@ complementary CMOS levels for the detector and into CLK for the next stage.
 
 | block | what it is |
 |---|---|
-| bias_gen | Vgs/R reference (the Vgs of a long NMOS across a res_high_po) with a ratioed NMOS loop and source-degenerated PMOS output units of 50 uA: two on IPD (100 uA), one each on IVI and IBUF. A start-up kick pulls the PMOS gate node down until a replica unit senses current, and is off in use. |
+| bias_gen | Vgs/R reference (the Vgs of a long NMOS across a res_high_po) with a ratioed NMOS loop and source-degenerated PMOS output units of 50 uA: two on IPD (100 uA), one each on IVI and IBUF. The core's units and the IVI and IBUF units are cascoded, so a supply edge does not reach their drains. A start-up kick pulls the PMOS gate node down until a replica unit senses current, and is off in use. |
 | pd_gilbert | two Gilbert cores on shared res_high_po loads (1.3 kohm), REF on the lower pair of one core and LO on the lower pair of the other, 150 uA tail each. One shared 0.85 kohm resistor above both loads sets the output common mode. REF enters through 0.4 pF MIM capacitors, LO through a MIM divider to a similar gate swing. The
 detector takes 100 uA of bias, so its gate-bias network charges while the ring starts. |
-| loop_filter | R1 of 2.7 kohm in each leg (4 kohm with the detector load), one floating R2-C-R2 branch (1 kohm, 2.5 pF, 1 kohm) and a floating 0.25 pF ripple capacitor |
-| vi_conv | source-degenerated NMOS pair (1.95 kohm) folded through a PMOS cascode into an NMOS output mirror. BAND0 adds an output leg and BAND1 drops a diode leg, so the four codes scale ICTL by 1 : g : g^2 : g^3 with g = 1.205 in current. |
+| loop_filter | R1 of 3.5 kohm in each leg (4.8 kohm with the detector load) and one floating R2-C-R2 branch (1.15 kohm, 2.6 pF, 1.15 kohm); no ripple capacitor, the V-I's input capacitance takes its place |
+| vi_conv | source-degenerated NMOS pair (1.95 kohm) folded through a PMOS cascode into an NMOS output mirror. BAND0 adds an output leg and BAND1 drops a diode leg, so the four codes scale ICTL by 1 : g : g^2 : g^3 with g = 1.205 in current. 150 fF from the fold node to VSS balances the charge that a supply edge puts through the fold source. |
 | csa_ring | wide-swing PMOS cascode master (ICTL is its drain) and three identical stages, each a PMOS cascode source into an NMOS input device and a diode-connected NMOS load. This is the drawn block (layout/csa_ring.tcl). |
-| csa_buf | each ring node MIM-coupled into a current-starved inverter self-biased through a poly resistor, then CMOS inverters. LOP/LON come from P1 and CLK from P2. |
+| csa_buf | each ring node MIM-coupled into a current-starved inverter self-biased through a poly resistor, then CMOS inverters. LOP/LON come from P1 and CLK from P2. The three front ends run from their own rail, VDDF, 1 kohm and 40 pF of MOS capacitance from VDD, shorted for the first 100 ns or so after a fast power-up. |
 
 The codes step 1.161 to 1.164 in frequency (run c_free at commit 49fdce0, tt, extracted). Code 0 is the
 slowest and code 3 the fastest, so a fast part (high f_test) takes a low code.
@@ -80,52 +80,83 @@ Rows marked stretch are printed and gate nothing.
 
 | row | limit | figure | run, view | state |
 |---|---|---|---|---|
-| lock_typical | at most 200 ns, tt | tt: 55.7, 62.0 and 66.1 ns at 0.97, 1.00 and 1.03 GHz | ci_clean6, extracted | met |
-| lock_time | at most 200 ns, every corner | tt as lock_typical; ss_cold 83.5, 89.0 and 104.9 ns; ff_hot 58.8, 63.0 and 61.2 ns at 0.97, 1.00 and 1.03 GHz | ci_clean6, extracted | met |
-| band_fit | at most 10 % | tt 3.41-7.43 %, ss_cold 3.52-7.37 %, ff_hot 4.35-9.75 % over -40, 25 and 85 C and 1.62 and 1.98 V; worst ff_hot at -40 C, 1.98 V | ci_clean6, extracted | met |
-| supply_sensitivity | at most 0.3 | tt 0.0863, ss_cold 0.1513, ff_hot 0.0932, on the 1.00 GHz code | ci_clean6, extracted | met |
-| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | mean +- 3 sigma from -2.18 to +2.87 deg over 30 samples at tt; nominal devices +0.34 (tt), +0.07 (ss_cold), +0.76 deg (ff_hot) | ci_clean6 (samples), pdo6 (nominal), schematic | met |
-| power | at most 7 mW, tt | tt 5.88 mW, locked at 1.00 GHz | ci_clean6, extracted | met |
-| bias_startup | at most 50 ns | tt 30.3, ss_cold 43.1, ff_hot 24.3 ns, worst of the 20 ns and 10 us ramps, outputs loaded by the blocks themselves | ci_clean6, schematic | met |
-| vi_headroom | at least 0.1 V | tt 0.400, ss_cold 0.120, ff_hot 0.672 V | ci_clean6, schematic | met |
-| ring_free | at most 0.1 | tt 0.0645, ss_cold 0.0747, ff_hot 0.0749, ring alone at 300 uA; DRC clean, LVS matched | layout1, extracted; csa_ring passed again in ci_clean6 | met |
-| lock_mismatch | at most 200 ns, 30 samples, tt, 0.97 GHz | tt 55.7 to 86.6 ns | ci_clean6, extracted | met |
-| f_free_mismatch | sigma/mean of f_test at most 0.008, 30 samples, tt | tt 0.0313 | ci_clean6, extracted | missed, pending |
-| supply_step | at most 10 deg for a 50 mV step with a 1 ns edge | tt 21.58, ss_cold 34.41, ff_hot 18.17 deg (50 mV of 20 MHz ripple: 13.56, 25.97, 10.59 deg) | ci_clean6, extracted | missed, pending |
-| duty_cycle (stretch) | 45 to 55 %, 1.00 GHz | tt 50.4, ss_cold 52.6, ff_hot 50.2 % | ci_clean6, extracted | met |
-| loop_stability | phase margin at least 45 deg, worst reference | tt 59.2, ss_cold 60.4, ff_hot 56.3 deg | ci_clean6, model from block runs (extracted ring) | met |
-| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt 41.7, ss_cold 37.4, ff_hot 44.6 MHz | ci_clean6, model from block runs | met |
-| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt 0.74, ss_cold 0.81, ff_hot 0.65 | ci_clean6, model from block runs | met |
-| phase_noise (stretch) | at most -95 dBc/Hz at 1 MHz | tt -122.2, ss_cold -121.9, ff_hot -122.5 dBc/Hz | ci_clean6, model estimate from .noise | met |
-| model_agreement | model lock time within 25 % of the transistors, 1.00 GHz | tt 1.6 % (63 against 62.0 ns), ss_cold 3.4 % (86 against 89.0 ns) | ci_clean6, model against the extracted lock run | met |
+| lock_typical | at most 200 ns, tt | tt: 81.5, 81.0 and 80.6 ns at 0.97, 1.00 and 1.03 GHz | sig3, extracted | met |
+| lock_time | at most 200 ns, every corner | tt as lock_typical; ss_cold 92.8, 95.0 and 117.5 ns; ff_hot 74.3, 67.0 and 70.9 ns at 0.97, 1.00 and 1.03 GHz | sig3, extracted | met |
+| band_fit | at most 10 % | 3.39 to 9.55 % over the three corners, -40, 25 and 85 C and 1.62 and 1.98 V; worst ff_hot at -40 C, 1.98 V | sig3, extracted | met |
+| supply_sensitivity | at most 0.3 | tt 0.0968, ss_cold 0.1578, ff_hot 0.1059, on the 1.00 GHz code | sig3, extracted | met |
+| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | mean +- 3 sigma from -2.17 to +2.87 deg over 30 samples at tt; nominal devices +0.34 (tt), +0.07 (ss_cold), +0.76 deg (ff_hot) | sig3 (samples), pdo6 (nominal), schematic | met |
+| power | at most 7 mW, tt | tt 5.84 mW, locked at 1.00 GHz | sig3, extracted | met |
+| bias_startup | at most 50 ns | tt 35.5, ss_cold 47.8, ff_hot 30.1 ns, worst of the 20 ns and 10 us ramps, outputs loaded by the blocks themselves | sig3, schematic | met |
+| vi_headroom | at least 0.1 V | tt 0.400, ss_cold 0.120, ff_hot 0.672 V | sig3, schematic | met |
+| ring_free | at most 0.1 | tt 0.0645, ss_cold 0.0747, ff_hot 0.0749, ring alone at 300 uA; DRC clean, LVS matched | layout1, extracted; csa_ring passed again in sig3 | met |
+| lock_mismatch | at most 200 ns, 30 samples, tt, 0.97 GHz | tt 68.1 to 93.8 ns | sig3, extracted | met |
+| f_free_mismatch | sigma/mean of f_test at most 0.008, 30 samples, tt | tt 0.0302 | sig3, extracted | missed, pending |
+| supply_step | at most 10 deg for a 50 mV step with a 1 ns edge | tt 5.57, ss_cold 9.54, ff_hot 6.42 deg (50 mV of 20 MHz ripple: 5.30, 13.61, 5.26 deg) | sig3, extracted | met |
+| duty_cycle (stretch) | 45 to 55 %, 1.00 GHz | tt 48.8, ss_cold 50.5, ff_hot 48.4 % | sig3, extracted | met |
+| loop_stability | phase margin at least 45 deg, worst reference | tt 49.2, ss_cold 52.8, ff_hot 45.8 deg, the V-I's measured control-to-ring response in the loop | sig3, model from block runs (extracted ring) | met |
+| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt 39.0, ss_cold 35.3, ff_hot 41.6 MHz | sig3, model from block runs | met |
+| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt 0.79, ss_cold 0.87, ff_hot 0.68 | sig3, model from block runs | met |
+| phase_noise (stretch) | at most -95 dBc/Hz at 1 MHz | tt -122.3, ss_cold -122.0, ff_hot -122.5 dBc/Hz | sig3, model estimate from .noise | met |
+| model_agreement | model lock time within 25 % of the transistors, 1.00 GHz | tt 14.9 %, ss_cold 5.3 % | sig3, model against the extracted lock run | met |
 
 With the passives crossed against the transistors, and at the block crossings:
 
 | row | limit | figure | run, view | state |
 |---|---|---|---|---|
-| lock_crossed | at most 200 ns | tt_rchi 80.4, 79.0, 83.5 ns; tt_rclo 99.0, 186.0, 69.9 ns; ss_rclo 56.7, 59.0, 61.2 ns; ff_rchi 62.9, 60.0, 61.2 ns at 0.97, 1.00, 1.03 GHz | ci_clean6, extracted | met |
-| band_fit_crossed | at most 10 % | 3.35 to 11.66 %, worst tt_rclo at -40 C, 1.62 V, 1.00 GHz on code 0; 31 of 32 points within 10 % | ci_clean6, extracted | missed, pending |
-| bias_startup_crossings | at most 50 ns | ss_cold_rnom 38.9, ff_hot_low 38.2, ss_rclo_cold 35.0, ff_rchi_hot 31.8, tt_rchi_nom 32.4, tt_rclo_nom 28.2 ns, outputs loaded by the blocks themselves | ci_clean6, schematic | met |
-| vi_headroom_crossings | at least 0.1 V | ss_cold_rnom 0.121 V, ss_rclo_cold 0.122 V | ci_clean6, schematic | met |
+| lock_crossed | at most 200 ns | tt_rchi 94.9, 89.0, 93.2 ns; tt_rclo 90.8, 142.0, 75.8 ns; ss_rclo 67.0, 64.0, 70.9 ns; ff_rchi 87.7, 87.0, 87.4 ns at 0.97, 1.00, 1.03 GHz | sig3, extracted | met |
+| band_fit_crossed | at most 10 % | 3.26 to 11.72 %, worst tt_rclo at -40 C, 1.62 V, 1.00 GHz on code 0; 31 of 32 points within 10 % | sig3, extracted | missed, pending |
+| bias_startup_crossings | at most 50 ns | 32.2 to 43.1 ns over the six crossings (ss_cold_rnom worst), outputs loaded by the blocks themselves | sig3, schematic | met |
+| vi_headroom_crossings | at least 0.1 V | ss_cold_rnom 0.121 V, ss_rclo_cold 0.122 V | sig3, schematic | met |
 
-Three rows are missed and stand in signoff/pending with their best figures.
+Two rows are missed and stand in signoff/pending with their best figures.
 
-- **band_fit_crossed, 11.66 %.** At -40 C the parts still separate by process and passives, so a part that
+- **band_fit_crossed, 11.72 % (sig3; 11.66 % in ci_clean6).** At -40 C the parts still separate by process and passives, so a part that
   sits at a cold-range threshold errs by 10.9 to 12.8 % (bands_run2, extracted). A third temperature range, a common temperature
   slope and the larger 1.16 band step with the V-I's supply compensation were tried. The step is in the
   design, and it brought the population's worst part from 12.58 % (bands_run1) to 11.65 % (bands_run2). The next step is the ring's own temperature
   coefficient, which differs in sign between ff and tt at a fixed current.
-- **f_free_mismatch, 0.0313 (0.0234 before the detector's bias rework, full_nunloop).** The V-I's own ICTL
+- **f_free_mismatch, 0.0302 (sig3; 0.0313 in ci_clean6, 0.0234 before the detector's bias rework, full_nunloop).** The V-I's own ICTL
   spread is 3.1 to 3.3 % (c_match30, c_match100) and the
   ring's 1.3 % (ring_match30) against shares of 0.4 % each. The V-I's fold and output mirrors carry most of
   what is left. Every part is counted, so this spread moves the code that the host picks, and the 30
   mismatch samples lock within lock_mismatch.
-- **supply_step, 21.58 deg at tt (34.41 at ss_cold).** The static sensitivity is down to 0.09 to 0.15, so
-  the fast path sets the step. That path is the V-I fold node's and the bias outputs' drain capacitance to
-  the supply. MIM capacitors from the ring's ICTL and G2 to VDD, V-I gate capacitors with twice the signal
-  current, the bias core's PG capacitor and a larger VBP capacitor were tried. The V-I's doubled VBP branch,
-  kept for matching, costs about 3 deg (d_sstep, a scratch copy, extracted). The same bench's 50 mV, 20 MHz ripple gave 12.44 deg (tt) and 23.06
-  deg (ss_cold) (c_sstep, commit 4113ec9, extracted).
+
+## Supply edges
+
+The rail is unregulated, so the supply_step row steps it by 50 mV with a 1 ns edge while the loop is locked
+at 1.00 GHz and takes CLK's largest phase move against REF: 5.57 deg at tt, 9.54 at ss_cold and 6.42 at
+ff_hot (sig3, extracted ring), against 21.58, 34.41 and 18.17 before the rework (ci_clean6). Three paths carried the edge
+(doc/failures.md, supply_step), and each has its own fix:
+
+- the bias units' drains, which sat on the blocks' NMOS diodes: the core's units and the IVI and IBUF units
+  are cascoded, and IVI's step on the edge fell from 4.2 to 1.2 %;
+- the V-I's fold source, whose gate VBP lags VDD by the charge of its VSS-side capacitance: 175 fF from the
+  fold node XN to VSS takes an opposite charge out of ND's current on the same edge;
+- the buffer's front ends, self-biased inverters whose input holds its mean through a 10 ns RC while their
+  trip point moves with the rail: they run from VDDF, 1 kohm and 40 pF from VDD, shorted after power-up
+  until the loop has locked.
+
+![Supply step](supply_step.png)
+
+CLK's and the ring node P1's phase against REF, ICTL (each leg's drain current summed, and its mean over
+each reference cycle) and the IP's supply pin around the step at tt (run sig3, `make edge-plot
+RUN=signoff/nunloop` after `make signoff`, extracted ring). ICTL dips on the edge (the fold-node capacitor's
+charge), swings for about 15 ns while the loop acts and settles 0.2 % low; CLK leads by 5.6 deg at 225 ns
+and settles 1.7 deg later than before the step.
+
+Supply ripple is no row. Under 50 mV of ripple (100 mV peak to peak) while locked at 1.00 GHz, CLK moves by
+(run ripple2, `make ripple-sweep`, one run a corner and frequency, extracted ring):
+
+| ripple | 10 MHz | 20 MHz | 30 MHz | 40 MHz | 50 MHz | 70 MHz | 100 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 3.20 | 5.30 | 7.21 | 8.57 | 9.51 | 10.39 | 10.38 deg |
+| ss_cold | 7.71 | 13.61 | 17.92 | 21.86 | 25.43 | 28.03 | 21.99 deg |
+| ff_hot | 2.46 | 5.26 | 7.86 | 9.92 | 11.12 | 11.12 | 9.40 deg |
+
+The worst frequency is 70 MHz at tt (10.39 deg) and ss_cold (28.03 deg) and 50 MHz at ff_hot (11.12 deg),
+above the loop's natural frequency (35-42 MHz), where the loop's gain no longer holds the ring's phase.
+Which path carries the ripple there was not split by run. Ripple of 50-100 MHz at ss_cold is the case a user
+beside switching logic should keep off the rail: 100 mV peak to peak there costs about 0.08 UI.
 
 ## Production count and the host's rule
 
@@ -148,8 +179,10 @@ bands_run2, extracted). The population holds the three sign-off corners, the fou
 mismatch samples at tt, each counted and then run free on every code at -40, 20, 30 and 85 C and at 1.62 and
 1.98 V. design/bands.csv names its generator and the netlists it was drawn from on its first line, and
 design/population.csv keeps every point. The table was drawn before the detector's bias was reworked
-(doc/failures.md); band_fit and band_fit_crossed in ci_clean6 run the reworked circuit against it, and the
-sign-off parts' f_test moved by at most 0.05 % (0.88956 to 0.8895 GHz at tt). Between two codes the threshold sits where a slow part on the lower
+(doc/failures.md) and before the supply-edge rework; band_fit and band_fit_crossed in sig3 run the reworked
+circuit against it. With the bias units cascoded IVI fell 1.0 % and f_test about 1 % (tt_rclo 1.0814 to 1.0691
+GHz, scratch v6), so the IVI and IBUF units were widened 1 % to hold the currents the table was drawn on
+(f_test 0.88888 GHz at tt in sig3, against 0.8895 before the rework). Between two codes the threshold sits where a slow part on the lower
 code and a fast part on the higher one miss the reference by the same amount. The outer thresholds sit 2 %
 beyond the population's lowest and highest f_test.
 
@@ -192,43 +225,49 @@ filter is
 
 F(s) = (1 + s tau2) / (1 + s (tau1 + tau2)),
 
-with tau1 = (RL + R1) 2C = 20 ns and tau2 = R2 2C = 5 ns by design (2C is the half-circuit value of the
-floating 2.5 pF). The floating 0.25 pF ripple capacitor adds a pole near 400 MHz. The loop was designed for
-K near 2 pi 250 MHz, which gives wn = sqrt(K / (tau1 + tau2)) near 2 pi 40 MHz and zeta = (wn / 2)(tau2 +
-1/K) near 0.7. A multiplier locks at quadrature, and the static phase error is (w_ref - w_free) / K in
+with tau1 = (RL + R1) 2C = 25 ns and tau2 = R2 2C = 6 ns by design (2C is the half-circuit value of the
+floating 2.6 pF). There is no ripple capacitor: the V-I's input capacitance leaves a pole near 3 GHz. The loop
+was first designed for K near 2 pi 250 MHz, tau1 20 ns and tau2 5 ns, which gives wn = sqrt(K / (tau1 +
+tau2)) near 2 pi 40 MHz and zeta = (wn / 2)(tau2 + 1/K) near 0.7; the filter was then lengthened and its ripple
+capacitor removed, for the phase margin once the V-I's measured response was in the loop (below). A multiplier locks at quadrature, and the static phase error is (w_ref - w_free) / K in
 radians, so a 10 % offset at 1.00 GHz costs about 20 deg. There is no frequency detector, so the band table
 must bring the free-running frequency within the loop's pull-in range.
 
 The loop bench (nunloop/loopbench.py) measures each corner's blocks on their own: the detector's mean
 output against the lag of LO behind REF from 0 to 180 deg, the free-running frequency of every code against
 the differential control from -0.4 to +0.4 V, the filter's AC response from the detector's load resistors
-into the V-I (fitted to F(s) with the ripple pole), and .noise. At each reference it takes the code the
-host's rule gives, finds the control and phase at which the loop settles, and reads Kpd and Kvco there.
-These are the figures of run model_study2 (schematic blocks, extracted ring):
+into the V-I (fitted to F(s) with the ripple pole), the V-I's control-to-ring AC response, and .noise. At
+each reference it takes the code the host's rule gives, finds the control and phase at which the loop
+settles, and reads Kpd and Kvco there. These are the figures of run sig3 (schematic blocks, extracted ring):
 
 | corner | tau1, tau2, ripple pole | K / 2 pi at 0.97, 1.00, 1.03 GHz | phase margin (worst) | fn, zeta at 1.00 GHz | K / 2 pi, codes 0 to 3 (mid control) |
 |---|---|---|---|---|---|
-| tt | 21.8 ns, 5.12 ns, 370 MHz | 294, 294, 294 MHz (code 2) | 59.3 deg | 41.7 MHz, 0.74 | 220, 256, 294, 339 MHz |
-| ss_cold | 27.0 ns, 6.35 ns, 298 MHz | 294, 294, 295 MHz (code 3) | 60.4 deg | 37.5 MHz, 0.81 | 204, 224, 267, 312 MHz |
-| ff_hot | 17.1 ns, 4.00 ns, 474 MHz | 264, 264, 264 MHz (code 0) | 56.3 deg | 44.6 MHz, 0.65 | 264, 307, 356, 406 MHz |
+| tt | 25.1 ns, 5.88 ns, 3.0 GHz | 296, 296, 296 MHz (code 2) | 49.2 deg | 39.0 MHz, 0.79 | 213, 257, 296, 342 MHz |
+| ss_cold | 31.1 ns, 7.31 ns, 2.7 GHz | 300, 300, 301 MHz (code 3) | 52.8 deg | 35.3 MHz, 0.87 | 213, 227, 274, 320 MHz |
+| ff_hot | 19.7 ns, 4.59 ns, 3.4 GHz | 264, 265, 261 MHz (code 0) | 45.8 deg | 41.6 MHz, 0.68 | 265, 306, 359, 409 MHz |
 
 The VCO curves give Kvco at DC only; between the control and the ring's stages lie the V-I's output-mirror
 pole at ND and the ring master's node. The loop bench now also runs the V-I's control-to-ICTL AC response
 (100 kHz to 3 GHz, biased by bias_gen and loaded by the ring, at each code in use) and multiplies the
 ring's stages' current, normalised to its low-frequency value, into the open loop; fn and zeta stay those of
-K and the filter. The phase margin falls from 59.2 (tt), 60.4 (ss_cold) and 56.3 deg (ff_hot) (run lv0,
-without it) to 41.4, 43.6 and 39.3 deg (run lv1): the response is 3 dB down at 330, 341 and 333 MHz and
-lags 18.0, 16.8 and 17.3 deg at the 62.4, 59.5 and 60.8 MHz crossover, of which the pin current alone
-(ND's pole) gives 13.4, 13.0 and 11.8 deg and the ring master and the stages' cascodes the rest.
-loop_stability (at least 45 deg) is missed at every corner. These figures come from the model built on
-block runs of the schematic blocks with the extracted ring.
+K and the filter. With the first filter (tau1 21.8, tau2 5.12 ns at tt, a 0.25 pF ripple capacitor) the
+phase margin fell from 59.2 (tt), 60.4 (ss_cold) and 56.3 deg (ff_hot) (run lv0, without the response) to
+41.4, 43.6 and 39.3 deg (run lv1): the response is 3 dB down near 330-340 MHz and lags 17-18 deg at the
+60 MHz crossover, of which the pin current alone (ND's pole) gives 12-13 deg and the ring master and the
+stages' cascodes the rest. The supply-edge rework's 175 fF on the fold node adds some 3 deg. The filter was
+therefore reworked (doc/failures.md, Whole loop): no ripple capacitor, R2 1.15 kohm, R1 3.5 kohm, C 2.6 pF.
+In sig3 the response lags 20.8 (tt), 20.2 (ss_cold) and 19.3 deg (ff_hot) at the 62.4, 61.2 and 59.6 MHz
+crossover (3 dB down at 295, 306 and 307 MHz) and the margin is 49.2, 52.8 and 45.8 deg. ff_hot (R and C
+low, the zero highest) sets the margin and ss_cold (R and C high) the damping, which the specification caps
+at 0.9; a larger zero time constant raises both. These figures come from the model built on block runs of
+the schematic blocks with the extracted ring.
 
-K moves by a factor of 2.0 over every corner and code (204 to 406 MHz), and 1.12 over the codes that
+K moves by a factor of 1.9 over every corner and code (213 to 409 MHz), and 1.14 over the codes that
 the host actually picks. The Python model (nunloop/model.py) integrates the phase equation with the
 measured detector curve and VCO curve, the lead-lag filter and the ripple pole as state equations, and
 slips cycles where the phase runs through them. At each corner's lowest K (code 0) and from a free-running
-frequency 10 % below or above the reference, from eight starting phases, it locks within 37.4 ns (tt),
-43.3 ns (ss_cold) and 40.1 ns (ff_hot) of the ring's start (`make model-study`, run model_study2, model).
+frequency 10 % below or above the reference, from eight starting phases, it locks within 38.8 ns (tt),
+34.3 ns (ss_cold) and 35.8 ns (ff_hot) of the ring's start (`make model-study`, run model_study3, model).
 
 ### Phase noise and reference spur
 
@@ -247,29 +286,36 @@ to phase, and shaped by the closed loop, S_phi = (Kvco / f)^2 S_v / |1 + L(f)|^2
 
 | offset | 0.1 MHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|
-| tt | -115.4 | -122.2 | -120.3 | -118.6 dBc/Hz |
-| ss_cold | -114.8 | -121.9 | -119.4 | -118.9 dBc/Hz |
-| ff_hot | -115.9 | -122.5 | -121.6 | -119.3 dBc/Hz |
+| tt | -115.4 | -122.3 | -119.6 | -115.8 dBc/Hz |
+| ss_cold | -114.9 | -122.0 | -118.6 | -116.5 dBc/Hz |
+| ff_hot | -115.9 | -122.5 | -120.9 | -116.3 dBc/Hz |
 
-(run model_study2, model from .noise). The V-I and its bias dominate at every offset, and the estimate peaks
-near the loop's natural frequency. The reference's own noise is not included. The control carries a ripple
-at twice the reference of 31.1 mV peak to peak at tt and 23.6 mV at ss_cold over the last 40 cycles of the
-lock run, which by narrow-band FM through the VCO gain gives a spur at 2 f_ref of -46.1 dBc (tt) and
--48.2 dBc (ss_cold) (run model_study2, model from the extracted lock run).
+(run model_study3, model from .noise). The V-I and its bias dominate at every offset, and the estimate peaks
+near the loop's natural frequency. The reference's own noise is not included. Without its ripple capacitor
+the filter passes more of the detector's ripple: the control carries 132.9 mV peak to peak at twice the
+reference at tt and 123.1 mV at ss_cold over the last 40 cycles of the lock run (31.1 and 23.6 mV with
+the capacitor, model_study2). Taken through the VCO's DC gain by narrow-band FM that is a spur at 2 f_ref of
+-33.5 dBc (tt) and -33.8 dBc (ss_cold) (run model_study3, model from the extracted lock run). The V-I and
+the ring master pass 2 GHz 37.6 dB (tt) and 37.8 dB (ss_cold) below DC (their measured AC response in
+model_study3's loop folders), so the estimate through that response is near -71 dBc; no run measures the
+spur on CLK itself.
 
 ## Power and start-up
 
-The IP draws 5.88 mW at tt while locked at 1.00 GHz, the load inverter excluded (ci_clean6,
+The IP draws 5.84 mW at tt while locked at 1.00 GHz, the load inverter excluded (sig3,
 extracted). The power row runs at tt only; the lock runs of lk7 (extracted) gave 5.01-5.27 mW at ss_cold and
 6.39-6.69 mW at ff_hot over the three references.
 
 The bias reference and the blocks' bias networks settle within 5 % (current and voltage of each output, the
-outputs loaded by the blocks themselves) in 30.3 ns at tt, 43.1 ns at ss_cold and
-24.3 ns at ff_hot after the supply reaches 90 %, the worst of a 20 ns and a 10 us ramp
-(ci_clean6, schematic). Lock from power-up is counted from the start of a 20 ns supply ramp and is the
+outputs loaded by the blocks themselves) in 35.5 ns at tt, 47.8 ns at ss_cold and
+30.1 ns at ff_hot after the supply reaches 90 %, the worst of a 20 ns and a 10 us ramp
+(sig3, schematic). The cascoded bias units made it about 5 ns slower than before (30.3, 43.1 and 24.3 ns in
+ci_clean6). Lock from power-up is counted from the start of a 20 ns supply ramp and is the
 lock_time row above. In the model bench's lock runs at 1.00 GHz the ring runs at the frequency its control
-gives from 46 ns at tt and 68 ns at ss_cold, and the loop then locks in 16 and 21 ns (ci_clean6,
-extracted).
+gives from 49 ns at tt and 67 ns at ss_cold, and the loop then locks in 32 and 28 ns (sig3,
+extracted). The buffer's rail is shorted through its bypass until about 120 ns after a fast ramp; after it
+lets go, VDDF settles 85-180 mV below VDD through its 40 ns RC, which moves the locked CLK by 0.2 (ss_cold)
+to 2 deg (tt).
 
 ## Changes from the GaAs loop
 
@@ -310,7 +356,8 @@ a device or a limit that the MESFET process did not.
 - pd_offset is judged on the schematic detector, as the specification asks.
 - Only the ring (csa_ring) is drawn. The other blocks are schematics with estimated wire loads, and the
   top-level wiring is estimated.
-- band_fit_crossed, f_free_mismatch and supply_step are missed and listed in signoff/pending.
+- band_fit_crossed and f_free_mismatch are missed and listed in signoff/pending.
+- Supply ripple is characterised by `make ripple-sweep` at the three corners, 10 to 100 MHz, and gates nothing.
 - Mismatch is sampled at tt only (lock_mismatch, f_free_mismatch, pd_offset's 30 samples).
 
 ## Plots
@@ -318,18 +365,18 @@ a device or a limit that the MESFET process did not.
 ![Lock from power-up](lock_transient.png)
 
 Lock from power-up at tt and ss_cold, 1.00 GHz: the phase error of the extracted circuit, edge by edge, with
-the model's transient from the ring's start beside it (run ci_clean6, the model bench's folders, drawn by
-`python -m nunloop.plotloop lock`; `make loop-plots` draws the same from `make model-study`).
+the model's transient from the ring's start beside it (run model_study3, the model bench's folders, `make
+loop-plots RUN=model_study3` after `make model-study`, nunloop/plotloop.py).
 
 ![Free-running frequency against control](vco_curves.png)
 
-Free-running frequency against differential control at tt for each code, extracted ring (run model_study2,
+Free-running frequency against differential control at tt for each code, extracted ring (run model_study3,
 `make loop-plots`, nunloop/plotloop.py). The grey lines are the three references.
 
 ![Phase noise](phase_noise.png)
 
 Estimated locked phase noise at tt and 1.00 GHz from .noise, its three parts and their sum (run
-model_study2, `make loop-plots`, nunloop/plotloop.py).
+model_study3, `make loop-plots`, nunloop/plotloop.py).
 
 ![csa_ring layout](csa_ring_layout.png)
 

@@ -264,6 +264,37 @@ schematic in ngspice at the corner named.
   rework with that step and a start-up pull-down on VBP and ICTL (first CLK edge at 45.8 ns, lock 110 ns at
   1.00 GHz, c_lock_ss). The figures at every corner are in doc/runs.md (full_nunloop).
 
+- **Phase margin 41.1 / 43.9 / 39.0 deg once the loop bench took the V-I's measured response** (run lp0,
+  tt / ss_cold / ff_hot, against 59.2 / 60.4 / 56.3 with K and the filter alone). The V-I and the ring
+  master lag 16-18 deg at the 58-63 MHz crossover, the ripple capacitor's pole near 300-470 MHz another
+  7-10 deg, and the 200 fF fold-node capacitor of the supply-edge work 3.4 deg more (lp1: 37.7 / 40.8 /
+  36.2). Steps, each a loop bench at the three corners in a scratch copy: the ripple capacitor removed
+  (the V-I's input capacitance puts the pole near 3.6 GHz; the 2 GHz ripple is synchronous): 45.8 / 50.3 /
+  42.4 (rnone); R2 1.1x: 43.8 at ff_hot with damping 0.86 at ss_cold (v2); the fold cascode MC twice as
+  wide: worse, 43.5 (v3); the output mirror at L 0.75 with W scaled to keep W/L, ND's gate area halved:
+  the lag fell 2.8 deg, but f_test at ss_cold fell 1.2 % out of the band table (v4, and the shorter legs'
+  output conductance at the top code's 0.35 V node): not taken; R2 1.15x and R1 1.15x with 100 or
+  150 fF on XN: 45.9 and 45.1 at ff_hot, damping 0.86 (v5, v6). The limit pair is ff_hot's margin (R and
+  C low, the zero highest) against ss_cold's damping (R and C high), which the specification caps at 0.9:
+  the main capacitor 1.05x gave 46.3 at ff_hot and damping 0.899 at ss_cold (first full run, sig1), and R1
+  was then lengthened for tau1 1.1x (damping 0.87 expected from the measured loop's scaling).
+- **The buffer's filtered rail cost a cycle slip in acquisition.** With the power-up bypass letting go
+  at 40-60 ns, VDDF's 85-180 mV droop through the 40 ns RC fell into the acquisition: ss_cold locked in
+  108 ns with a cycle slip at 78 ns that the model (76 ns from the same start) does not make, and
+  model_agreement read 29.7 % (sig1). With the bypass held on throughout (scratch v9) or no filter (v10)
+  the lock took 92-93 ns and the model agreed within 3.3 %. Fix: the bypass's timer at 90 ns, so that
+  the droop comes after the lock: 91.0 ns, model within 3.3 % (v11); the droop moves the locked CLK by
+  0.2 deg at ss_cold and 2 deg at tt.
+- **Bypass half on held the bias start-up past 50 ns.** With the bypass's gate on the timer node itself, MBY
+  was half on through 40-90 ns, and the detector's bias node settled 3 ns later: bias_startup 50.44 ns at
+  ss_cold (sig2, and v11), which also left the startup_leg_cut fault unjudged. With the gate driven through
+  two minimum inverters the release is an edge: 47.80 ns (v12; 47.75 with no bypass at all, v13). In the
+  same run the step at ss_cold read 10.09 deg with R1 at 3.5 kohm (sig2) against 9.26 at 3.1 kohm (v11):
+  the fold-node capacitor went from 150 to 175 fF, 9.54 deg, for 0.4 deg of margin at ff_hot (v14, sig3).
+- **bias_startup at ss_cold 47.8 ns with the cascoded bias units** (43.1 before; limit 50; sig1, sig3). The
+  cascodes add gate capacitance on PG and lower the units' headroom while PG comes down. State: met, with
+  2.2 ns left; the start-up kick's strength is the knob if a later change takes more.
+
 ## Start-up bench
 
 - **bias_startup passed while the detector took 60 ns to start.** The startup bench loaded IPD, IVI and

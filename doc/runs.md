@@ -258,3 +258,37 @@ On the extracted ring with every other block on its schematic, on branch edge be
 | ripple_try | `make ripple-sweep RIPPLE_CORNERS=tt RIPPLE_MHZ=10,40 JOBS=2` | edge, before its first commit | tt: 6.19 deg at 10 MHz, 30.94 deg at 40 MHz (13.56 at 20 MHz in edge1); 106 and 83 CPU s |
 | demo3 | `make demo` in a fresh clone (`git clone` of 69f0f73, empty HOME): venv, layout, lock at tt, 1.00 GHz, plot | 69f0f73 | exit 0 in 90 s wall (venv install, Magic layout, 63 CPU s of ngspice); lock 62.03 ns, 5.878 mW; build/demo/lock_tt.png written, the clone's tree left clean |
 | lock1 | `signoff sim signoff/nunloop.toml lock --corner tt --at fref=1.00e9 --samples 0 -j 1 --out build/lock1`, then `make lock-plot RUN=lock1` | 69f0f73 | lock 62.03 ns, 5.878 mW, duty 50.36 %: as demo2 and ci_clean6; doc/lock_tt.png redrawn, its title naming lock1 |
+
+## The supply edge and the loop's margin
+
+On the extracted ring with every other block on its schematic. Runs named s*, lp* and sig* ran in the
+working tree of the commit given; the scratch runs ran ngspice on copies of a run's own step deck (build/var,
+the cells patched one way each) or `signoff sim` in a copied tree (build/scr), and are not reproducible from
+a commit alone: each row says what was changed.
+
+| run | command | at | what it gave |
+|---|---|---|---|
+| s1 | `signoff sim signoff/nunloop.toml supply_step --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/s1` | c522be5 with the bias units cascoded | step 17.15 / 30.23 / 14.59 deg at tt / ss_cold / ff_hot (from 21.58 / 34.41 / 18.17); ripple 10.35 / 22.21 / 8.28 deg |
+| c200, c300 | scratch: s1's step decks with 200 or 300 fF from the V-I's XN to VSS, `ngspice -b`, nunloop.disturb | as s1 | 7.57 / 16.40 / 8.52 and 8.78 / 15.75 / 8.29 deg; at ss_cold CLK jumps 16 deg within one cycle while P1 moves 1 |
+| qb_front, qb_cmos, qb_all | scratch: c200 with the buffer's heads and PMOS reference, or its CMOS stages' PMOS, or both, on an ideal quiet rail | as s1 | front ends quiet 5.36 (tt), 7.93 (ss_cold), 5.52 (ff_hot); CMOS stages quiet 11.44, 19.73, 10.90; both 9.51, 15.34 (tt, ss_cold) |
+| probe_c200, probe_qb_front | scratch: the ss_cold step deck to 240 ns with the buffer's P2-side nodes saved | as s1 | B2's rising edge 26-27 ps early in the first cycles after the edge while A2's mean lags its trip point (RC 10 ns); H2 follows VDD (heads in triode, 31 mV below VDDF) |
+| e1, e1b, pbt, h1, h1h, s8, s11, s16 | scratch: c200 with the heads and reference at L 1 or L 0.5, the heads' gate ideally tracking VDD, one head and one foot, one head, the heads starved (W 8-16 at L 0.5) with 200 fF on each H | as s1 | ss_cold 15.8, 16.5, 15.7, 20.6, 20.8, 14.9, 15.8, 16.0 deg: none reaches the quiet front ends' 7.9 |
+| r10, r20, av5, av7 | scratch: the self-bias resistors at l 10 or 20, or 50 or 100 fF from each front end's input to VDD | as s1 | the ring's loading moves, ICTL at lock 358-432 uA, and some corners do not lock: discarded |
+| f20, f50, f100, f400, fk20, fk40 | scratch: c200 with the heads, reference and input wells on a rail through an ideal R and C: 200 ohm 20 pF, 200 ohm 50 pF, 200 ohm 100 pF, 400 ohm 50 pF, 1 kohm 20 pF, 1 kohm 40 pF | as s1 | tt / ss_cold / ff_hot 8.55 / 15.14 / 8.26; 7.49 / 12.51 / 7.25; 6.72 / 10.88 / 6.63; 6.74 / 10.98 / 6.67; 6.76 / 11.23 / 6.76; 6.19 / 9.92 / 6.38 deg; front-end current 85 uA (ss_cold) and 181 uA (ff_hot) |
+| lp0 | `signoff sim signoff/nunloop.toml loop --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/lp0` | as s1 | pm 41.06 / 43.88 / 39.02 deg; V-I lag 18.4 / 16.4 / 17.7 deg at 63.2 / 58.1 / 61.4 MHz |
+| s2, lp1 | as s1 and lp0, `--out build/s2`, `build/lp1` | 200 fF on XN; the rail's 1 kohm with its four MOS capacitors wired drain to VDDF, gate to VSS (22 fF in all) | step 7.69 / 18.00 / 8.19 deg; pm 37.66 / 40.83 / 36.25 deg, V-I lag 21.8 / 19.4 / 20.5 deg |
+| s3 | as s1, `--out build/s3` | the MOS capacitors' gates on VDDF (9.4 pF each at 1.5 V, ac check) | step 6.15 / 9.61 / 6.43 deg; lock at ss_cold 147 ns |
+| rnone | scratch tree: s3 without the loop filter's ripple capacitor; loop and supply_step at the three corners | as s3 | pm 45.79 / 50.32 / 42.44 deg, fn 43.4 / 37.9 / 46.3 MHz, zeta 0.76 / 0.81 / 0.66; step 5.59 / 7.98 / 5.82 deg; lock at ss_cold 138 ns |
+| v1 - v4 | scratch trees on rnone: XN at 150 fF; R2 1.1x; R2 1.1x and MC twice as wide; R2 1.1x and the output mirror at L 0.75 | as rnone | pm at ff_hot 43.16, 43.77, 43.54 deg; v4: f_test 0.7121 GHz at ss_cold, outside the table, no code; lag 2.8 deg less at tt and ff_hot |
+| v5, v6 | scratch trees: R1 and R2 1.15x, XN at 100 fF (v5) or 150 fF (v6) | as rnone | v5 pm 49.25 / 53.45 / 45.86 deg, zeta 0.86 at ss_cold, step 6.19 / 11.74 / 7.18 deg; v6 pm 48.35 / 52.62 / 45.14, step (scratch decks) 5.49 / 9.26 / 6.25; v6 crossed lock tt_rclo 85.0, tt_rchi 108.0 ns (79.0 on c522be5) with CLK's first edge at 76.5 ns (36.6) |
+| v7, v8 | scratch trees: v6 with an 8 um, then a 40 um PMOS bypass across the rail's resistor on a 300 kohm / 200 fF power-up timer | as v6 | v7 step 5.41 / 9.11 / 6.23 deg, lock ss_cold 130 ns; v8 lock ss_cold 110, tt_rchi 93.0, tt_rclo 82.0 ns, steady CLK from 61 ns at ss_cold |
+| sig1 | `make signoff` | b3fb2f9 | crossed SIGNOFF OPEN (band_fit_crossed 11.72 %, lock_crossed 61.0-135.0 ns, bias_startup_crossings 33.1-43.0 ns, vi_headroom_crossings 0.121 V); nunloop spec 11 of 14: supply_step 5.40 / 9.25 / 6.31 deg, met (its pending row then failed as empty), loop_stability 49.43 / 52.90 / 46.25 deg, damping 0.899 at ss_cold, model_agreement 9.2 % (tt) and 29.65 % (ss_cold) missed, bias_startup 47.8 ns at ss_cold, lock_time 66.0-127.2 ns, f_free_mismatch 0.0302 |
+| v9, v10 | scratch trees of b3fb2f9: the bypass held on (gate to VSS); the rail's resistor at about 8 ohm; model (tt, ss_cold) and lock | b3fb2f9 | model 9.2 / 3.3 % and 8.0 / 1.1 %; v9 lock ss_cold 92.0 ns, final phase 87.21 deg (sig1 87.38), tt 76.0 ns, 96.98 deg (sig1 98.96) |
+| v11 | scratch tree of b3fb2f9 with the bypass timer at 450 kohm; lock (three corners), model (tt, ss_cold), supply_step | b3fb2f9 | lock 77.0 / 91.0 / 67.0 ns; model 10.4 / 3.3 %; step 5.39 / 9.26 / 6.30 deg |
+| sig2 | `make signoff` | c9881ff | crossed SIGNOFF OPEN (band_fit_crossed 11.72 %, lock_crossed 63.0-140.0 ns); nunloop spec 10 of 13: supply_step 5.69 / 10.09 / 6.65 deg (missed at ss_cold), bias_startup 50.44 ns at ss_cold (missed; the startup_leg_cut fault then could not be judged), loop_stability 49.63 / 53.19 / 46.12 deg, damping 0.869 at ss_cold, model_agreement 10.4 / 5.3 % |
+| v12, v13 | scratch trees of sig2's circuit: the bypass driven through two minimum inverters (an edge) on a 600 kohm timer; no bypass; startup (and for v12 lock at 1.00 and 1.03 GHz, model, supply_step) | c9881ff | bias_startup at ss_cold 47.80 and 47.75 ns (50.44 with the bypass half on through 40-90 ns); v12 lock 67.0-112.7 ns, model 13.8 / 4.2 %, step 5.69 / 10.12 / 6.65 deg |
+| v14 | scratch tree: v12 with 175 fF on XN; supply_step, loop at ff_hot | c9881ff | step 5.57 / 9.54 / 6.42 deg; pm at ff_hot 45.79 deg |
+| sig3 | `make signoff` (the nunloop run is build/signoff/nunloop, which the edge plot names) | 24a2395 | csa_ring SIGNOFF PASS; crossed SIGNOFF OPEN (band_fit_crossed 11.72 %, pending; lock_crossed 64.0-142.0 ns, worst tt_rclo at 1.00 GHz; bias_startup_crossings 32.2-43.1 ns; vi_headroom_crossings 0.121, 0.122 V); nunloop SIGNOFF OPEN, spec 12 of 13 (f_free_mismatch 0.0302, pending) in 1318 s, faults 2 of 2 (filter_zero_bypassed caught at -5.8 to -4.8 deg); supply_step 5.57 / 9.54 / 6.42 deg (ripple at 20 MHz 5.30 / 13.61 / 5.26); loop_stability 49.23 / 52.77 / 45.79 deg; fn 38.97 / 35.31 / 41.64 MHz, zeta 0.786 / 0.869 / 0.679; model_agreement 14.85 % (tt, 69 against 81.0 ns), 5.29 % (ss_cold, 90 against 95.0 ns); bias_startup 35.5 / 47.8 / 30.1 ns; lock_time 67.0-117.5 ns; lock_mismatch 68.1-93.8 ns; band_fit 3.39-9.55 %; supply_sensitivity 0.0968 / 0.1578 / 0.1059; power 5.84 mW; duty 48.8 / 50.5 / 48.4 %; vi_headroom 0.400 / 0.120 / 0.672 V; pd_offset -2.17 to +2.87 deg |
+| plots3 | `make doc-plots RUN=signoff/nunloop` after sig3 | 24a2395 | doc/lock_tt.png and doc/supply_step.png redrawn from sig3's lock and supply_step runs at tt |
+| ripple2 | `make ripple-sweep JOBS=4` (run beside sig3's last benches) | 24a2395 | peak CLK deviation under 50 mV of ripple at 10 / 20 / 30 / 40 / 50 / 70 / 100 MHz: tt 3.20 / 5.30 / 7.21 / 8.57 / 9.51 / 10.39 / 10.38 deg; ss_cold 7.71 / 13.61 / 17.92 / 21.86 / 25.43 / 28.03 / 21.99; ff_hot 2.46 / 5.26 / 7.86 / 9.92 / 11.12 / 11.12 / 9.40; worst 70 MHz (tt, ss_cold), 50 MHz (ff_hot) |
+| model_study3 | `make model-study JOBS=5`, then `make loop-plots RUN=model_study3` | 24a2395 | loop as sig3; model 69 / 81.0 ns (tt), 90 / 95.0 ns (ss_cold); acquisition from +-10 % at the lowest K within 38.8 (tt), 34.3 (ss_cold), 35.8 ns (ff_hot) of the ring's start; phase noise at 1 MHz -122.3 / -122.0 / -122.5 dBc/Hz; control ripple 132.9 / 123.1 mV p-p, spur estimate at 2 f_ref -33.5 / -33.8 dBc through the VCO's DC gain; the V-I's response 37.6 / 37.8 dB down at 2 GHz (a script over the vi folders); doc/lock_transient.png, doc/vco_curves.png, doc/phase_noise.png redrawn |
