@@ -42,7 +42,7 @@ listed in doc/runs.md. Corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, R and
 | phase_noise (stretch) | at most -95 dBc/Hz | -122.3, -122.0, -122.5 dBc/Hz at 1 MHz, an estimate from .noise (sig3, model) | met |
 | duty_cycle (stretch) | 45-55 % | 48.8, 50.5, 48.4 % (sig3, extracted ring) | met |
 | vi_headroom (project) | at least 0.1 V | 0.400, 0.120, 0.672 V (sig3, schematic) | met |
-| ring_free (csa_ring.toml) | sens at most 0.1 | 0.064-0.075 (layout1, extracted; passed again in ci_clean6); DRC clean, LVS matched | met |
+| ring_free (csa_ring.toml) | sens at most 0.1 | 0.064-0.075 (layout1, extracted; passed again in sig3 and ci_clean7); DRC clean, LVS matched | met |
 | lock_crossed (project) | at most 200 ns | 64.0-142.0 ns, worst tt with R and C low at 1.00 GHz (sig3, extracted ring) | met |
 | band_fit_crossed (project) | at most 10 % | 11.72 % at tt, R and C low, -40 C, 1.62 V; 31 of 32 points within 10 % (sig3, extracted ring) | missed, pending |
 | bias_startup_crossings, vi_headroom_crossings (project) | 50 ns; 0.1 V | 32.2-43.1 ns at six crossings; 0.121, 0.122 V at ss, -40 C, 1.62 V (sig3, schematic) | met |
