@@ -4,8 +4,9 @@
 * With the V-I's measured response in the loop (its ND pole and the ring master's lag, 17-22 deg at the
 * crossover), the first cut's ripple cap and its tau2 left 39-44 deg of phase margin. The ripple cap is
 * gone: the V-I's input capacitance alone puts the ripple pole near 3.6 GHz, and the 2 GHz detector ripple
-* is synchronous with the clock. tau2 and tau1 grew by about 20 % and 25 % (R2, R1 and C) for the lead,
-* against damping at ss, -40 C (R and C high), which the specification holds at 0.9 or less: scratch runs
+* is synchronous with the clock. R2, R1 and C grew for the lead (tau2 and tau1 as fitted at tt: 5.88 and
+* 25.1 ns against 5.12 and 21.8, sig3 against lv0), against damping at ss, -40 C (R and C high), which the
+* specification holds at 0.9 or less: scratch runs
 * rnone, v5, v6, the first full run and the explored scalings of the measured loop (doc/failures.md).
 
 * series R1, 3.5 kohm (detector RL 1.3k + R1 = 4.8k)

@@ -61,6 +61,18 @@ def _band(code):
             f"Rb1 {'vdd' if code >> 1 else '0'} band1 1k"]
 
 
+def _vi_driven(code):
+    """The V-I at `code`, its control pins driven from the bench nodes dp and dn through VCO_SOURCE_OHM a
+    leg (the filter's output resistance), with the pins' wiring; ICTL on node ictl, bias on ivi."""
+    return [f"Rcp dp vcp {VCO_SOURCE_OHM:g}",
+            f"Rcn dn vcn {VCO_SOURCE_OHM:g}",
+            "Cwvp vcp 0 9f",
+            "Cwvn vcn 0 9f",
+            "",
+            *_band(code),
+            "Xvi vdd 0 vcp vcn band0 band1 ivi ictl vi_conv"]
+
+
 def _deck(title, header, netlist, body, control):
     for path in (header, netlist):
         if not os.path.exists(path):
@@ -198,13 +210,7 @@ def vco_deck(header, netlist, vdd, code, control_cm, levels=CONTROL_V, wave="vco
         f"Vcm cm 0 {control_cm:.4f}",
         f"Vcp dp cm PWL({half})",
         f"Vcn dn cm PWL({negative})",
-        f"Rcp dp vcp {VCO_SOURCE_OHM:g}",
-        f"Rcn dn vcn {VCO_SOURCE_OHM:g}",
-        "Cwvp vcp 0 9f",
-        "Cwvn vcn 0 9f",
-        "",
-        *_band(code),
-        "Xvi vdd 0 vcp vcn band0 band1 ivi ictl vi_conv",
+        *_vi_driven(code),
         "Vmi ictl ictlr 0",
         "Cwictl ictlr 0 11f",
         "Xring vdd 0 ictlr p1 p2 p3 csa_ring",
@@ -323,7 +329,9 @@ def vi_deck(header, netlist, vdd, code, control_cm, wave="vi.txt"):
     ring's VSS pin, that is its three stages' current (and 0.2 of the master's in the cascode gate's
     1:10 copies), through a second sensing source.
 
-    The loop takes ring. The ring's frequency follows its stages' current, a copy of the master's
+    The ring's nodes carry their wiring only, not the buffer's front ends: the AC runs at the ring's
+    DC operating point, and current into a buffer's coupling capacitor would return to ground past the
+    VSS-pin sense, not through the stages. The loop takes ring. The ring's frequency follows its stages' current, a copy of the master's
     through the ICTL node: the master's own pole (1/gm against the 200 fF MIM to VDD, four 80 um
     gates and the wiring; its cascode node XM turns it into a peak) and the stages' cascode nodes lie
     between the pin current and the stages, and the VCO curves hold them only at DC. Measured (run
@@ -338,13 +346,7 @@ def vi_deck(header, netlist, vdd, code, control_cm, wave="vi.txt"):
         f"Vcm cm 0 {control_cm:.4f}",
         "Vap dp cm dc 0 ac 0.5",
         "Van dn cm dc 0 ac 0.5 180",
-        f"Rcp dp vcp {VCO_SOURCE_OHM:g}",
-        f"Rcn dn vcn {VCO_SOURCE_OHM:g}",
-        "Cwvp vcp 0 9f",
-        "Cwvn vcn 0 9f",
-        "",
-        *_band(code),
-        "Xvi vdd 0 vcp vcn band0 band1 ivi ictl vi_conv",
+        *_vi_driven(code),
         "* bench sensing source between the V-I and the ring's ICTL pin",
         "Vmi ictl ictlr 0",
         "Cwictl ictlr 0 11f",

@@ -315,7 +315,7 @@ lock_time row above. In the model bench's lock runs at 1.00 GHz the ring runs at
 gives from 49 ns at tt and 67 ns at ss_cold, and the loop then locks in 32 and 28 ns (sig3,
 extracted). The buffer's rail is shorted through its bypass until about 120 ns after a fast ramp; after it
 lets go, VDDF settles 85-180 mV below VDD through its 40 ns RC, which moves the locked CLK by 0.2 (ss_cold)
-to 2 deg (tt).
+to 2 deg (tt) (scratch v9 with the bypass held on, against sig1; runs f400 for the current).
 
 ## Changes from the GaAs loop
 
