@@ -294,3 +294,4 @@ a commit alone: each row says what was changed.
 | model_study3 | `make model-study JOBS=5`, then `make loop-plots RUN=model_study3` | 24a2395 | loop as sig3; model 69 / 81.0 ns (tt), 90 / 95.0 ns (ss_cold); acquisition from +-10 % at the lowest K within 38.8 (tt), 34.3 (ss_cold), 35.8 ns (ff_hot) of the ring's start; phase noise at 1 MHz -122.3 / -122.0 / -122.5 dBc/Hz; control ripple 132.9 / 123.1 mV p-p, spur estimate at 2 f_ref -33.5 / -33.8 dBc through the VCO's DC gain; the V-I's response 37.6 / 37.8 dB down at 2 GHz (a script over the vi folders); doc/lock_transient.png, doc/vco_curves.png, doc/phase_noise.png redrawn |
 | ci_clean7 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 7a82039 | exit 0 in 1356 s on 8 cores; pytest 227 passed, 1 xfailed (the listed miss); crossed SIGNOFF OPEN (band_fit_crossed 11.72 %, pending); csa_ring SIGNOFF PASS; nunloop SIGNOFF OPEN, spec 12 of 13 in 1237 s (f_free_mismatch 0.0302, pending), faults 2 of 2 |
 | demo4 | `make demo` in a fresh clone of 7a82039, empty HOME, while ci_clean7 ran | 7a82039 | exit 0 in 297 s wall beside CI (90 s alone in demo3); lock 81.03 ns, 5.839 mW, duty 48.76 %; build/demo/lock_tt.png written, the clone's tree left clean |
+| ci_clean8 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables), after the review mends | a36175c | exit 0 in 1285 s on 8 cores; pytest 227 passed, 1 xfailed; crossed SIGNOFF OPEN (band_fit_crossed 11.72 %, pending); csa_ring SIGNOFF PASS; nunloop SIGNOFF OPEN, spec 12 of 13 (f_free_mismatch 0.0302, pending), faults 2 of 2 |
