@@ -1,4 +1,4 @@
-# nunloop: make demo, make test, make bands, make crossed, make model-study, make loop-plots, make ripple-sweep, make doc-plots RUN=..., make sim BENCH=... CORNER=...
+# nunloop: make demo, make test, make bands, make ends, make budget, make crossed, make model-study, make loop-plots, make ripple-sweep, make doc-plots RUN=..., make sim BENCH=... CORNER=...
 
 PYTHON  := build/venv/bin/python
 CONFIG  := signoff/nunloop.toml
@@ -7,8 +7,8 @@ CORNER  ?= tt
 AT      ?=
 JOBS    ?= $(shell nproc)
 
-.PHONY: demo test pytest signoff bands crossed crossings sim venv clean layout layout-png model-study loop-plots \
-	ripple-sweep doc-plots lock-plot edge-plot
+.PHONY: demo test pytest signoff bands ends budget crossed crossings sim venv clean layout layout-png model-study \
+	loop-plots ripple-sweep doc-plots lock-plot edge-plot
 
 venv: $(PYTHON)
 
@@ -43,10 +43,24 @@ signoff: venv layout
 
 test: pytest signoff
 
-# the band table from its population (design/crossed.toml): 116 CPU minutes, 21 minutes on 6 jobs (bands_run2)
+# the band table from its population (design/crossed.toml): 37 parts, each one call of the part bench that counts
+# it once and runs it free at every code and tabled point; the outer thresholds are the end codes' reach, and
+# each end's reach is printed as an inequality (run and CPU minutes in doc/runs.md)
 BAND_JOBS ?= 3
-bands: venv
+bands: venv layout
 	$(PYTHON) -m nunloop.makebands --jobs $(BAND_JOBS)
+
+# the free-running error of every mismatch sample at both ends' worst edges, each on the code the host
+# gives it (a record, not a row: the datasheet states its worst)
+END_SAMPLES ?= 30
+ends: venv layout
+	signoff sim signoff/ends.toml band_fit --corner slow_edge,fast_edge --samples $(END_SAMPLES) -j $(JOBS) \
+	  --out build/ends
+	$(PYTHON) -m nunloop.ends build/ends
+
+# each bench's runs and CPU minutes in the last `make signoff` (doc/runs.md's budget table)
+budget: venv
+	$(PYTHON) -m nunloop.budget $(foreach c,$(filter-out %.limits.toml,$(wildcard signoff/*.toml)),build/signoff/$(basename $(notdir $(c))) $(c))
 
 # passives crossed against transistors, a design study outside sign-off: each crossed part counted,
 # its code looked up, and locked at 1.00 GHz

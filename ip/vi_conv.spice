@@ -1,11 +1,20 @@
 * vi_conv: degenerated NMOS pair, folded cascode, band-switched NMOS output mirror
 .subckt vi_conv VDD VSS VCP VCN BAND0 BAND1 IBIAS ICTL
 
-* bias diode, 50 uA in, 12.5 uA per 4 um
-XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Matching: every device whose gate is IBIAS or VBP sets the fold source's current, and ICTL carries that
+* current's error 1.58 times over (237 uA less the pair's 75 and RS's 17 leaves 150 uA). These devices are
+* drawn at four times the area of the previous cut (W and L doubled, so each ratio and density stays):
+* ICTL's sigma/mean at code 1 went from 3.25 to 1.76 % (vi_match, 30 samples at tt, scratch runs with each
+* group alone at four times the area: the NMOS mirror group took it to 2.62 %, the fold PMOS to 2.54 %),
+* and f_test's from 3.0 to 2.0 %. At L 2 the sinks lose less to channel-length modulation than at L 1, so
+* the fold source is 3.37x MPB's width (269.7 against 80 um), not 3.53x, to keep ICTL at code 1 where it was
+* (326 uA at tt, vi_match).
+
+* bias diode, 50 uA in, 12.5 uA per 8 um
+XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 * NMOS cascode gate NK, about 1.0 V: 12.5 uA sink into a PMOS diode, copied into a narrow diode
-XMBK VPK IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12.5 uA, uncascoded: no off state
+XMBK VPK IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12.5 uA, uncascoded: no off state
 XMPK VPK VPK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
 XMPK2 NK VPK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 copy
 XMNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow: Vgs about 1.0 V
@@ -13,8 +22,8 @@ XMNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * split tails, 75 uA each
 * The signal path runs at twice the current its gain needs: a supply edge couples a few fF into the fold
 * and the output diode, and the frequency kick that leaves in the locked phase falls with the current.
-XMT1 SP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-XMT2 SN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XMT1 SP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMT2 SN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * input pair, VCP side drains to VDD
 XM1 VDD VCP SP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -23,21 +32,21 @@ XM2 XN VCN SN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.1
 * degeneration, about 1.95 kohm
 XRD SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.45
 
-* PMOS source bias, 75 uA, cascoded: VBP follows VDD, the sink's drain does not
+* PMOS source bias, 150 uA, cascoded: VBP follows VDD, the sink's drain does not
 * The fold source's mismatch is most of ICTL's: this branch's sink and PMOS diode set it, so they are
-* drawn at twice the current and width of the first cut (sigma/mean of ICTL 3.8 to 3.1 %, 100 samples)
+* drawn at twice the current of the first cut and four times its area (see Matching above)
 * MPB's own cascode (gate VBC, as the fold's) puts its drain where the fold source's sits, about 0.45 V
-* below VDD, so the 3.53x copy holds its ratio over temperature and supply
+* below VDD, so the fold source's copy holds its ratio over temperature and supply
 XMKP VBP NK KBP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ cascode, MBP Vds about 0.25 V
-XMBP KBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=1 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XMBP KBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XMCP VBP VBC YB YB sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ fold cascode's density
-XMPB YB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMPB YB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* fold source, 3.53x: about 237 uA, MPB and MPS at the same 0.45 V drop; 17 uA of it feeds RS
-XMPS XN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=141.2 l=0.5 nf=24 ad=20.47 as=22.18 pd=148.2 ps=160.5
+* fold source: about 237 uA, MPB and MPS at the same 0.45 V drop; 17 uA of it feeds RS
+XMPS XN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=269.7 l=1 nf=24 ad=39.11 as=42.37 pd=276.7 ps=299.7
 
 * cascode bias, 25 uA: 0.45 V across RB (18 kohm) sets the fold source's drop
-XMBC VBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMBC VBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XRB VDD XB VSS sky130_fd_pr__res_high_po w=0.69 l=37.6
 XMCB VBC VBC XB XB sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
@@ -45,38 +54,46 @@ XMCB VBC VBC XB XB sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.
 XMC ND VBC XN XN sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * band ratios
-* The codes scale the whole of ICTL geometrically, 1 : g : g^2 : g^3 with g = 1.205 in current (about 1.16
-* in frequency, f going as I^0.81), widened from 1.175 for the band plan's table. BAND0 adds an
-* output leg of (g - 1); BAND1 drops a diode leg of (g^2 - 1), so the two ratios multiply. Code 1, the
-* production count's, keeps its current (2.23 x the diode), so the f_test population stays centred on the
-* codes. The legs are drawn a little wide of the nominal ratios (0.205 and 0.462), since channel-length
-* modulation and the switch drops shave them.
+* The codes scale the whole of ICTL: code 1 (BAND0 high, BAND1 low) is the production count's and keeps
+* its current (2.24 x the diode), so the f_test population stays centred on the codes. BAND0 adds an
+* output leg (factor gA) and BAND1 drops a diode leg (factor gB), so the two multiply:
+* code 0 = code 1 / gA, code 2 = code 1 x gB / gA, code 3 = code 1 x gB. The middle step (code 1 to 2,
+* gB / gA = 1.20 in current, about 1.16 in frequency with f going as I^0.81) is the first plan's; the end
+* steps are wider, gA = 1.31 and gB = 1.57 against 1.205 and 1.462 before, about 7 % lower in frequency on
+* code 0 and 6 % higher on code 3, so the end codes reach the slow and fast parts with their mismatch
+* (the table's outer thresholds are the end codes' reach); the thresholds t01 and t23 between them and
+* their neighbours err more for a part sitting on them. The legs are drawn a little wide of the nominal
+* ratios, since channel-length modulation and the switch drops shave them.
 * Headroom: the top code's output runs at the bare diode's density, so the diode and every leg are 1.25x
-* the first cut's widths at the same L: Vov falls by about 25 mV at ss, -40 C. The cost is 25 % more gate
-* on ND, so the ND pole falls by about 11 % (estimate: gm up by sqrt(1.25) at the same current). Each series switch
-* is twice its leg's width (drop about 4 mV at the top code, ss, -40 C), the same multiple everywhere so the
-* drops still match; a switch of 5.5-7 um in two fingers at L 0.15 is avoided (BSIM4 bin with negative u0
-* at ff, 85 C).
+* the first cut's W/L: Vov falls by about 25 mV at ss, -40 C. ND's pole: the mirror is drawn at L 0.75
+* with W at three quarters of the L 1 cut (same W/L, same densities and headroom), so ND carries 56 % of
+* the gate it had: the V-I's pole rose from 295 to 341 MHz at ff, 85 C and loop_stability from 45.0 to
+* 48.2 deg there (loop bench, scratch runs at L 1 and L 0.75); the supply sensitivity rose from 0.097 to
+* 0.108 (tt) and 0.158 to 0.180 (ss, -40 C), and the mirror's own share of ICTL's mismatch from about 0.5
+* to 0.7 %. Each device checked at ff, 85 C and ss, tt, -40 C with ngspice's model check on. Each series
+* switch is twice its leg's L 1 width (drop about 4 mV at the top code, ss, -40 C), the same multiple
+* everywhere so the drops still match; a switch of 5.5-7 um in two fingers at L 0.15 is avoided (BSIM4 bin
+* with negative u0 at ff, 85 C).
 
 * BAND1 inverted for the diode leg
 XBIP B1N BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBIN B1N BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* output mirror diode, 150 uA at mid control (75..225); dummy switch always on, 2x its width
-XMND ND ND NSD VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* output mirror diode, 150 uA at mid control (75..225); dummy switch always on, 2x its L 1 width
+XMND ND ND NSD VSS sky130_fd_pr__nfet_01v8 w=15 l=0.75 nf=4 ad=2.175 as=3.262 pd=16.16 ps=24.24
 XMSD NSD VDD VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* diode leg, g^2 - 1 = 0.452 of the diode (drawn 0.462), on while BAND1 is low
-XMNX ND ND NSX VSS sky130_fd_pr__nfet_01v8 w=9.23 l=1 nf=2 ad=1.338 as=2.677 pd=9.81 ps=19.62
-XMSX NSX B1N VSS VSS sky130_fd_pr__nfet_01v8 w=18.46 l=0.15 nf=2 ad=2.677 as=5.353 pd=19.04 ps=38.08
+* diode leg, gB - 1 = 0.5705 of the diode, on while BAND1 is low
+XMNX ND ND NSX VSS sky130_fd_pr__nfet_01v8 w=8.558 l=0.75 nf=2 ad=1.241 as=2.482 pd=9.138 ps=18.28
+XMSX NSX B1N VSS VSS sky130_fd_pr__nfet_01v8 w=22.82 l=0.15 nf=2 ad=3.309 as=6.618 pd=23.4 ps=46.8
 
-* base leg, 2.72 x the diode; switch always on
-XMO0 ICTL ND NS0 VSS sky130_fd_pr__nfet_01v8 w=54.38 l=1 nf=10 ad=7.885 as=9.462 pd=57.28 ps=68.74
-XMS0 NS0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=108.76 l=0.15 nf=10 ad=15.77 as=18.92 pd=111.7 ps=134
+* base leg, 2.69 x the diode; switch always on
+XMO0 ICTL ND NS0 VSS sky130_fd_pr__nfet_01v8 w=40.312 l=0.75 nf=10 ad=5.845 as=7.014 pd=43.21 ps=51.85
+XMS0 NS0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=107.5 l=0.15 nf=10 ad=15.59 as=18.7 pd=110.4 ps=132.5
 
-* BAND0 leg, g - 1 = 0.205 of the base (drawn 0.2048)
-XMO1 ICTL ND NS1 VSS sky130_fd_pr__nfet_01v8 w=11.14 l=1 nf=2 ad=1.615 as=3.231 pd=11.72 ps=23.44
-XMS1 NS1 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=22.28 l=0.15 nf=2 ad=3.231 as=6.461 pd=22.86 ps=45.72
+* BAND0 leg, gA - 1 = 0.31 of the base
+XMO1 ICTL ND NS1 VSS sky130_fd_pr__nfet_01v8 w=12.495 l=0.75 nf=3 ad=2.416 as=2.416 pd=17.82 ps=17.82
+XMS1 NS1 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=33.32 l=0.15 nf=3 ad=6.442 as=6.442 pd=45.59 ps=45.59
 
 * PMOS gate nodes held to VDD, so a fast supply step leaves their Vsg alone
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF; bottom plate on VDD

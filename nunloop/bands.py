@@ -12,8 +12,12 @@ hi_c. A part at f_test x on code c then errs by at most max(x hi_c / fref - 1, 1
 Between codes c and c + 1 (the faster) the threshold is the x at which the two are equal, where a slow
 part on code c and a fast part on code c + 1 miss fref by the same amount:
 x = 2 fref / (lo_c + hi_c+1), and the worst error there is (hi_c+1 - lo_c) / (hi_c+1 + lo_c). No
-other threshold lowers the larger of the two. The outer thresholds sit 2 % beyond the population's
-lowest and highest f_test.
+other threshold lowers the larger of the two.
+
+The outer thresholds are what the end codes reach, not a guard around the population: code 3, the
+slowest parts' last code, holds every tabled point within LIMIT_PCT down to x = (1 - LIMIT) fref / lo_3,
+and code 0, the fastest parts' last code, up to x = (1 + LIMIT) fref / hi_0. A part counted beyond
+either has no code: it is a failed part.
 """
 
 import csv
@@ -22,7 +26,11 @@ import os
 
 REFERENCES_GHZ = (0.97, 1.00, 1.03)
 CODES = (0, 1, 2, 3)
-GUARD = 0.02
+LIMIT_PCT = 10.0           # band_fit's limit: every tabled point within 10 % of its reference
+
+# The tabled points a part of the population runs free at: each range's ends and both supply ends.
+TEMPS_C = (-40.0, 20.0, 30.0, 85.0)
+SUPPLIES_V = (1.62, 1.98)
 
 # Each range's temperatures, the ends included; the ranges overlap by the host's hysteresis.
 RANGES = {"cold": (-40.0, 30.0), "hot": (20.0, 85.0)}
@@ -31,6 +39,10 @@ TO_HOT_C = 30.0
 TO_COLD_C = 20.0
 
 TABLE_FIELDS = ["range", "fref_ghz", "code", "f_test_min_ghz", "f_test_max_ghz"]
+
+
+# the words of the error for a part counted outside the table, which the end runs' summary reads
+NO_CODE = "lies outside the band table"
 
 
 class BandTableError(LookupError):
@@ -102,7 +114,7 @@ def lookup(table, range_name, fref_hz, f_test_hz):
         if low <= f_test < high:
             return code
     raise BandTableError(
-        f"f_test {f_test:.4f} GHz lies outside the band table ({entries[0][1]:.4f} to "
+        f"f_test {f_test:.4f} GHz {NO_CODE} ({entries[0][1]:.4f} to "
         f"{entries[-1][2]:.4f} GHz for the {range_name} range at {key[1]:.2f} GHz): no code")
 
 
@@ -157,10 +169,17 @@ def thresholds(window, fref_ghz):
     return out
 
 
-def code_rows(window, fref_ghz, f_test_low, f_test_high, guard=GUARD):
-    """[(code, f_test_min, f_test_max)] from the slowest f_test up, covering the population's
-    f_test from f_test_low to f_test_high with the guard beyond each end."""
-    bottom, top = f_test_low * (1.0 - guard), f_test_high * (1.0 + guard)
+def reach(window, fref_ghz, limit_pct=LIMIT_PCT):
+    """(lowest f_test code 3 serves, highest f_test code 0 serves): where the end code's window still
+    holds every tabled point within limit_pct of fref."""
+    limit = limit_pct / 100.0
+    return (1.0 - limit) * fref_ghz / window[CODES[-1]][0], (1.0 + limit) * fref_ghz / window[CODES[0]][1]
+
+
+def code_rows(window, fref_ghz):
+    """[(code, f_test_min, f_test_max)] from the slowest f_test up, from code 3's reach to code 0's.
+    A code whose interval the reach leaves empty gets no row."""
+    bottom, top = reach(window, fref_ghz)
     edges = [math.inf] + thresholds(window, fref_ghz) + [0.0]
     rows = []
     for code in reversed(CODES):
@@ -174,12 +193,15 @@ def build_table(parts):
     """The table and the windows it was drawn from: ({(range, fref): rows}, {range: window})."""
     if not parts:
         raise BandTableError("no parts to draw the table from")
-    f_tests = [part["f_test"] for part in parts]
     table, drawn = {}, {}
     for name in RANGES:
         drawn[name] = windows(parts, name)
         for fref in REFERENCES_GHZ:
-            table[(name, fref)] = code_rows(drawn[name], fref, min(f_tests), max(f_tests))
+            table[(name, fref)] = code_rows(drawn[name], fref)
+            codes = [code for code, _low, _high in table[(name, fref)]]
+            if sorted(codes) != list(CODES):
+                raise BandTableError(
+                    f"{name} range at {fref:.2f} GHz: the end codes' reach leaves codes {codes} only")
     return table, drawn
 
 
@@ -193,13 +215,24 @@ def worst_error(part, range_name, code, fref_ghz):
 
 
 def part_errors(table, part):
-    """{(range, fref): (code, worst %)} with the code the table gives the part."""
+    """{(range, fref): (code, worst %)} with the code the table gives the part; (None, nan) where
+    its f_test lies outside the table (a failed part)."""
     out = {}
     for name in RANGES:
         for fref in REFERENCES_GHZ:
-            code = lookup(table, name, fref * 1e9, part["f_test"] * 1e9)
+            try:
+                code = lookup(table, name, fref * 1e9, part["f_test"] * 1e9)
+            except BandTableError:
+                out[(name, fref)] = (None, math.nan)
+                continue
             out[(name, fref)] = (code, worst_error(part, name, code, fref))
     return out
+
+
+def point_name(temp_c, vdd, code):
+    """The figure a part's free-running point is printed under, e.g. f_m40c_162v_code3_ghz."""
+    sign = "m" if temp_c < 0 else "p"
+    return f"f_{sign}{abs(temp_c):g}c_{int(round(vdd * 100))}v_code{code}_ghz"
 
 
 def write_table(path, table, first_line):

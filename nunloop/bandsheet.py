@@ -3,7 +3,8 @@
 The first table is the host's thresholds as `make bands` drew them. The second applies the host's
 rule to the f_test of each corner part of the population (the sign-off corners and, where the
 population holds them, the parts with passives crossed against transistors): one code per
-temperature end and reference, with the worst free-running error of that code over both supplies.
+temperature end and reference, with the worst free-running error of that code over both supplies,
+or "no code" where the part lies beyond the end codes' reach.
 """
 
 import csv
@@ -98,6 +99,10 @@ def corner_lines(table, population):
         cells = []
         for temp in TEMP_ENDS_C:
             for fref in bands.REFERENCES_GHZ:
+                rows = table[(bands.power_up_range(temp), fref)]
+                if not rows[0][1] <= part["f_test"] < rows[-1][2]:
+                    cells.append("no code")      # beyond the end codes' reach: a failed part
+                    continue
                 code, err = end_code(table, part, temp, fref)
                 cells.append(f"{code} ({err:.1f} %)")
         lines.append(f"| {name} | {part['f_test']:.5f} | " + " | ".join(cells) + " |")

@@ -1,4 +1,4 @@
-"""Command benches run by signoff: lock, band_fit, vco_supply, f_free, free_run, supply_step and
+"""Command benches run by signoff: lock, band_fit, vco_supply, f_free, part, supply_step and
 supply_ripple.
 
 Each reads its corner from the SIGNOFF_* variables, writes its decks into SIGNOFF_DIR, runs them,
@@ -86,9 +86,9 @@ def measure_count(time, clk):
     return waves.count_frequency(edges, COUNT_SETTLE_NS * 1e-9, COUNT_CYCLES)
 
 
-def free_frequency(c, code, vdd, tag):
+def free_frequency(c, code, vdd, tag, temp_c=None):
     text = deck.free_deck(c["header"], c["netlist"], c["top"], vdd, code, tstop_ns=FREE_NS,
-                          wave=f"free_{tag}.txt")
+                          wave=f"free_{tag}.txt", temp_c=temp_c)
     _cpu, time, vec = simulate(c, f"free_{tag}", text)
     edges = waves.crossings(time, vec["clk"], vdd / 2, "rise")
     return waves.frequency(edges, t_from=FREE_FROM_NS * 1e-9)
@@ -193,13 +193,18 @@ def f_free():
     show("cpu_s", c["cpu"])
 
 
-def free_run():
-    """Every code free-running at the corner's temperature and supply, for `make bands`."""
+def part():
+    """One part of the band table's population in one call, for `make bands`: counted once, then run
+    free at every code at each of the population's temperatures and supplies (the corner's own
+    temperature and supply are not used)."""
     c = corner()
-    show("temp_c", c["temp"])
-    show("vdd_v", c["vdd"])
-    for code in bands.CODES:
-        show(f"f{code}_ghz", free_frequency(c, code, c["vdd"], f"code{code}") / 1e9, digits=5)
+    show("f_test_ghz", production_count(c) / 1e9, digits=5)
+    for temp in bands.TEMPS_C:
+        for vdd in bands.SUPPLIES_V:
+            for code in bands.CODES:
+                tag = f"t{temp:g}_v{int(round(vdd * 100))}_code{code}"
+                f = free_frequency(c, code, vdd, tag, temp_c=temp)
+                show(bands.point_name(temp, vdd, code), f / 1e9, digits=5)
     show("cpu_s", c["cpu"])
 
 
@@ -207,7 +212,8 @@ def disturbed_run(c, code, fref, name, supply_lines, tstop_ns=disturb.STOP_NS, p
     """The lock deck from power-up with its supply line replaced by `supply_lines`, run as NAME.
     Returns (cpu, time, vec) with SAVED and the probes' vectors."""
     text = deck.lock_deck(c["header"], c["netlist"], c["top"], c["vdd"], code, fref,
-                          tstop_ns=tstop_ns, wave=f"{name}.txt", probes=probes)
+                          tstop_ns=tstop_ns, step_ps=deck.DISTURB_STEP_PS, wave=f"{name}.txt",
+                          probes=probes)
     plain = f"Vsup sup 0 PWL(0 0 {deck.RAMP_NS:g}n {c['vdd']:g})"
     if plain not in text:
         raise BenchError("the lock deck's supply line has changed: cannot disturb it")
@@ -266,7 +272,7 @@ def supply_ripple():
     show("cpu_s", c["cpu"])
 
 
-COMMANDS = {"lock": lock, "band_fit": band_fit, "vco_supply": vco_supply, "free_run": free_run,
+COMMANDS = {"lock": lock, "band_fit": band_fit, "vco_supply": vco_supply, "part": part,
             "f_free": f_free, "supply_step": supply_step, "supply_ripple": supply_ripple}
 
 

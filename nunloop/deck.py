@@ -71,8 +71,13 @@ def _control(tstop_ns, step_ps, wave, probes=()):
 LOCK_STOP_NS = 245.0
 # The lock runs' largest time step. 10 ps against 5 ps (the lock decks of tt at 1.00 GHz and ss_cold at
 # 1.03 GHz, run both ways in ngspice) gave the same lock time, a final phase within 0.15 deg and the power
-# and duty within 0.02 %, for 58 % of the CPU time.
-LOCK_STEP_PS = 10.0
+# and duty within 0.02 %, for 58 % of the CPU time. 20 ps against 10 ps (tt at 1.00 GHz, ss_cold at 1.03,
+# ff_hot at 0.97 GHz) gave the lock one reference cycle later (about 1 ns: the 5 deg window is met a cycle
+# later), the final phase within 0.5 deg, the power within 0.1 % and the duty within 0.07 points, for
+# 62-72 % of the CPU time (scratch runs st10 and st20). The supply-disturbance runs, whose figure is a
+# phase deviation of a few degrees, keep DISTURB_STEP_PS.
+LOCK_STEP_PS = 20.0
+DISTURB_STEP_PS = 10.0
 
 
 def lock_deck(header, netlist, top, vdd, code, fref_hz, tstop_ns=LOCK_STOP_NS, step_ps=LOCK_STEP_PS,

@@ -1,18 +1,25 @@
 """`make bands`: the band table drawn from a population of simulated parts.
 
-The population: the three sign-off corners (their processes and passives), the four corners with the
-passives crossed against the transistors, and seeded mismatch samples at tt, all from
-design/crossed.toml. Each part is counted at the production count's point (the f_free bench) and run
-free at every code at -40, 20, 30 and 85 C at 1.62 and 1.98 V (the free_run bench); a sample keeps
-its draw across the two, since the header's seed is the sample's. The thresholds follow the rule in
-nunloop/bands.py. It writes design/bands.csv and design/population.csv and prints each code's
-window, the thresholds, and every part's worst error with the code the new table gives it.
+The population, all from design/crossed.toml: the three sign-off corners (their processes and
+passives), the four corners with the passives crossed against the transistors, and seeded mismatch
+samples at tt and at both ends' worst edges. A part is counted at 25 C and 1.80 V and runs at every
+tabled temperature and supply, so the slow end's worst edge (ss, R and C high, -40 C, 1.62 V) is a
+point of the ss_cold part and the fast end's (ff, R and C low, -40 C, 1.98 V) a point of the ff_hot
+part: their samples are ss_cold's and ff_hot's. Each part is one call of the part bench, which counts
+it once (its f_test) and runs it free at every code at -40, 20, 30 and 85 C at 1.62 and 1.98 V, all
+with the sample's one mismatch draw. The thresholds follow the rule in nunloop/bands.py, the outer ones
+from what the end codes reach. It writes design/bands.csv and design/population.csv and prints each
+code's window, the thresholds, every part's worst error with the code the new table gives it, and
+each end's reach as an inequality: the nominal part's free-running error at its worst edge plus
+3 sigma of f_test over that end's samples, against 10 %.
 """
 
 import argparse
 import glob
+import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 import time
@@ -25,22 +32,19 @@ LOCKED = os.path.join("signoff", "nunloop.limits.toml")
 SIGNOFF_CORNERS = ("tt", "ss_cold", "ff_hot")
 CROSSED_CORNERS = ("tt_rchi", "tt_rclo", "ss_rclo", "ff_rchi")
 CORNERS = SIGNOFF_CORNERS + CROSSED_CORNERS
+SAMPLED = ("tt", "ss_cold", "ff_hot")
 SAMPLES = 10
-TEMPS_C = (-40, 20, 30, 85)
-SUPPLIES_V = (1.62, 1.98)
 OUT = os.path.join("build", "bands")
 TABLE = os.path.join("design", "bands.csv")
 POPULATION = os.path.join("design", "population.csv")
 GENERATOR = "`make bands` (nunloop/makebands.py)"
 POPULATION_FIELDS = ["part", "f_test_ghz", "temp_c", "vdd", "code", "f_ghz"]
 
-# (folder under OUT, bench, corners, mismatch samples, conditions swept)
-INVOCATIONS = [
-    ("count", "f_free", CORNERS, 0, False),
-    ("count_mc", "f_free", ("tt",), SAMPLES, False),
-    ("free", "free_run", CORNERS, 0, True),
-    ("free_mc", "free_run", ("tt",), SAMPLES, True),
-]
+# Each end: its name, its nominal part, its worst edge's temperature and supply, and its reference.
+ENDS = (("slow", "ss_cold", -40.0, 1.62, 1.03), ("fast", "ff_hot", -40.0, 1.98, 0.97))
+
+# (folder under OUT, corners, mismatch samples at each)
+INVOCATIONS = [("parts", CORNERS, 0), ("samples", SAMPLED, SAMPLES)]
 
 
 def check_corners():
@@ -61,12 +65,9 @@ def check_corners():
 
 
 def simulate(jobs):
-    for folder, bench, corners, samples, swept in INVOCATIONS:
-        cmd = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
+    for folder, corners, samples in INVOCATIONS:
+        cmd = ["signoff", "sim", CONFIG, "part", "--corner", ",".join(corners),
                "--samples", str(samples), "-j", str(jobs), "--out", os.path.join(OUT, folder)]
-        if swept:
-            cmd += ["--at", "temp=" + ",".join(str(t) for t in TEMPS_C),
-                    "--at", "vdd=" + ",".join(str(v) for v in SUPPLIES_V)]
         print(" ".join(cmd), flush=True)
         subprocess.run(cmd, check=True)
 
@@ -99,40 +100,32 @@ def logs(folder, bench):
     return sorted(glob.glob(os.path.join(folder, "*", "spec", bench, "*", "command.log")))
 
 
+def expected_parts():
+    return set(CORNERS) | {f"{corner}_sample_{n}" for corner in SAMPLED for n in range(1, SAMPLES + 1)}
+
+
 def read_parts(folder):
-    """Every part's f_test and free-running points from the runs under folder.
+    """Every part's f_test and free-running points from the part runs under folder.
     Returns (parts, ngspice CPU seconds)."""
-    f_tests, free, cpu = {}, {}, 0.0
-    for log in logs(folder, "f_free"):
+    found, cpu = {}, 0.0
+    keys = [(temp, vdd, code) for temp in bands.TEMPS_C for vdd in bands.SUPPLIES_V for code in bands.CODES]
+    for log in logs(folder, "part"):
         name = part_name(os.path.basename(os.path.dirname(log)))
         figures = read_figures(log)
-        if "f_ghz" not in figures or name in f_tests:
-            raise SystemExit(f"{log}: no f_ghz, or a second count of part {name}")
-        f_tests[name] = figures["f_ghz"]
-        cpu += figures.get("cpu_s", 0.0)
-    for log in logs(folder, "free_run"):
-        name = part_name(os.path.basename(os.path.dirname(log)))
-        figures = read_figures(log)
-        keys = ["temp_c", "vdd_v"] + [f"f{code}_ghz" for code in bands.CODES]
-        missing = [key for key in keys if key not in figures]
+        if name in found:
+            raise SystemExit(f"{log}: a second run of part {name}")
+        missing = [key for key in ["f_test_ghz", "cpu_s"] + [bands.point_name(*k) for k in keys]
+                   if key not in figures]
         if missing:
             raise SystemExit(f"{log}: no figure {', '.join(missing)}")
-        for code in bands.CODES:
-            free.setdefault(name, []).append(
-                (figures["temp_c"], figures["vdd_v"], code, figures[f"f{code}_ghz"]))
-        cpu += figures.get("cpu_s", 0.0)
-    expected = set(CORNERS) | {f"tt_sample_{n}" for n in range(1, SAMPLES + 1)}
-    if set(f_tests) != expected or set(free) != expected:
-        raise SystemExit(f"{folder}: counted parts {sorted(f_tests)}, free-running parts "
-                         f"{sorted(free)}, expected {sorted(expected)}")
-    conditions = sorted((float(t), float(v)) for t in TEMPS_C for v in SUPPLIES_V)
-    parts = []
-    for name in sorted(expected, key=part_order):
-        seen = sorted({(temp, vdd) for temp, vdd, _code, _f in free[name]})
-        if seen != conditions or len(free[name]) != len(conditions) * len(bands.CODES):
-            raise SystemExit(f"{folder}: part {name} ran at {seen}, expected {conditions} once each")
-        parts.append({"name": name, "f_test": f_tests[name], "free": free[name]})
-    return parts, cpu
+        found[name] = {"name": name, "f_test": figures["f_test_ghz"],
+                       "free": [(temp, vdd, code, figures[bands.point_name(temp, vdd, code)])
+                                for temp, vdd, code in keys]}
+        cpu += figures["cpu_s"]
+    expected = expected_parts()
+    if set(found) != expected:
+        raise SystemExit(f"{folder}: parts {sorted(found)}, expected {sorted(expected)}")
+    return [found[name] for name in sorted(expected, key=part_order)], cpu
 
 
 def part_order(name):
@@ -168,7 +161,8 @@ def report(table, windows, parts):
         for code in bands.CODES:
             lo, hi = windows[name][code]
             print(f"  {name:4s} code {code}: {lo:.4f} to {hi:.4f} ({(hi / lo - 1) * 100:.1f} % peak to peak)")
-    print("\nThresholds (GHz of f_test; error of a part at the threshold, by the windows)")
+    print("\nThresholds (GHz of f_test; error of a part at the threshold, by the windows); the outer ones are"
+          "\nthe end codes' reach, where code 3 or code 0 still holds every tabled point within 10 %")
     for name in bands.RANGES:
         for fref in bands.REFERENCES_GHZ:
             rows = table[(name, fref)]
@@ -178,19 +172,56 @@ def report(table, windows, parts):
                 lo, hi_next = windows[name][code][0], windows[name][code + 1][1]
                 at.append(f"{(hi_next - lo) / (hi_next + lo) * 100:.1f}")
             print(f"  {name:4s} {fref:.2f}: {'; '.join(cells)}; at t01 t12 t23: {', '.join(at)} %")
-    print("\nEvery part's worst error, with the code the table gives it (code:error %)")
+    print("\nEvery part's worst error, with the code the table gives it (code:error %; out: no code)")
     heads = [f"{name} {fref:.2f}" for name in bands.RANGES for fref in bands.REFERENCES_GHZ]
     print(f"  {'part':16s} {'f_test':>7s} {'worst':>6s}  " + "  ".join(f"{h:>9s}" for h in heads))
-    overall = (0.0, "")
+    overall, outside = (0.0, ""), []
     for part in parts:
         errors = bands.part_errors(table, part)
-        worst = max(err for _code, err in errors.values())
-        overall = max(overall, (worst, part["name"]))
-        cells = [f"{code}:{err:5.2f}" for code, err in errors.values()]
+        coded = [err for code, err in errors.values() if code is not None]
+        if len(coded) < len(errors):
+            outside.append(part["name"])
+        worst = max(coded) if coded else math.nan
+        if coded:
+            overall = max(overall, (worst, part["name"]))
+        cells = ["out" if code is None else f"{code}:{err:5.2f}" for code, err in errors.values()]
         print(f"  {part['name']:16s} {part['f_test']:7.4f} {worst:6.2f}  "
               + "  ".join(f"{c:>9s}" for c in cells))
-    print(f"\nworst error over the population: {overall[0]:.2f} % ({overall[1]})")
-    return overall
+    print(f"\nworst error over the coded points of the population: {overall[0]:.2f} % ({overall[1]})")
+    print(f"parts outside the table somewhere (failed parts): {len(outside)} of {len(parts)}"
+          + (f": {', '.join(outside)}" if outside else ""))
+    return overall, outside
+
+
+def end_reach(table, windows, parts, end):
+    """One end's reach: (nominal error %, 3 sigma of f_test %, their sum); the error is nan where
+    the nominal part has no code."""
+    name, nominal, temp, vdd, fref = end
+    by_name = {part["name"]: part for part in parts}
+    part = by_name[nominal]
+    samples = [p["f_test"] for p in parts if p["name"].startswith(nominal + "_sample_")]
+    if len(samples) < 2:
+        raise SystemExit(f"the {name} end has {len(samples)} mismatch samples of {nominal}: need two or more")
+    three_sigma = 3.0 * statistics.stdev(samples) / statistics.mean(samples) * 100.0
+    range_name = bands.power_up_range(temp)
+    try:
+        code = bands.lookup(table, range_name, fref * 1e9, part["f_test"] * 1e9)
+    except bands.BandTableError:
+        code = None
+    error = math.nan
+    if code is not None:
+        points = {(t, v, c): f for t, v, c, f in part["free"]}
+        error = abs(points[(temp, vdd, code)] - fref) / fref * 100.0
+    low, high = bands.reach(windows[range_name], fref)
+    served = [f for f in samples if low <= f <= high]
+    total = error + three_sigma
+    verdict = "met" if total <= bands.LIMIT_PCT else "not met"
+    print(f"  {name} end, {nominal} at {temp:g} C, {vdd:g} V, {fref:.2f} GHz, "
+          + (f"code {code}" if code is not None else "no code")
+          + f": {error:.2f} % + 3 sigma {three_sigma:.2f} % = {total:.2f} % against {bands.LIMIT_PCT:g} %: {verdict}")
+    print(f"    the end codes reach f_test {low:.4f} to {high:.4f} GHz ({range_name} range); the {len(samples)} "
+          f"samples lie at {min(samples):.4f} to {max(samples):.4f} GHz, {len(samples) - len(served)} outside")
+    return error, three_sigma, total
 
 
 def main(argv):
@@ -210,6 +241,9 @@ def main(argv):
     bands.write_table(TABLE, table, line)
     write_population(POPULATION, parts, line.replace("generated by", "population of the band table, generated by"))
     report(table, windows, parts)
+    print("\nEach end's reach: the nominal part's free-running error at its worst edge plus 3 sigma of f_test")
+    for end in ENDS:
+        end_reach(table, windows, parts, end)
     print(f"{len(parts)} parts; ngspice {cpu / 60:.1f} CPU min"
           + ("" if args.reuse else f", {wall / 60:.1f} min wall on {args.jobs} jobs"))
     return 0

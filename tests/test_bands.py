@@ -86,19 +86,35 @@ def test_a_part_at_a_threshold_does_equally_well_on_either_code():
             assert max(1 - moved * WINDOW[code][0], moved * WINDOW[code + 1][1] - 1) > slow
 
 
-def test_table_rows_cover_the_population_with_the_guard():
-    table, _ = bands.build_table(population())
-    rows = table[("cold", 1.00)]
-    assert [code for code, _, _ in rows] == [3, 2, 1, 0]
-    assert rows[0][1] == pytest.approx(0.70 * 0.98)
-    assert rows[-1][2] == pytest.approx(1.20 * 1.02)
-    assert [rows[0][2], rows[1][2], rows[2][2]] == pytest.approx([T23, T12, T01])
+def test_outer_thresholds_are_the_end_codes_reach():
+    # code 3 holds 10 % down to 0.9 fref / 1.30, code 0 up to 1.1 fref / 0.90, whatever the population
+    for parts in (population(), population()[::-1], [slow_part(0.95), fast_part(1.10)]):
+        table, _ = bands.build_table(parts)
+        rows = table[("cold", 1.00)]
+        assert [code for code, _, _ in rows] == [3, 2, 1, 0]
+        assert rows[0][1] == pytest.approx(0.9 / 1.30)
+        assert rows[-1][2] == pytest.approx(1.1 / 0.90)
+        assert [rows[0][2], rows[1][2], rows[2][2]] == pytest.approx([T23, T12, T01])
+    assert bands.reach(WINDOW, 0.97) == pytest.approx((0.9 * 0.97 / 1.30, 1.1 * 0.97 / 0.90))
 
 
-def test_a_code_beyond_the_population_is_left_out():
-    parts = [slow_part(0.95), fast_part(1.10)]
-    table, _ = bands.build_table(parts)
-    assert [code for code, _, _ in table[("hot", 1.00)]] == [1, 0]
+def test_a_part_at_the_reach_is_10_percent_off_on_its_worst_point():
+    low, high = bands.reach(WINDOW, 1.03)
+    assert 1 - low * WINDOW[3][0] / 1.03 == pytest.approx(0.10)
+    assert high * WINDOW[0][1] / 1.03 - 1 == pytest.approx(0.10)
+
+
+def test_a_reach_that_leaves_an_end_code_out_fails():
+    # code 3's window so wide at its low end that its reach lies above t23: code 3 would serve nobody
+    wide = dict(WINDOW)
+    wide[3] = (1.21, 2.50)
+    assert bands.reach(wide, 1.00)[0] > bands.thresholds(wide, 1.00)[2]
+    assert [code for code, _, _ in bands.code_rows(wide, 1.00)] == [2, 1, 0]
+    parts = population()
+    parts[0]["free"].append((-40, 1.62, 3, 0.70 * 1.21))
+    parts[1]["free"].append((-40, 1.62, 3, 1.20 * 2.50))
+    with pytest.raises(bands.BandTableError, match="reach"):
+        bands.build_table(parts)
 
 
 def test_windows_out_of_order_fail():
@@ -127,7 +143,7 @@ def test_round_trip_and_lookup(tmp_path):
 
 def test_higher_f_test_means_a_lower_code(tmp_path):
     table = bands.read_table(written(tmp_path, population()))
-    codes = [bands.lookup(table, "hot", 0.97e9, f * 1e9) for f in (0.70, 0.80, 0.90, 1.00, 1.10, 1.20)]
+    codes = [bands.lookup(table, "hot", 0.97e9, f * 1e9) for f in (0.70, 0.80, 0.90, 1.00, 1.10, 1.18)]
     assert codes == sorted(codes, reverse=True)
     assert codes[0] == 3 and codes[-1] == 0
 
@@ -136,8 +152,8 @@ def test_f_test_outside_the_table_fails_naming_the_figure(tmp_path):
     table = bands.read_table(written(tmp_path, population()))
     with pytest.raises(bands.BandTableError, match="0.6500 GHz"):
         bands.lookup(table, "cold", 1.00e9, 0.65e9)
-    with pytest.raises(bands.BandTableError, match="1.2500 GHz"):
-        bands.code_at_power_up(table, 1.25e9, 27, 1.03e9)
+    with pytest.raises(bands.BandTableError, match="1.3000 GHz"):
+        bands.code_at_power_up(table, 1.30e9, 27, 1.03e9)
 
 
 def test_running_codes_at_the_switch_over(tmp_path):

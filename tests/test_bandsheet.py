@@ -65,11 +65,11 @@ def test_known_codes_and_worst_error_in_both_orders(tmp_path, slow, fast):
 def test_thresholds_have_the_known_answer(tmp_path):
     text = bandsheet.sheet(*files(tmp_path, signoff_parts({})))
     cells = rows(text, "cold")[0]
-    # code 3 from the population's lowest f_test less the guard, code 0 to its highest plus the guard
+    # code 3 from its reach, 0.9 fref / 1.30, code 0 to its reach, 1.1 fref / 0.90
     assert cells[:2] == ["cold", "0.97 GHz"]
     t23, t12, t01 = (0.97 * 2 / s for s in (2.50, 2.15, 1.85))
-    assert cells[2:] == [f"{0.70 * 0.98:.4f} to {t23:.4f}", f"{t23:.4f} to {t12:.4f}",
-                         f"{t12:.4f} to {t01:.4f}", f"{t01:.4f} to {1.20 * 1.02:.4f}"]
+    assert cells[2:] == [f"{0.9 * 0.97 / 1.30:.4f} to {t23:.4f}", f"{t23:.4f} to {t12:.4f}",
+                         f"{t12:.4f} to {t01:.4f}", f"{t01:.4f} to {1.1 * 0.97 / 0.90:.4f}"]
 
 
 def test_a_higher_f_test_gets_a_lower_code(tmp_path):
@@ -87,7 +87,7 @@ def test_crossed_parts_are_listed_only_when_present(tmp_path):
 def test_the_committed_files_give_tt_code_2(capsys):
     assert bandsheet.main(["bandsheet"]) == 0
     out = capsys.readouterr().out
-    assert row(out, "tt")[1] == "0.88956"
+    assert row(out, "tt")[1] == "0.87723"
     assert row(out, "tt")[3].startswith("2 ")
     assert "csa_ring (extracted)" in out
 
@@ -120,3 +120,12 @@ def test_a_garbled_population_fails(tmp_path, change):
         handle.write("\n".join(change(lines)) + "\n")
     with pytest.raises(bands.BandTableError):
         bandsheet.sheet(table_path, population_path)
+
+
+def test_a_part_beyond_the_reach_is_printed_with_no_code(tmp_path):
+    # code 0 reaches 1.1 fref / 0.90: 1.1856 GHz at 0.97, 1.2222 at 1.00, 1.2589 at 1.03
+    fast = part("tt_rclo", 1.20)
+    text = bandsheet.sheet(*files(tmp_path, signoff_parts({}) + [fast]))
+    cells = row(text, "tt_rclo")
+    assert cells[2:5] == ["no code", cells[3], cells[4]]
+    assert cells[3].startswith("0 ") and cells[4].startswith("0 ")
