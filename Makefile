@@ -55,7 +55,7 @@ bands: venv layout
 END_SAMPLES ?= 30
 ends: venv layout
 	signoff sim signoff/ends.toml band_fit --corner slow_edge,fast_edge --samples $(END_SAMPLES) -j $(JOBS) \
-	  --out build/ends
+	  --out build/ends || echo "ends: runs exited non-zero (a sample with no code does); the summary reads each run"
 	$(PYTHON) -m nunloop.ends build/ends
 
 # each bench's runs and CPU minutes in the last `make signoff` (doc/runs.md's budget table)

@@ -208,9 +208,15 @@ Fourth review
    * - U2
      - The end codes cannot reach a 3 sigma part at the slow or the fast end.
      - high
-     - Planned: corners at both ends' worst edges with 30 mismatch samples each, the table's outer
-       thresholds from the end codes' reach, the reach won from span and drift first.
-     - Open: the yield work that follows the supply edge.
+     - Corners at both ends' worst edges (signoff/ends.toml) with lock_mismatch_slow and
+       lock_mismatch_fast, 30 samples each; the table's outer thresholds from the end codes' reach;
+       `make bands` with ten samples at each edge and the reach printed as an inequality; `make ends`.
+       The end codes' span widened (code 0 about 7 % slower, code 3 6 % faster) and the V-I's fold
+       drawn at four times its area (f_test's sigma 3.0 to 2.1 %).
+     - Fast end met: 1.00 % + 3 x 1.79 % = 6.37 % (bands_run3), 30 of 30 lock in 71.2-86.6 ns (sig4).
+       Slow end open: 4.03 % + 3 x 2.07 % = 10.24 %, 27 of 30 lock in 95.2-118.5 ns and three samples
+       lie below code 3's reach (sig4, pending, three attempts in doc/failures.md). band_fit_crossed rose
+       to 12.62 % with the wider end steps (pending).
    * - U3
      - Matching bought by area meets ND's pole, headroom, power and start-up; the loop bench did not see ND's
        pole.
@@ -218,11 +224,11 @@ Fourth review
      - The loop bench's linear loop takes the V-I's measured control-to-ring AC response (nunloop/blocks.py,
        vi_deck). The margin it showed (39-44 deg) was won back by the loop filter: no ripple capacitor, R2
        1.15x, R1 1.3x, C 1.05x (doc/failures.md, Whole loop).
-     - The bench part is done: loop_stability 49.2 / 52.8 / 45.8 deg with the response (sig3); tests of
-       the V-I deck and its reading in tests/test_blocks.py and tests/test_model.py. Each matching share
-       against ND's pole, vi_headroom, power and
-       start-up is open with the yield work; shortening the output mirror to L 0.75 gave 2.8 deg and was
-       not taken (f_test left the table, v4).
+     - Done. Each group of the V-I at four times its area measured for its share of ICTL's mismatch
+       (scratch mm); the fold's two groups taken (ICTL 3.25 to 1.76 %), at 0.65 deg of margin, 13-26 ns
+       later ring start and no power; the output mirror at L 0.75 with the table redrawn gave 3.2 deg
+       back. loop_stability 52.1 / 55.5 / 48.2 deg, vi_headroom 0.120 V at ss_cold, power 5.85 mW,
+       bias_startup 47.8 ns at ss_cold (sig4).
    * - U4
      - The top's wire loads cannot pass LVS, and every bench includes the top's schematic.
      - high
@@ -231,9 +237,11 @@ Fourth review
    * - U5
      - The yield rows overrun the CI budget before any block is drawn.
      - medium
-     - Planned: one bench call a mismatch sample that sweeps its own edges, the free-running sweep as a make
-       target, a budget table of each row's CPU minutes.
-     - Open: with the yield work. The clean-clone CI time is in doc/runs.md (ci_clean7).
+     - One part bench call a population part that counts once and sweeps its own temperatures and
+       supplies; the end samples' free-running sweep is `make ends`, no row; the budget table of each
+       bench's CPU minutes (`make budget`) in doc/runs.md; lock runs at a 20 ps step (a third less CPU).
+     - Fixed. `make signoff` 21 min 57 s wall, 156 CPU min with the 60 added lock runs (sig4), against
+       about 185 CPU min before them; the clean-clone CI time is in doc/runs.md.
    * - U6
      - `make demo` fails on a fresh clone.
      - medium

@@ -8,7 +8,9 @@ that figure; any other run by its wall time, from the first file written in its 
 which is its CPU time when each run has one thread and a core of its own (signoff runs one ngspice
 thread a run and one run a worker). Each bench's rows come from its configuration: every [[spec]] whose
 figure is BENCH.NAME. Runs under a fault's folder are counted under the fault. Prints one markdown table
-with a line a bench (or a fault), and the total of each configuration.
+with a line a bench (or a fault), and the total of each configuration. Where runs share the machine with
+more runs than it has cores (`make signoff` runs the configurations side by side), a wall time is more
+than the run's CPU time: those lines are upper bounds.
 """
 
 import math
@@ -65,9 +67,12 @@ def run_seconds(folder):
 
 
 def runs(root):
-    """{group: [(seconds, how), ...]}, a group being the bench folder's path under root."""
+    """{group: [(seconds, how), ...]}, a group being the bench folder's path under root. A run folder is
+    spec/BENCH/RUN; a fault's own run.log beside its copy (faults/NAME/run.log) is signoff's, not a run."""
     found = {}
     for folder, _dirs, files in os.walk(root):
+        if os.path.basename(os.path.dirname(os.path.dirname(folder))) != "spec":
+            continue
         if "command.log" in files or "run.log" in files:
             group = os.path.relpath(os.path.dirname(folder), root)
             found.setdefault(group, []).append(run_seconds(folder))

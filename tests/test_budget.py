@@ -77,7 +77,12 @@ def test_a_command_bench_without_cpu_s_counts_its_wall_time(tmp_path):
 def test_fault_runs_are_counted_under_their_fault(tmp_path):
     root = tmp_path / "nunloop"
     command_run(root, "lock", "tt", 60)
-    command_run(root / "faults" / "leg_cut", "startup", "tt", 30)
+    command_run(root / "faults" / "leg_cut" / "run", "startup", "tt", 30)
+    wrapper = root / "faults" / "leg_cut"
+    (wrapper / "run.log").write_text("signoff's log of the fault's run\n")
+    os.utime(wrapper / "run.log", (10.0, 10.0))
+    (wrapper / "patch.log").write_text("patched\n")
+    os.utime(wrapper / "patch.log", (5000.0, 5000.0))
     lines, grand = budget.table([(str(root), config(tmp_path))])
     assert any("| startup | fault leg_cut (spec:bias_startup) | 1 | 0.5 |" in line for line in lines)
     assert grand == pytest.approx(1.5)

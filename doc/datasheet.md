@@ -36,12 +36,13 @@ complementary CMOS levels for the detector and into CLK for the next stage.
 | pd_gilbert | two Gilbert cores on shared res_high_po loads (1.3 kohm), REF on the lower pair of one core and LO on the lower pair of the other, 150 uA tail each. One shared 0.85 kohm resistor above both loads sets the output common mode. REF enters through 0.4 pF MIM capacitors, LO through a MIM divider to a similar gate swing. The
 detector takes 100 uA of bias, so its gate-bias network charges while the ring starts. |
 | loop_filter | R1 of 3.5 kohm in each leg (4.8 kohm with the detector load) and one floating R2-C-R2 branch (1.15 kohm, 2.6 pF, 1.15 kohm); no ripple capacitor, the V-I's input capacitance takes its place |
-| vi_conv | source-degenerated NMOS pair (1.95 kohm) folded through a PMOS cascode into an NMOS output mirror. BAND0 adds an output leg and BAND1 drops a diode leg, so the four codes scale ICTL by 1 : g : g^2 : g^3 with g = 1.205 in current. 150 fF from the fold node to VSS balances the charge that a supply edge puts through the fold source. |
+| vi_conv | source-degenerated NMOS pair (1.95 kohm) folded through a PMOS cascode into an NMOS output mirror at L 0.75. BAND0 adds an output leg (x1.31) and BAND1 drops a diode leg (x1.57), so the four codes scale ICTL by 1/1.31 : 1 : 1.20 : 1.57 from code 0 to code 3, the end steps wider than the middle one. The devices that set the fold source's current are drawn at four times the first cut's area for matching. 175 fF from the fold node to VSS balances the charge that a supply edge puts through the fold source. |
 | csa_ring | wide-swing PMOS cascode master (ICTL is its drain) and three identical stages, each a PMOS cascode source into an NMOS input device and a diode-connected NMOS load. This is the drawn block (layout/csa_ring.tcl). |
 | csa_buf | each ring node MIM-coupled into a current-starved inverter self-biased through a poly resistor, then CMOS inverters. LOP/LON come from P1 and CLK from P2. The three front ends run from their own rail, VDDF, 1 kohm and 40 pF of MOS capacitance from VDD, shorted for the first 100 ns or so after a fast power-up. |
 
-The codes step 1.161 to 1.164 in frequency (run c_free at commit 49fdce0, tt, extracted). Code 0 is the
-slowest and code 3 the fastest, so a fast part (high f_test) takes a low code.
+The codes step 1.23-1.25, 1.14-1.16 and 1.23-1.24 in frequency from code 0 to code 3 (tt, ss_cold and
+ff_hot parts at 30 C, 1.98 V in design/population.csv, bands_run3, extracted). Code 0 is the slowest and
+code 3 the fastest, so a fast part (high f_test) takes a low code.
 
 ## Pins
 
@@ -66,7 +67,8 @@ The IP has no enable, power-down or lock-detect pin.
 | CLK load | a sky130_fd_sc_hd__inv_4 whose output carries 20 fF, on its own supply |
 
 The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, R and C high) and ff_hot (ff, 1.98 V,
-85 C, R and C low). The crossed corners put the passives against the transistors: tt_rchi (tt, 1.62 V, -40 C,
+85 C, R and C low). The ends' worst edges are slow_edge (ss, 1.62 V, -40 C, R and C high: ss_cold's part
+and conditions) and fast_edge (ff, 1.98 V, -40 C, R and C low: ff_hot's part at -40 C). The crossed corners put the passives against the transistors: tt_rchi (tt, 1.62 V, -40 C,
 R and C high), tt_rclo (tt, 1.62 V, -40 C, R and C low), ss_rclo (ss, 1.98 V, 85 C, R and C low) and ff_rchi
 (ff, 1.98 V, -40 C, R and C high), each at its worst edge. The block crossings are ss_cold_rnom (ss, 1.62 V,
 -40 C), ff_hot_low (ff, 1.62 V, 85 C), ss_rclo_cold (ss, 1.62 V, -40 C, R and C low), ff_rchi_hot (ff,
@@ -80,52 +82,63 @@ Rows marked stretch are printed and gate nothing.
 
 | row | limit | figure | run, view | state |
 |---|---|---|---|---|
-| lock_typical | at most 200 ns, tt | tt: 81.5, 81.0 and 80.6 ns at 0.97, 1.00 and 1.03 GHz | sig3, extracted | met |
-| lock_time | at most 200 ns, every corner | tt as lock_typical; ss_cold 92.8, 95.0 and 117.5 ns; ff_hot 74.3, 67.0 and 70.9 ns at 0.97, 1.00 and 1.03 GHz | sig3, extracted | met |
-| band_fit | at most 10 % | 3.39 to 9.55 % over the three corners, -40, 25 and 85 C and 1.62 and 1.98 V; worst ff_hot at -40 C, 1.98 V | sig3, extracted | met |
-| supply_sensitivity | at most 0.3 | tt 0.0968, ss_cold 0.1578, ff_hot 0.1059, on the 1.00 GHz code | sig3, extracted | met |
-| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | mean +- 3 sigma from -2.17 to +2.87 deg over 30 samples at tt; nominal devices +0.34 (tt), +0.07 (ss_cold), +0.76 deg (ff_hot) | sig3 (samples), pdo6 (nominal), schematic | met |
-| power | at most 7 mW, tt | tt 5.84 mW, locked at 1.00 GHz | sig3, extracted | met |
-| bias_startup | at most 50 ns | tt 35.5, ss_cold 47.8, ff_hot 30.1 ns, worst of the 20 ns and 10 us ramps, outputs loaded by the blocks themselves | sig3, schematic | met |
-| vi_headroom | at least 0.1 V | tt 0.400, ss_cold 0.120, ff_hot 0.672 V | sig3, schematic | met |
-| ring_free | at most 0.1 | tt 0.0645, ss_cold 0.0747, ff_hot 0.0749, ring alone at 300 uA; DRC clean, LVS matched | layout1, extracted; csa_ring passed again in sig3 | met |
-| lock_mismatch | at most 200 ns, 30 samples, tt, 0.97 GHz | tt 68.1 to 93.8 ns | sig3, extracted | met |
-| f_free_mismatch | sigma/mean of f_test at most 0.008, 30 samples, tt | tt 0.0302 | sig3, extracted | missed, pending |
-| supply_step | at most 10 deg for a 50 mV step with a 1 ns edge | tt 5.57, ss_cold 9.54, ff_hot 6.42 deg (50 mV of 20 MHz ripple: 5.30, 13.61, 5.26 deg) | sig3, extracted | met |
-| duty_cycle (stretch) | 45 to 55 %, 1.00 GHz | tt 48.8, ss_cold 50.5, ff_hot 48.4 % | sig3, extracted | met |
-| loop_stability | phase margin at least 45 deg, worst reference | tt 49.2, ss_cold 52.8, ff_hot 45.8 deg, the V-I's measured control-to-ring response in the loop | sig3, model from block runs (extracted ring) | met |
-| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt 39.0, ss_cold 35.3, ff_hot 41.6 MHz | sig3, model from block runs | met |
-| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt 0.79, ss_cold 0.87, ff_hot 0.68 | sig3, model from block runs | met |
-| phase_noise (stretch) | at most -95 dBc/Hz at 1 MHz | tt -122.3, ss_cold -122.0, ff_hot -122.5 dBc/Hz | sig3, model estimate from .noise | met |
-| model_agreement | model lock time within 25 % of the transistors, 1.00 GHz | tt 14.9 %, ss_cold 5.3 % | sig3, model against the extracted lock run | met |
+| lock_typical | at most 200 ns, tt | tt: 102.1, 88.0 and 85.5 ns at 0.97, 1.00 and 1.03 GHz | sig4, extracted | met |
+| lock_time | at most 200 ns, every corner | tt as lock_typical; ss_cold 108.3, 107.0 and 105.9 ns; ff_hot 86.6, 89.0 and 84.5 ns at 0.97, 1.00 and 1.03 GHz | sig4, extracted | met |
+| band_fit | at most 10 % | 3.05 to 8.80 % over the three corners, -40, 25 and 85 C and 1.62 and 1.98 V; worst ff_hot at 25 C, 1.62 V | sig4, extracted | met |
+| supply_sensitivity | at most 0.3 | tt 0.1084, ss_cold 0.1798, ff_hot 0.1086, on the 1.00 GHz code | sig4, extracted | met |
+| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | mean +- 3 sigma from -2.17 to +2.87 deg over 30 samples at tt; nominal devices +0.34 (tt), +0.07 (ss_cold), +0.76 deg (ff_hot) | sig4 (samples), pdo6 (nominal), schematic | met |
+| power | at most 7 mW, tt | tt 5.85 mW, locked at 1.00 GHz | sig4, extracted | met |
+| bias_startup | at most 50 ns | tt 35.6, ss_cold 47.8, ff_hot 29.9 ns, worst of the 20 ns and 10 us ramps, outputs loaded by the blocks themselves | sig4, schematic | met |
+| vi_headroom | at least 0.1 V | tt 0.397, ss_cold 0.120, ff_hot 0.664 V | sig4, schematic | met |
+| ring_free | at most 0.1 | 0.0689 to 0.0861, ring alone at 300 uA; DRC clean, LVS matched | sig4, extracted | met |
+| lock_mismatch | at most 200 ns, 30 samples, tt, 0.97 GHz | tt 81.5 to 107.2 ns | sig4, extracted | met |
+| f_free_mismatch | sigma/mean of f_test at most 0.008, 30 samples, tt | tt 0.0207 | sig4, extracted | missed, pending |
+| supply_step | at most 10 deg for a 50 mV step with a 1 ns edge | tt 4.81, ss_cold 6.99, ff_hot 4.50 deg (50 mV of 20 MHz ripple: 4.95, 14.12, 5.03 deg) | sig4, extracted | met |
+| duty_cycle (stretch) | 45 to 55 %, 1.00 GHz | tt 48.7, ss_cold 50.4, ff_hot 48.3 % | sig4, extracted | met |
+| loop_stability | phase margin at least 45 deg, worst reference | tt 52.1, ss_cold 55.5, ff_hot 48.2 deg, the V-I's measured control-to-ring response in the loop | sig4, model from block runs (extracted ring) | met |
+| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt 39.5, ss_cold 35.6, ff_hot 40.0 MHz | sig4, model from block runs | met |
+| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt 0.80, ss_cold 0.88, ff_hot 0.66 | sig4, model from block runs | met |
+| phase_noise (stretch) | at most -95 dBc/Hz at 1 MHz | tt -123.9, ss_cold -123.9, ff_hot -124.0 dBc/Hz | sig4, model estimate from .noise | met |
+| model_agreement | model lock time within 25 % of the transistors, 1.00 GHz | tt 6.8 %, ss_cold 6.5 % | sig4, model against the extracted lock run | met |
 
 With the passives crossed against the transistors, and at the block crossings:
 
 | row | limit | figure | run, view | state |
 |---|---|---|---|---|
-| lock_crossed | at most 200 ns | tt_rchi 94.9, 89.0, 93.2 ns; tt_rclo 90.8, 142.0, 75.8 ns; ss_rclo 67.0, 64.0, 70.9 ns; ff_rchi 87.7, 87.0, 87.4 ns at 0.97, 1.00, 1.03 GHz | sig3, extracted | met |
-| band_fit_crossed | at most 10 % | 3.26 to 11.72 %, worst tt_rclo at -40 C, 1.62 V, 1.00 GHz on code 0; 31 of 32 points within 10 % | sig3, extracted | missed, pending |
-| bias_startup_crossings | at most 50 ns | 32.2 to 43.1 ns over the six crossings (ss_cold_rnom worst), outputs loaded by the blocks themselves | sig3, schematic | met |
-| vi_headroom_crossings | at least 0.1 V | ss_cold_rnom 0.121 V, ss_rclo_cold 0.122 V | sig3, schematic | met |
+| lock_crossed | at most 200 ns | tt_rchi 111.4, 110.0, 102.9 ns; tt_rclo 86.6, 90.0, 95.2 ns; ss_rclo 78.4, 81.0, 82.6 ns; ff_rchi 89.7, 106.0, 95.2 ns at 0.97, 1.00, 1.03 GHz | sig4, extracted | met |
+| band_fit_crossed | at most 10 % | 3.13 to 12.62 %, worst tt_rchi at 85 C, 1.98 V on code 3; 23 of 32 points within 10 % | sig4, extracted | missed, pending |
+| bias_startup_crossings | at most 50 ns | 33.4 to 43.6 ns over the six crossings (ss_cold_rnom worst), outputs loaded by the blocks themselves | sig4, schematic | met |
+| vi_headroom_crossings | at least 0.1 V | ss_cold_rnom 0.1195 V, ss_rclo_cold 0.1201 V | sig4, schematic | met |
 
-Two rows are missed and stand in signoff/pending with their best figures.
+At the ends' worst edges (signoff/ends.toml), each sample counted and coded by the host's rule:
 
-- **band_fit_crossed, 11.72 % (sig3; 11.66 % in ci_clean6).** At -40 C the parts still separate by process and passives, so a part that
-  sits at a cold-range threshold errs by 10.9 to 12.8 % (bands_run2, extracted). A third temperature range, a common temperature
-  slope and the larger 1.16 band step with the V-I's supply compensation were tried. The step is in the
-  design, and it brought the population's worst part from 12.58 % (bands_run1) to 11.65 % (bands_run2). The next step is the ring's own temperature
-  coefficient, which differs in sign between ff and tt at a fixed current.
-- **f_free_mismatch, 0.0302 (sig3; 0.0313 in ci_clean6, 0.0234 before the detector's bias rework, full_nunloop).** The V-I's own ICTL
-  spread is 3.1 to 3.3 % (c_match30, c_match100) and the
-  ring's 1.3 % (ring_match30) against shares of 0.4 % each. The V-I's fold and output mirrors carry most of
-  what is left. Every part is counted, so this spread moves the code that the host picks, and the 30
-  mismatch samples lock within lock_mismatch.
+| row | limit | figure | run, view | state |
+|---|---|---|---|---|
+| lock_mismatch_slow | at most 200 ns, every one of 30 samples at slow_edge, 1.03 GHz | 27 of 30 lock, in 95.2 to 118.5 ns; samples 7, 23 and 27 (f_test 0.7015, 0.6972, 0.6907 GHz) lie below code 3's reach, 0.7034 GHz, and have no code | sig4, extracted | missed, pending |
+| lock_mismatch_fast | at most 200 ns, every one of 30 samples at fast_edge, 0.97 GHz | 30 of 30 lock, in 71.2 to 86.6 ns | sig4, extracted | met |
+
+Three rows are missed and stand in signoff/pending with their best figures.
+
+- **lock_mismatch_slow, 27 of 30 (sig4).** The slow end's reach is 4.03 % + 3 x 2.07 % = 10.24 % against
+  10 % (bands_run3). Code 3's reach in the cold range is set by the window's low edge, ss with R and C low
+  at -40 C and 1.62 V, where the ring master's Vsg at 614 uA leaves ICTL compressed by 3.6 %
+  (doc/failures.md, Yield at the ends). The end span, the fold side's matching and a wider output mirror
+  were tried; the ring master's Vsg at high current is the next step.
+- **band_fit_crossed, 12.62 % (sig4; 11.72 % in sig3).** A crossed part that sits at the threshold next to
+  an end code errs by the threshold's window error, which the end codes' wider span raised (t01 and t23
+  16.3 and 15.1 % in the cold range, bands_run3). A third temperature range, a common temperature slope,
+  the larger 1.16 step and the end codes' reach were tried.
+- **f_free_mismatch, 0.0207 (sig4; 0.0302 in sig3).** The V-I's fold side at four times the area took
+  ICTL's spread from 3.25 to 1.76 % (scratch mm); the ring's own 1.3 % alone is above the 0.8 % row. Every
+  part is counted, so this spread moves the code the host picks; at the ends it sets the reach.
 
 ## Supply edges
 
 The rail is unregulated, so the supply_step row steps it by 50 mV with a 1 ns edge while the loop is locked
-at 1.00 GHz and takes CLK's largest phase move against REF: 5.57 deg at tt, 9.54 at ss_cold and 6.42 at
-ff_hot (sig3, extracted ring), against 21.58, 34.41 and 18.17 before the rework (ci_clean6). Three paths carried the edge
+at 1.00 GHz and takes CLK's largest phase move against REF: 4.81 deg at tt, 6.99 at ss_cold and 4.50 at
+ff_hot (sig4, extracted ring), against 21.58, 34.41 and 18.17 before the rework (ci_clean6) and 5.57,
+9.54 and 6.42 before the V-I's fold was drawn at four times its area (sig3): its PMOS gates hold VBP to
+VDD more firmly. Three paths carried the edge
 (doc/failures.md, supply_step), and each has its own fix:
 
 - the bias units' drains, which sat on the blocks' NMOS diodes: the core's units and the IVI and IBUF units
@@ -139,24 +152,26 @@ ff_hot (sig3, extracted ring), against 21.58, 34.41 and 18.17 before the rework 
 ![Supply step](supply_step.png)
 
 CLK's and the ring node P1's phase against REF, ICTL (each leg's drain current summed, and its mean over
-each reference cycle) and the IP's supply pin around the step at tt (run sig3, `make edge-plot
+each reference cycle) and the IP's supply pin around the step at tt (run sig4, `make edge-plot
 RUN=signoff/nunloop` after `make signoff`, extracted ring). ICTL dips on the edge (the fold-node capacitor's
-charge), swings for about 15 ns while the loop acts and settles 0.2 % low; CLK leads by 5.6 deg at 225 ns
-and settles 1.7 deg later than before the step.
+charge), then rises above its level and swings for about 15 ns while the loop acts; CLK leads by about
+4 deg in the first 3 ns, lags by 4.8 deg near 227 ns and settles about 1.7 deg later than before the
+step, P1 about 5 deg later.
 
 Supply ripple is no row. Under 50 mV of ripple (100 mV peak to peak) while locked at 1.00 GHz, CLK moves by
-(run ripple2, `make ripple-sweep`, one run a corner and frequency, extracted ring):
+(run ripple3, `make ripple-sweep`, one run a corner and frequency, extracted ring):
 
 | ripple | 10 MHz | 20 MHz | 30 MHz | 40 MHz | 50 MHz | 70 MHz | 100 MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 3.20 | 5.30 | 7.21 | 8.57 | 9.51 | 10.39 | 10.38 deg |
-| ss_cold | 7.71 | 13.61 | 17.92 | 21.86 | 25.43 | 28.03 | 21.99 deg |
-| ff_hot | 2.46 | 5.26 | 7.86 | 9.92 | 11.12 | 11.12 | 9.40 deg |
+| tt | 3.00 | 4.95 | 6.79 | 8.05 | 9.34 | 10.87 | 12.19 deg |
+| ss_cold | 8.50 | 14.12 | 19.12 | 22.13 | 23.14 | 20.03 | 11.37 deg |
+| ff_hot | 2.41 | 5.03 | 7.11 | 8.12 | 8.23 | 7.43 | 6.49 deg |
 
-The worst frequency is 70 MHz at tt (10.39 deg) and ss_cold (28.03 deg) and 50 MHz at ff_hot (11.12 deg),
-above the loop's natural frequency (35-42 MHz), where the loop's gain no longer holds the ring's phase.
-Which path carries the ripple there was not split by run. Ripple of 50-100 MHz at ss_cold is the case a user
-beside switching logic should keep off the rail: 100 mV peak to peak there costs about 0.08 UI.
+The worst frequency is 100 MHz at tt (12.19 deg), 50 MHz at ss_cold (23.14 deg) and 50 MHz at ff_hot
+(8.23 deg), at and above the loop's natural frequency (36-40 MHz), where the loop's gain no longer holds the
+ring's phase (ripple2, before the V-I's rework: 10.39, 28.03 and 11.12 deg at worst). Which path carries the
+ripple there was not split by run. Ripple of 30-70 MHz at ss_cold is the case a user beside switching logic
+should keep off the rail: 100 mV peak to peak there costs about 0.06 UI.
 
 ## Production count and the host's rule
 
@@ -174,17 +189,16 @@ needs a code uses after counting its own part.
 
 ## Band table
 
-The table was drawn by `make bands` (nunloop/makebands.py) from a population of 17 simulated parts (run
-bands_run2, extracted). The population holds the three sign-off corners, the four crossed corners and ten
-mismatch samples at tt, each counted and then run free on every code at -40, 20, 30 and 85 C and at 1.62 and
-1.98 V. design/bands.csv names its generator and the netlists it was drawn from on its first line, and
-design/population.csv keeps every point. The table was drawn before the detector's bias was reworked
-(doc/failures.md) and before the supply-edge rework; band_fit and band_fit_crossed in sig3 run the reworked
-circuit against it. With the bias units cascoded IVI fell 1.0 % and f_test about 1 % (tt_rclo 1.0814 to 1.0691
-GHz, scratch v6), so the IVI and IBUF units were widened 1 % to hold the currents the table was drawn on
-(f_test 0.88888 GHz at tt in sig3, against 0.8895 before the rework). Between two codes the threshold sits where a slow part on the lower
-code and a fast part on the higher one miss the reference by the same amount. The outer thresholds sit 2 %
-beyond the population's lowest and highest f_test.
+The table was drawn by `make bands` (nunloop/makebands.py) from a population of 37 simulated parts (run
+bands_run3, extracted). The population holds the three sign-off corners, the four crossed corners and ten
+mismatch samples each at tt and at both ends' worst edges (ss_cold's and ff_hot's parts), each one call of
+the part bench, which counts the part once and runs it free on every code at -40, 20, 30 and 85 C and at
+1.62 and 1.98 V. design/bands.csv names its generator and the netlists it was drawn from on its first
+line, and design/population.csv keeps every point. Between two codes the threshold sits where a slow part
+on the lower code and a fast part on the higher one miss the reference by the same amount. The outer
+thresholds are what the end codes reach: the lowest f_test at which code 3 still holds every tabled point
+within 10 % with the population's worst f / f_test for code 3, and the highest for code 0. A part counted
+beyond them has no code and is a failed part.
 
 The two tables below are printed by `python -m nunloop.bandsheet` from design/bands.csv and
 design/population.csv, and are pasted here unchanged.
@@ -193,30 +207,65 @@ Thresholds of f_test in GHz, a code's range from its lower bound up to its upper
 
 | range | reference | code 3 | code 2 | code 1 | code 0 |
 |---|---|---|---|---|---|
-| cold | 0.97 GHz | 0.7136 to 0.7881 | 0.7881 to 0.9075 | 0.9075 to 1.0414 | 1.0414 to 1.2143 |
-| cold | 1.00 GHz | 0.7136 to 0.8125 | 0.8125 to 0.9356 | 0.9356 to 1.0737 | 1.0737 to 1.2143 |
-| cold | 1.03 GHz | 0.7136 to 0.8368 | 0.8368 to 0.9636 | 0.9636 to 1.1059 | 1.1059 to 1.2143 |
-| hot | 0.97 GHz | 0.7136 to 0.7842 | 0.7842 to 0.9086 | 0.9086 to 1.0511 | 1.0511 to 1.2143 |
-| hot | 1.00 GHz | 0.7136 to 0.8085 | 0.8085 to 0.9367 | 0.9367 to 1.0836 | 1.0836 to 1.2143 |
-| hot | 1.03 GHz | 0.7136 to 0.8327 | 0.8327 to 0.9648 | 0.9648 to 1.1161 | 1.1161 to 1.2143 |
+| cold | 0.97 GHz | 0.6625 to 0.7689 | 0.7689 to 0.9214 | 0.9214 to 1.0838 | 1.0838 to 1.2308 |
+| cold | 1.00 GHz | 0.6829 to 0.7926 | 0.7926 to 0.9499 | 0.9499 to 1.1173 | 1.1173 to 1.2689 |
+| cold | 1.03 GHz | 0.7034 to 0.8164 | 0.8164 to 0.9784 | 0.9784 to 1.1509 | 1.1509 to 1.3069 |
+| hot | 0.97 GHz | 0.6349 to 0.7539 | 0.7539 to 0.9014 | 0.9014 to 1.0686 | 1.0686 to 1.2755 |
+| hot | 1.00 GHz | 0.6546 to 0.7772 | 0.7772 to 0.9293 | 0.9293 to 1.1017 | 1.1017 to 1.3149 |
+| hot | 1.03 GHz | 0.6742 to 0.8005 | 0.8005 to 0.9571 | 0.9571 to 1.1347 | 1.1347 to 1.3544 |
 
 Code at power-up (worst free-running error over 1.62 and 1.98 V at that temperature). Printed by `python -m nunloop.bandsheet` from design/bands.csv and design/population.csv.
 
 | part | f_test (GHz) | -40 C, 0.97 GHz | -40 C, 1.00 GHz | -40 C, 1.03 GHz | 85 C, 0.97 GHz | 85 C, 1.00 GHz | 85 C, 1.03 GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 0.88956 | 2 (5.1 %) | 2 (2.0 %) | 2 (3.4 %) | 2 (7.2 %) | 2 (4.0 %) | 2 (1.0 %) |
-| ss_cold | 0.72816 | 3 (1.6 %) | 3 (4.6 %) | 3 (7.4 %) | 3 (1.3 %) | 3 (2.7 %) | 3 (5.5 %) |
-| ff_hot | 1.19050 | 0 (9.8 %) | 0 (6.5 %) | 0 (3.4 %) | 0 (6.3 %) | 0 (3.1 %) | 0 (1.7 %) |
-| tt_rchi | 0.75958 | 3 (5.1 %) | 3 (1.9 %) | 3 (3.3 %) | 3 (5.9 %) | 3 (2.7 %) | 3 (1.5 %) |
-| tt_rclo | 1.08140 | 0 (8.9 %) | 0 (11.6 %) | 1 (2.7 %) | 0 (3.6 %) | 1 (9.8 %) | 1 (6.6 %) |
-| ss_rclo | 1.03970 | 1 (4.5 %) | 1 (1.8 %) | 1 (4.7 %) | 1 (8.4 %) | 1 (5.2 %) | 1 (2.1 %) |
-| ff_rchi | 0.85347 | 2 (5.0 %) | 2 (1.8 %) | 2 (4.3 %) | 2 (2.4 %) | 2 (5.3 %) | 2 (8.1 %) |
+| tt | 0.87723 | 2 (1.6 %) | 2 (3.9 %) | 2 (6.7 %) | 2 (6.2 %) | 2 (3.0 %) | 2 (1.5 %) |
+| ss_cold | 0.72104 | 3 (4.6 %) | 3 (1.4 %) | 3 (4.0 %) | 3 (7.7 %) | 3 (4.5 %) | 3 (1.4 %) |
+| ff_hot | 1.16750 | 0 (3.0 %) | 0 (5.9 %) | 0 (8.6 %) | 0 (3.0 %) | 0 (5.9 %) | 0 (8.7 %) |
+| tt_rchi | 0.75296 | 3 (9.2 %) | 3 (6.0 %) | 3 (2.9 %) | 3 (12.6 %) | 3 (9.2 %) | 3 (6.1 %) |
+| tt_rclo | 1.05900 | 1 (5.7 %) | 1 (2.5 %) | 1 (3.4 %) | 1 (12.3 %) | 1 (8.9 %) | 1 (5.7 %) |
+| ss_rclo | 1.01630 | 1 (2.3 %) | 1 (5.3 %) | 1 (8.0 %) | 1 (7.4 %) | 1 (4.2 %) | 1 (1.2 %) |
+| ff_rchi | 0.84563 | 2 (2.3 %) | 2 (3.8 %) | 2 (6.6 %) | 2 (2.8 %) | 2 (5.7 %) | 2 (8.5 %) |
 
 In the second table a part is named by its corner: ss_cold is ss transistors with R and C high, ff_hot ff
 with R and C low, and the crossed parts are as in Operating conditions, each counted at the count's own
 25 C and 1.80 V. The code holds across the supply range. The errors come from the free-running runs of
-bands_run2 (extracted), reference parked, so they include no loop action. tt_rclo at -40 C and 1.00 GHz is
-the band_fit_crossed miss.
+bands_run3 (extracted), reference parked, so they include no loop action. tt_rchi at 85 C and 0.97 GHz
+(f_test 0.7530 GHz, at the hot range's t23 of 0.7539 GHz) and tt_rclo at 85 C and 0.97 GHz are the
+band_fit_crossed misses.
+
+## Yield at the ends
+
+In the middle of the table a part's mismatch is absorbed, since the part is counted with it. At the ends
+there is no further code, so every part at each end's worst edge must still be served by code 3 (slow) or
+code 0 (fast). `make bands` prints each end's reach as an inequality, the nominal part's free-running error
+at its worst edge plus 3 sigma of f_test over that end's samples (bands_run3, extracted):
+
+| end | worst edge | nominal part, code, error | 3 sigma of f_test | reach against 10 % | the end code's reach in f_test |
+|---|---|---|---|---|---|
+| slow | ss, R and C high, -40 C, 1.62 V, 1.03 GHz | ss_cold, code 3, 4.03 % low | 6.20 % (10 samples) | 10.24 %, not met | down to 0.7034 GHz (cold range) |
+| fast | ff, R and C low, -40 C, 1.98 V, 0.97 GHz | ff_hot, code 0, 1.00 % high | 5.37 % (10 samples) | 6.37 %, met | up to 1.2308 GHz (cold range) |
+
+The rows lock_mismatch_slow and lock_mismatch_fast lock 30 seeded samples from power-up at each edge (sig4,
+above): 27 of 30 at the slow edge and 30 of 30 at the fast edge. `make ends` records the free-running error
+of every sample at its edge, over the three references on the codes the host gives it (run ends1,
+extracted, 30 samples each):
+
+| edge | samples outside the table | f_test sigma / mean | worst error of a coded sample |
+|---|---|---|---|
+| slow_edge | 3 of 30 (no code) | 2.23 % | 6.67 % (sample 30) |
+| fast_edge | 0 of 30 | 1.85 % | 12.78 % (sample 14, f_test 1.1500 GHz, on code 1 at 1.03 GHz) |
+
+Six fast-edge samples err more than 10 % at 1.03 GHz: counted between 1.129 and 1.150 GHz, just below the
+cold range's t01 of 1.1509 GHz at 1.03 GHz, they take code 1, whose window at -40 C and 1.98 V runs high.
+That is the threshold's window error (16.3 % at t01 in the cold range), which no row at the fast edge
+judges, since lock_mismatch_fast runs at 0.97 GHz where these parts take code 0; it is the same cause as
+band_fit_crossed's miss.
+
+How the ends were won (doc/failures.md, Yield at the ends): the end codes' span widened (code 0 about 7 %
+slower and code 3 about 6 % faster, codes 1 and 2 unchanged), and the devices that set the V-I's fold
+current drawn at four times their area, which took f_test's sigma / mean from 3.0 to 2.1 % at tt. The
+output mirror at L 0.75 paid back the phase margin the larger fold took. Before them (run e0, on the
+previous table), 9 slow and 8 fast samples of 30 had no code.
 
 ## Loop dynamics
 
@@ -238,13 +287,13 @@ output against the lag of LO behind REF from 0 to 180 deg, the free-running freq
 the differential control from -0.4 to +0.4 V, the filter's AC response from the detector's load resistors
 into the V-I (fitted to F(s) with the ripple pole), the V-I's control-to-ring AC response, and .noise. At
 each reference it takes the code the host's rule gives, finds the control and phase at which the loop
-settles, and reads Kpd and Kvco there. These are the figures of run sig3 (schematic blocks, extracted ring):
+settles, and reads Kpd and Kvco there. These are the figures of run sig4 (schematic blocks, extracted ring):
 
 | corner | tau1, tau2, ripple pole | K / 2 pi at 0.97, 1.00, 1.03 GHz | phase margin (worst) | fn, zeta at 1.00 GHz | K / 2 pi, codes 0 to 3 (mid control) |
 |---|---|---|---|---|---|
-| tt | 25.1 ns, 5.88 ns, 3.0 GHz | 296, 296, 296 MHz (code 2) | 49.2 deg | 39.0 MHz, 0.79 | 213, 257, 296, 342 MHz |
-| ss_cold | 31.1 ns, 7.31 ns, 2.7 GHz | 300, 300, 301 MHz (code 3) | 52.8 deg | 35.3 MHz, 0.87 | 213, 227, 274, 320 MHz |
-| ff_hot | 19.7 ns, 4.59 ns, 3.4 GHz | 264, 265, 261 MHz (code 0) | 45.8 deg | 41.6 MHz, 0.68 | 265, 306, 359, 409 MHz |
+| tt | 25.2 ns, 5.91 ns, 3.0 GHz | 305, 305, 282 MHz (code 2) | 52.1 deg | 39.5 MHz, 0.80 | 217, 264, 305, 364 MHz |
+| ss_cold | 31.1 ns, 7.35 ns, 2.6 GHz | 322, 306, 306 MHz (code 3) | 55.5 deg | 35.6 MHz, 0.88 | 173, 227, 248, 322 MHz |
+| ff_hot | 19.7 ns, 4.60 ns, 3.4 GHz | 245, 245, 245 MHz (code 0) | 48.2 deg | 40.0 MHz, 0.66 | 251, 315, 354, 427 MHz |
 
 The VCO curves give Kvco at DC only; between the control and the ring's stages lie the V-I's output-mirror
 pole at ND and the ring master's node. The loop bench now also runs the V-I's control-to-ICTL AC response
@@ -256,18 +305,20 @@ phase margin fell from 59.2 (tt), 60.4 (ss_cold) and 56.3 deg (ff_hot) (run lv0,
 60 MHz crossover, of which the pin current alone (ND's pole) gives 12-13 deg and the ring master and the
 stages' cascodes the rest. The supply-edge rework's 175 fF on the fold node adds some 3 deg. The filter was
 therefore reworked (doc/failures.md, Whole loop): no ripple capacitor, R2 1.15 kohm, R1 3.5 kohm, C 2.6 pF.
-In sig3 the response lags 20.8 (tt), 20.2 (ss_cold) and 19.3 deg (ff_hot) at the 62.4, 61.2 and 59.6 MHz
-crossover (3 dB down at 295, 306 and 307 MHz) and the margin is 49.2, 52.8 and 45.8 deg. ff_hot (R and C
+The fold drawn at four times its area for matching (Yield at the ends) cost 0.65 deg at ff_hot, and the
+output mirror at L 0.75, with 56 % of ND's gate, gave back 3.2 deg. In sig4 the response lags 18.5 (tt),
+17.5 (ss_cold) and 15.8 deg (ff_hot) at the 64.4, 62.5 and 56.0 MHz crossover at 1.00 GHz (3 dB down at
+344, 357 and 341 MHz) and the margin is 52.1, 55.5 and 48.2 deg. ff_hot (R and C
 low, the zero highest) sets the margin and ss_cold (R and C high) the damping, which the specification caps
 at 0.9; a larger zero time constant raises both. These figures come from the model built on block runs of
 the schematic blocks with the extracted ring.
 
-K moves by a factor of 1.9 over every corner and code (213 to 409 MHz), and 1.14 over the codes that
-the host actually picks. The Python model (nunloop/model.py) integrates the phase equation with the
+K moves by a factor of 2.5 over every corner and code (173 to 427 MHz), and 1.3 over the codes that
+the host actually picks (sig4). The Python model (nunloop/model.py) integrates the phase equation with the
 measured detector curve and VCO curve, the lead-lag filter and the ripple pole as state equations, and
 slips cycles where the phase runs through them. At each corner's lowest K (code 0) and from a free-running
-frequency 10 % below or above the reference, from eight starting phases, it locks within 38.8 ns (tt),
-34.3 ns (ss_cold) and 35.8 ns (ff_hot) of the ring's start (`make model-study`, run model_study3, model).
+frequency 10 % below or above the reference, from eight starting phases, it locks within 38.0 ns (tt),
+34.3 ns (ss_cold) and 42.1 ns (ff_hot) of the ring's start (`make model-study`, run model_study4, model).
 
 ### Phase noise and reference spur
 
@@ -286,34 +337,36 @@ to phase, and shaped by the closed loop, S_phi = (Kvco / f)^2 S_v / |1 + L(f)|^2
 
 | offset | 0.1 MHz | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|---|
-| tt | -115.4 | -122.3 | -119.6 | -115.8 dBc/Hz |
-| ss_cold | -114.9 | -122.0 | -118.6 | -116.5 dBc/Hz |
-| ff_hot | -115.9 | -122.5 | -120.9 | -116.3 dBc/Hz |
+| tt | -118.0 | -123.9 | -120.3 | -118.7 dBc/Hz |
+| ss_cold | -117.6 | -123.9 | -119.5 | -119.6 dBc/Hz |
+| ff_hot | -118.3 | -124.0 | -121.4 | -120.1 dBc/Hz |
 
-(run model_study3, model from .noise). The V-I and its bias dominate at every offset, and the estimate peaks
+(run model_study4, model from .noise; the ring's share at 1 MHz is -146.8, -148.7 and -142.8 dBc/Hz
+closed-loop). The V-I and its bias dominate at every offset, and the estimate peaks
 near the loop's natural frequency. The reference's own noise is not included. Without its ripple capacitor
-the filter passes more of the detector's ripple: the control carries 132.9 mV peak to peak at twice the
-reference at tt and 123.1 mV at ss_cold over the last 40 cycles of the lock run (31.1 and 23.6 mV with
+the filter passes more of the detector's ripple: the control carries 135.3 mV peak to peak at twice the
+reference at tt and 124.9 mV at ss_cold over the last 40 cycles of the lock run (31.1 and 23.6 mV with
 the capacitor, model_study2). Taken through the VCO's DC gain by narrow-band FM that is a spur at 2 f_ref of
--33.5 dBc (tt) and -33.8 dBc (ss_cold) (run model_study3, model from the extracted lock run). The V-I and
-the ring master pass 2 GHz 37.6 dB (tt) and 37.8 dB (ss_cold) below DC (their measured AC response in
-model_study3's loop folders), so the estimate through that response is near -71 dBc; no run measures the
-spur on CLK itself.
+-33.1 dBc (tt) and -33.5 dBc (ss_cold) (run model_study4, model from the extracted lock run). In
+model_study3, before the fold's and the output mirror's rework, the V-I and the ring master passed 2 GHz
+37.6 dB (tt) and 37.8 dB (ss_cold) below DC, so the estimate through that response was near -71 dBc; it
+was not measured again on the reworked V-I, and no run measures the spur on CLK itself.
 
 ## Power and start-up
 
-The IP draws 5.84 mW at tt while locked at 1.00 GHz, the load inverter excluded (sig3,
+The IP draws 5.85 mW at tt while locked at 1.00 GHz, the load inverter excluded (sig4,
 extracted). The power row runs at tt only; the lock runs of lk7 (extracted) gave 5.01-5.27 mW at ss_cold and
 6.39-6.69 mW at ff_hot over the three references.
 
 The bias reference and the blocks' bias networks settle within 5 % (current and voltage of each output, the
-outputs loaded by the blocks themselves) in 35.5 ns at tt, 47.8 ns at ss_cold and
-30.1 ns at ff_hot after the supply reaches 90 %, the worst of a 20 ns and a 10 us ramp
-(sig3, schematic). The cascoded bias units made it about 5 ns slower than before (30.3, 43.1 and 24.3 ns in
+outputs loaded by the blocks themselves) in 35.6 ns at tt, 47.8 ns at ss_cold and
+29.9 ns at ff_hot after the supply reaches 90 %, the worst of a 20 ns and a 10 us ramp
+(sig4, schematic). The cascoded bias units made it about 5 ns slower than before (30.3, 43.1 and 24.3 ns in
 ci_clean6). Lock from power-up is counted from the start of a 20 ns supply ramp and is the
 lock_time row above. In the model bench's lock runs at 1.00 GHz the ring runs at the frequency its control
-gives from 49 ns at tt and 67 ns at ss_cold, and the loop then locks in 32 and 28 ns (sig3,
-extracted). The buffer's rail is shorted through its bypass until about 120 ns after a fast ramp; after it
+gives from 62 ns at tt and 93 ns at ss_cold, and the loop then locks in 26 and 14 ns (sig4, extracted).
+The V-I's fold at four times its area put about four times the gate on VBP, so the ring reaches its
+frequency 13 ns (tt) and 26 ns (ss_cold) later than in sig3 (49 and 67 ns). The buffer's rail is shorted through its bypass until about 120 ns after a fast ramp; after it
 lets go, VDDF settles 85-180 mV below VDD through its 40 ns RC, which moves the locked CLK by 0.2 (ss_cold)
 to 2 deg (tt) (scratch v9 with the bypass held on, against sig1; runs f400 for the current).
 
@@ -356,27 +409,30 @@ a device or a limit that the MESFET process did not.
 - pd_offset is judged on the schematic detector, as the specification asks.
 - Only the ring (csa_ring) is drawn. The other blocks are schematics with estimated wire loads, and the
   top-level wiring is estimated.
-- band_fit_crossed and f_free_mismatch are missed and listed in signoff/pending.
+- band_fit_crossed, f_free_mismatch and lock_mismatch_slow are missed and listed in signoff/pending.
+- A fast part with its mismatch that is counted just below t01 errs up to 12.8 % at 1.03 GHz on code 1 at
+  -40 C and 1.98 V (run ends1); no row judges the fast edge at 1.03 GHz.
 - Supply ripple is characterised by `make ripple-sweep` at the three corners, 10 to 100 MHz, and gates nothing.
-- Mismatch is sampled at tt only (lock_mismatch, f_free_mismatch, pd_offset's 30 samples).
+- Mismatch is sampled at tt (lock_mismatch, f_free_mismatch, pd_offset's 30 samples) and at the ends'
+  worst edges (lock_mismatch_slow, lock_mismatch_fast, `make ends`, and the band table's population).
 
 ## Plots
 
 ![Lock from power-up](lock_transient.png)
 
 Lock from power-up at tt and ss_cold, 1.00 GHz: the phase error of the extracted circuit, edge by edge, with
-the model's transient from the ring's start beside it (run model_study3, the model bench's folders, `make
-loop-plots RUN=model_study3` after `make model-study`, nunloop/plotloop.py).
+the model's transient from the ring's start beside it (run model_study4, the model bench's folders, `make
+loop-plots RUN=model_study4` after `make model-study`, nunloop/plotloop.py).
 
 ![Free-running frequency against control](vco_curves.png)
 
-Free-running frequency against differential control at tt for each code, extracted ring (run model_study3,
+Free-running frequency against differential control at tt for each code, extracted ring (run model_study4,
 `make loop-plots`, nunloop/plotloop.py). The grey lines are the three references.
 
 ![Phase noise](phase_noise.png)
 
 Estimated locked phase noise at tt and 1.00 GHz from .noise, its three parts and their sum (run
-model_study3, `make loop-plots`, nunloop/plotloop.py).
+model_study4, `make loop-plots`, nunloop/plotloop.py).
 
 ![csa_ring layout](csa_ring_layout.png)
 

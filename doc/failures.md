@@ -494,3 +494,59 @@ off with signoff/csa_ring.toml.
   the filter's first rework (scratch v7); 100 fF left ss_cold at 11.74 (v5). Halving MKP's width, the
   NMOS cascode that puts VSS-side capacitance on VBP, made ss_cold worse (12.55 against 12.03, scratch).
 
+
+## Yield at the ends
+
+- **The end codes did not reach a part with its mismatch.** On the table of bands_run2, 30 mismatch
+  samples at each end's worst edge (e0, band_fit at ss, R and C high, -40 C, 1.62 V and at ff, R and C
+  low, -40 C, 1.98 V): 9 slow and 8 fast samples were counted outside the table (no code), and a coded
+  fast sample erred 12.64 %; f_test's sigma/mean was 3.26 % (slow) and 2.66 % (fast). The nominal parts
+  were 7.4 % low on code 3 at 1.03 GHz and 9.8 % high on code 0 at 0.97 GHz, so the reach (nominal error
+  plus 3 sigma) was 17 and 18 % against 10 %. Cause: four codes at 1.16 steps with windows of 8-14 % in
+  the cold range cover f_test from about 0.73 to 1.15 GHz, while the sign-off corners alone span 0.73 to
+  1.19 GHz (R at +-12.5 % gives about -15/+22 % of f_test, the transistors -4/+10 %), and mismatch adds
+  +-9 %.
+- **Attempt 1, a wider span at the end codes.** The band bits multiply (code 0 = code 1 / gA, code 2 =
+  code 1 x gB / gA, code 3 = code 1 x gB), so gA and gB widened by the same factor move code 0 down and
+  code 3 up and leave codes 1 and 2 alone. Judged first on bands_run2's population with codes 0 and 3
+  scaled (scratch script): 7 % down and 6 % up keeps the sign-off parts' band_fit under 8.6 % and brings
+  the nominal ends to about 2 and 3 %; the crossed parts at t01 and t23 err more (11.7 to 12.6-15 %).
+  Drawn as gA 1.31 and gB 1.57 (from 1.205 and 1.462): code 0 7.4-7.6 % slower and code 3 5.7-5.8 % faster
+  at tt, ss_cold and ff_hot (scratch tc2). Costs: vi_headroom 0.120 to 0.108 V at ss_cold (a1_hr, the top
+  code's current 7.5 % higher), damping 0.869 to 0.903 at ss_cold (a stretch row), phase margin at ff_hot
+  45.8 to 45.65 deg (a1_loop). Kept.
+- **Attempt 2, the V-I's fold side matched by area.** Each device group of vi_conv at four times its
+  area in turn (W and L doubled), 30 samples of vi_match at tt (scratch mm): ICTL's sigma/mean at code 1
+  3.25 % as drawn; the NMOS mirror group on IBIAS 2.62 %; the fold PMOS MPB and MPS 2.54 %; both 1.76 %;
+  the output mirror 3.22 %, the input pair 3.26 %, the cascodes 3.14 % (so those stay). Both groups taken:
+  f_test's sigma/mean 3.02 to 2.03 % at tt (a2_ff), 2.23 % at ss_cold and 1.85 % at ff_hot (a3_ff). At
+  L 2 the sinks lose less current to channel-length modulation, so ICTL came out 7 % high (349 against
+  326 uA at tt, vi_match): the fold source was narrowed to 269.7 um (3.37x MPB) for 326 uA again. Costs:
+  the V-I's pole 302 to 295 MHz and the phase margin at ff_hot 45.65 to 45.0 deg (a2b_loop); vi_headroom
+  0.109 V at ss_cold; supply_step improved (4.58 / 5.34 deg at tt / ss_cold before the trim, a2), since
+  VBP's larger gate capacitance to VDD follows a supply edge better. Kept, with the output mirror at L 0.75
+  (next entry). The fold-node capacitor was tried smaller as a margin source: without it supply_step is
+  15.9 deg at ss_cold (x0), with 75 fF 9.52 deg (x75), so it stays at 175 fF.
+- **The output mirror at L 0.75** (W at three quarters, same W/L) for ND's pole: the V-I's pole 295 to
+  341 MHz at ff_hot, loop_stability 45.0 to 48.2 deg there, damping 0.91 to 0.88 at ss_cold, supply_step
+  4.8 / 7.0 / 4.5 deg, supply_sensitivity 0.108 / 0.180 (o75); vi_headroom back at 0.120 V (a3_hr). Each
+  mirror device checked at ff, 85 C and ss, tt, -40 C with ngspice's model check on. Kept.
+- **Attempt 3, a wider output mirror against the low-supply compression.** The slow end's reach is set
+  not by ss_cold but by the window's low edge, ss with R and C low at -40 C and 1.62 V on code 3 (f / f_test
+  1.318 against ss_cold's 1.371): there ICTL is 3.6 % lower than at 1.98 V and the frequency 4.8 % lower,
+  since the ring master needs 1.31 V of Vsg at 614 uA and leaves ICTL's node at 0.31 V, and the master's
+  cascode gate G2 rests at 0.045 V (scratch cmp1). The output mirror 1.3 times wider (lower Vov, more
+  room for its drain) took the drop only to 4.3 % and ICTL's to 3.0 %, for 0.6 deg of margin at ff_hot
+  (scratch w13): not taken.
+- **State.** With attempts 1 and 2 and the table redrawn (bands_run3), the fast end's reach is 1.00 % +
+  3 x 1.79 % = 6.37 % and lock_mismatch_fast is met (30 of 30 in 71.2-86.6 ns, sig4). The slow end's is
+  4.03 % + 3 x 2.07 % = 10.24 %: 27 of 30 samples lock in 95.2-118.5 ns, and three, counted at 0.6907 to
+  0.7015 GHz, lie below code 3's reach (0.7034 GHz at 1.03 GHz) and have no code (sig4). lock_mismatch_slow
+  stands in signoff/pending. The next idea is the ring master's Vsg at high current at 1.62 V (a wider
+  master and source devices, with the ring redrawn), which sets the window's low edge at the slow end.
+  f_free_mismatch (0.0207 against 0.008) stays pending: the rest of ICTL's spread is spread over the
+  pair, the tails' ratio and the output mirror, and the ring's own 1.3 % alone is above 0.8 %.
+- **band_fit_crossed, fourth attempt: the end codes' reach.** With the wider end span the crossed parts
+  that sit near t23 and t01 err more: 12.62 % at tt with R and C high, 85 C, 1.98 V on code 3 (sig4),
+  against 11.72 % before. The windows at -40 C still part by process and passives (cold code 0 15.7 %
+  peak to peak, bands_run3), which the span cannot help.

@@ -295,3 +295,73 @@ a commit alone: each row says what was changed.
 | ci_clean7 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 7a82039 | exit 0 in 1356 s on 8 cores; pytest 227 passed, 1 xfailed (the listed miss); crossed SIGNOFF OPEN (band_fit_crossed 11.72 %, pending); csa_ring SIGNOFF PASS; nunloop SIGNOFF OPEN, spec 12 of 13 in 1237 s (f_free_mismatch 0.0302, pending), faults 2 of 2 |
 | demo4 | `make demo` in a fresh clone of 7a82039, empty HOME, while ci_clean7 ran | 7a82039 | exit 0 in 297 s wall beside CI (90 s alone in demo3); lock 81.03 ns, 5.839 mW, duty 48.76 %; build/demo/lock_tt.png written, the clone's tree left clean |
 | ci_clean8 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables), after the review mends | a36175c | exit 0 in 1285 s on 8 cores; pytest 227 passed, 1 xfailed; crossed SIGNOFF OPEN (band_fit_crossed 11.72 %, pending); csa_ring SIGNOFF PASS; nunloop SIGNOFF OPEN, spec 12 of 13 (f_free_mismatch 0.0302, pending), faults 2 of 2 |
+
+## Yield at the ends
+
+On the extracted ring with every other block on its schematic. Runs named e*, a*, tc*, cmp1 and the
+bands and sig runs ran in the working tree of the commit given (a* with the change named); scratch runs ran
+`signoff sim` in a copied tree under /work/scr with one change each, and are not reproducible from a commit
+alone: each row says what was changed.
+
+| run | command | at | what it gave |
+|---|---|---|---|
+| e0 | `signoff sim signoff/ends.toml band_fit --corner slow_edge,fast_edge --samples 30 -j 6 --out build/e0_fit` | cb05c42 with signoff/ends.toml | on bands_run2's table: 9 of 30 slow and 8 of 30 fast samples outside the table; coded slow samples 3.5-9.5 %, fast 4.7-12.6 %; f_test sigma/mean 3.26 % (slow), 2.66 % (fast) |
+| tc1 | scratch bench: free runs at -40, 25 and 85 C, 1.98 V, codes 0 and 3, with IVI and ICTL probed, at seven corners | cb05c42 | from 25 to -40 C: ICTL / IVI falls 2.6-3.4 % at every corner; IVI rises 0.1 % (ss_rclo) to 2.4 % (ff_rchi); the ring at a fixed current runs -1.4 % (ss_cold) to +5.6 % (ff_rchi, code 0) |
+| span | scratch script: bands_run2's population with codes 0 and 3 scaled, table redrawn with the reach | cb05c42 | 7 % down and 6 % up: sign-off parts' band_fit at most 8.6 %, crossed worst 14.9 %, nominal ends about 1.8 and 2.6 % |
+| tc2, a1_hr, a1_loop | tc1's bench at five corners; `signoff sim signoff/nunloop.toml vi_headroom` and `loop`, tt, ss_cold, ff_hot | gA 1.31, gB 1.57 | code 0 7.4-7.6 % slower, code 3 5.7-5.8 % faster; vi_headroom 0.108 V at ss_cold; pm 48.87 / 51.19 / 45.65 deg, zeta 0.90 at ss_cold |
+| mm | scratch trees: vi_conv with one device group at four times the area; `signoff sim signoff/nunloop.toml vi_match --corner tt --samples 30` | as a1 | ICTL sigma/mean at code 1: 3.25 % as drawn; NMOS mirror group 2.62 %; fold PMOS 2.54 %; both 1.76 %; output mirror 3.22 %; pair 3.26 %; cascodes 3.14 % |
+| a2 | supply_step, loop, startup, vi_headroom at tt, ss_cold, ff_hot | a1 with both groups at four times the area | supply_step 4.58 / 5.34 deg (tt / ss_cold); ff_hot outside bands_run2's table (f_test 1.236 GHz: ICTL 7 % high); vi_headroom 0.091 V at ss_cold; bias_startup 35.5 / 47.8 / 29.9 ns |
+| a2_vm | vi_match, tt, ss_cold, ff_hot, no mismatch, with MPS narrowed | a2 | ICTL 326.29 / 315.06 / 329.43 uA at MPS 269.7 um, against 326.29 / 317.36 / 326.29 uA as at cb05c42 |
+| a2_ff, a2b | f_free with 30 samples at tt; loop and vi_headroom | a2 with MPS 269.7 um | f_test sigma/mean 0.0203; pm 48.06 / 50.43 / 45.00 deg (V-I pole 295 MHz at ff_hot); vi_headroom 0.1088 V |
+| x0, x75 | scratch trees of a2b without the fold-node capacitor, or with 75 fF; supply_step (three corners), loop at ff_hot | a2b | x0: step 8.18 / 15.94 / 7.29 deg, pm 47.15; x75: step 3.50 / 9.52 / 4.21 deg, pm 46.23 |
+| o75 | scratch tree of a2b with the output mirror at L 0.75, W three quarters; loop, supply_step, vco_supply | a2b | pm 52.08 / 55.53 / 48.24 deg, zeta 0.88 at ss_cold; step 4.81 / 6.99 / 4.50 deg; supply_sensitivity 0.108 / 0.180 |
+| st10, st20 | scratch trees with the lock runs' step at 10 or 20 ps; lock at tt 1.00, ss_cold 1.03, ff_hot 0.97 GHz | o75 | lock 87.03 / 104.9 / 85.6 ns against 88.03 / 105.9 / 86.63; final phase within 0.5 deg; power within 0.1 %; CPU 60.4 / 61.9 / 64.2 s against 42.8 / 41.3 / 46.8 s |
+| a3_ff, a3_hr, a3_hrx | f_free with 30 samples at tt, ss_cold, ff_hot; vi_headroom at ss_cold and at the two crossings of crossed.toml | o75 taken | f_test sigma/mean 0.0208 / 0.0223 / 0.0185; vi_headroom 0.1196 V, crossings 0.1195 and 0.1201 V |
+| cmp1 | scratch bench: free runs at -40 C, 1.62 and 1.98 V, codes 0 and 3, ICTL and the ring master's nodes probed; ss_rclo, tt, ss_cold | a3 | ss_rclo code 3: ICTL 613.9 against 637.0 uA, f 1.339 against 1.406 GHz; ICTL's node 0.31 V, G2 0.045 V at 1.62 V |
+| w13 | scratch tree of a3 with the output mirror and its switches 1.3 times wider; cmp1's bench at ss_rclo, ss_cold; loop at ff_hot | a3 | ss_rclo code 3 from 1.98 to 1.62 V: f -4.3 %, ICTL -3.0 %; pm 47.68 deg at ff_hot |
+| bands_run3 | `make bands BAND_JOBS=8` | a3 (committed as b5c0b43) | 37 parts in 226.8 CPU min, 32.1 min wall on 8 jobs; the reach: slow 4.03 % + 3 x 2.07 % = 10.24 % (not met), fast 1.00 % + 3 x 1.79 % = 6.37 % (met); worst coded error 12.62 % (tt_rchi); one part outside (ss_cold_sample_7 at 1.03 GHz) |
+| sig4 | `make signoff` | b5c0b43 | 21 min 57 s wall, 154 min user and 1.8 min system CPU (`time`); csa_ring SIGNOFF PASS; crossed SIGNOFF OPEN (band_fit_crossed 12.62 %, pending; lock_crossed 78.4-111.4 ns; bias_startup_crossings 33.4-43.6 ns; vi_headroom_crossings 0.1195, 0.1201 V); nunloop SIGNOFF OPEN, spec 12 of 13 (f_free_mismatch 0.0207, pending), faults 2 of 2; ends SIGNOFF FAIL before its pending row (lock_mismatch_slow: 27 of 30 locked in 95.2-118.5 ns, three samples with no code; lock_mismatch_fast 71.2-86.6 ns, met) |
+| ends_check | `signoff run signoff/ends.toml -j 8`, alone on the machine | b5c0b43 with the pending row for lock_mismatch_slow | SIGNOFF OPEN in 340 s for the spec check; the same 27 of 30 and 30 of 30 as sig4 (it emptied sig4's build/signoff/ends, whose CPU figure below was read before) |
+| ends1 | `make ends JOBS=8` | as ends_check | slow_edge: 3 of 30 outside the table, f_test sigma/mean 2.23 %, worst coded error 6.67 %; fast_edge: 0 of 30 outside, 1.85 %, worst 12.78 % (sample 14, f_test 1.1500 GHz, code 1 at 1.03 GHz); six fast samples over 10 %, each on code 1 at 1.03 GHz |
+| model_study4 | `make model-study JOBS=8`, then `make loop-plots RUN=model_study4` | as ends_check | loop as sig4; model 82 / 88.03 ns (tt), 114 / 107 ns (ss_cold), ring at frequency from 62 and 93 ns; acquisition from +-10 % at the lowest K within 38.0 / 34.3 / 42.1 ns of the ring's start; phase noise at 1 MHz -123.9 / -123.9 / -124.0 dBc/Hz; control ripple 135.3 / 124.9 mV p-p, spur estimate -33.1 / -33.5 dBc through the DC gain; doc/vco_curves.png, doc/lock_transient.png, doc/phase_noise.png redrawn |
+| ripple3 | `make ripple-sweep JOBS=8` | as ends_check | tt 3.00 / 4.95 / 6.79 / 8.05 / 9.34 / 10.87 / 12.19 deg at 10 / 20 / 30 / 40 / 50 / 70 / 100 MHz; ss_cold 8.50 / 14.12 / 19.12 / 22.13 / 23.14 / 20.03 / 11.37; ff_hot 2.41 / 5.03 / 7.11 / 8.12 / 8.23 / 7.43 / 6.49 |
+| plots4 | `make doc-plots RUN=signoff/nunloop` after sig4 | b5c0b43 | doc/lock_tt.png and doc/supply_step.png redrawn from sig4's lock and supply_step runs at tt |
+
+### CPU budget of the sign-off runs
+
+Each bench's runs and CPU minutes in sig4, printed by `make budget` (nunloop/budget.py) from the run folders
+of `make signoff` and the configurations; the ends line was read before ends_check emptied its folder. A
+command bench is counted by the CPU seconds of its own ngspice runs (cpu_s); a deck bench prints none and
+is counted by its run's wall time, which `make signoff` inflates, since it runs the four configurations side
+by side with 8 jobs each on 8 cores: those lines are upper bounds. The whole of sig4 took 154 min of user
+and 1.8 min of system CPU (`time make signoff`, which also counts DRC, LVS, extraction and Python) in
+21 min 57 s of wall time.
+
+| configuration | bench | rows | runs | CPU min | counted by |
+|---|---|---|---|---|---|
+| crossed | band_fit | band_fit_crossed | 32 | 16.4 | cpu_s |
+| crossed | lock | lock_crossed | 12 | 9.9 | cpu_s |
+| crossed | startup | bias_startup_crossings | 6 | 2.0 | wall |
+| crossed | vi_headroom | vi_headroom_crossings | 2 | 4.6 | wall |
+| crossed | all | | | 32.9 | |
+| csa_ring | ring_free | ring_free | 3 | 14.4 | wall |
+| csa_ring | all | | | 14.4 | |
+| ends | lock | lock_mismatch_slow, lock_mismatch_fast | 60 | 49.5 | cpu_s (57), wall (the 3 with no code) |
+| ends | all | | | 49.5 | |
+| nunloop | loop | fault filter_zero_bypassed (spec:loop_stability) | 3 | 3.9 | cpu_s |
+| nunloop | startup | fault startup_leg_cut (spec:bias_startup) | 3 | 0.3 | wall |
+| nunloop | band_fit | band_fit | 18 | 8.9 | cpu_s |
+| nunloop | f_free | f_free_mismatch | 30 | 8.2 | cpu_s |
+| nunloop | lock | lock_typical, lock_time, power, duty_cycle, lock_mismatch | 39 | 30.2 | cpu_s |
+| nunloop | loop | loop_stability, phase_noise, natural_frequency, damping | 3 | 4.4 | cpu_s |
+| nunloop | model | model_agreement | 2 | 2.4 | cpu_s |
+| nunloop | pd_offset | pd_offset | 30 | 8.8 | wall |
+| nunloop | startup | bias_startup | 3 | 1.0 | wall |
+| nunloop | supply_step | supply_step | 3 | 6.6 | cpu_s |
+| nunloop | vco_supply | supply_sensitivity | 3 | 2.6 | cpu_s |
+| nunloop | vi_headroom | vi_headroom | 3 | 7.7 | wall |
+| nunloop | all | | | 85.1 | |
+
+181.9 CPU minutes by this count, of which 38.4 are deck runs' wall time. The lock runs are the largest
+share (89.6 CPU min over 111 runs); at the 20 ps step (st10, st20) each costs about two thirds of its CPU
+time at 10 ps, which paid for the 60 runs of the ends.
