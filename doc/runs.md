@@ -362,6 +362,6 @@ and 1.8 min of system CPU (`time make signoff`, which also counts DRC, LVS, extr
 | nunloop | vi_headroom | vi_headroom | 3 | 7.7 | wall |
 | nunloop | all | | | 85.1 | |
 
-181.9 CPU minutes by this count, of which 38.4 are deck runs' wall time. The lock runs are the largest
+181.9 CPU minutes by this count, of which 38.8 are deck runs' wall time. The lock runs are the largest
 share (89.6 CPU min over 111 runs); at the 20 ps step (st10, st20) each costs about two thirds of its CPU
 time at 10 ps, which paid for the 60 runs of the ends.
