@@ -27,8 +27,8 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each with all the jobs, so that one's last long runs (supply_step,
-# the mismatch locks) share the machine with the other's instead of leaving cores idle: about 185 CPU
-# minutes in all. Each run's output goes to build/signoff-NAME.log and is printed whole, in order.
+# the mismatch locks) share the machine with the other's instead of leaving cores idle: about 156 CPU
+# minutes in all (sig4; `make budget` splits it by bench). Each run's output goes to build/signoff-NAME.log and is printed whole, in order.
 signoff: venv layout
 	@pids=""; names=""; \
 	for config in signoff/*.toml; do \

@@ -326,6 +326,7 @@ alone: each row says what was changed.
 | model_study4 | `make model-study JOBS=8`, then `make loop-plots RUN=model_study4` | as ends_check | loop as sig4; model 82 / 88.03 ns (tt), 114 / 107 ns (ss_cold), ring at frequency from 62 and 93 ns; acquisition from +-10 % at the lowest K within 38.0 / 34.3 / 42.1 ns of the ring's start; phase noise at 1 MHz -123.9 / -123.9 / -124.0 dBc/Hz; control ripple 135.3 / 124.9 mV p-p, spur estimate -33.1 / -33.5 dBc through the DC gain; doc/vco_curves.png, doc/lock_transient.png, doc/phase_noise.png redrawn |
 | ripple3 | `make ripple-sweep JOBS=8` | as ends_check | tt 3.00 / 4.95 / 6.79 / 8.05 / 9.34 / 10.87 / 12.19 deg at 10 / 20 / 30 / 40 / 50 / 70 / 100 MHz; ss_cold 8.50 / 14.12 / 19.12 / 22.13 / 23.14 / 20.03 / 11.37; ff_hot 2.41 / 5.03 / 7.11 / 8.12 / 8.23 / 7.43 / 6.49 |
 | plots4 | `make doc-plots RUN=signoff/nunloop` after sig4 | b5c0b43 | doc/lock_tt.png and doc/supply_step.png redrawn from sig4's lock and supply_step runs at tt |
+| ci_clean9 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 55e8505 | exit 0 in 1419 s on 8 cores; pytest 247 passed, 1 xfailed (the listed miss); crossed SIGNOFF OPEN (band_fit_crossed, pending) in 788 s of spec; csa_ring SIGNOFF PASS; ends SIGNOFF OPEN (lock_mismatch_slow, pending) in 1079 s; nunloop SIGNOFF OPEN, spec 12 of 13 (f_free_mismatch, pending) in 1306 s, faults 2 of 2 |
 
 ### CPU budget of the sign-off runs
 
