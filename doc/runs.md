@@ -327,6 +327,8 @@ alone: each row says what was changed.
 | ripple3 | `make ripple-sweep JOBS=8` | as ends_check | tt 3.00 / 4.95 / 6.79 / 8.05 / 9.34 / 10.87 / 12.19 deg at 10 / 20 / 30 / 40 / 50 / 70 / 100 MHz; ss_cold 8.50 / 14.12 / 19.12 / 22.13 / 23.14 / 20.03 / 11.37; ff_hot 2.41 / 5.03 / 7.11 / 8.12 / 8.23 / 7.43 / 6.49 |
 | plots4 | `make doc-plots RUN=signoff/nunloop` after sig4 | b5c0b43 | doc/lock_tt.png and doc/supply_step.png redrawn from sig4's lock and supply_step runs at tt |
 | ci_clean9 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 55e8505 | exit 0 in 1419 s on 8 cores; pytest 247 passed, 1 xfailed (the listed miss); crossed SIGNOFF OPEN (band_fit_crossed, pending) in 788 s of spec; csa_ring SIGNOFF PASS; ends SIGNOFF OPEN (lock_mismatch_slow, pending) in 1079 s; nunloop SIGNOFF OPEN, spec 12 of 13 (f_free_mismatch, pending) in 1306 s, faults 2 of 2 |
+| ci_clean10 | as ci_clean9 | 6a2cf03 (comments and records only since 55e8505) | exit 0 in 1727 s on 8 cores, with demo5 beside it in another clone for its first minutes; pytest 247 passed, 1 xfailed; crossed, ends and nunloop SIGNOFF OPEN (their pending rows), csa_ring SIGNOFF PASS |
+| demo5 | `make demo` in a fresh clone of 6a2cf03, empty HOME | 6a2cf03 | exit 0; lock 88.03 ns, 5.85 mW, duty 48.73 %; build/demo/lock_tt.png written, the clone's tree left clean |
 
 ### CPU budget of the sign-off runs
 
