@@ -5,8 +5,9 @@
 * current's error 1.58 times over (237 uA less the pair's 75 and RS's 17 leaves 150 uA). These devices are
 * drawn at four times the area of the previous cut (W and L doubled, so each ratio and density stays):
 * ICTL's sigma/mean at code 1 went from 3.25 to 1.76 % (vi_match, 30 samples at tt, scratch runs with each
-* group alone at four times the area: the NMOS mirror group took it to 2.62 %, the fold PMOS to 2.54 %),
-* and f_test's from 3.0 to 2.0 %. At L 2 the sinks lose less to channel-length modulation than at L 1, so
+* group alone at four times the area, the output mirror still at L 1: the NMOS mirror group took it to
+* 2.62 %, the fold PMOS to 2.54 %), and f_test's from 3.02 to 2.07 % (sig3 against sig4, the mirror at
+* L 0.75 in sig4). MQ4, the start-up pull-down on IBIAS, is off in use and keeps its size. At L 2 the sinks lose less to channel-length modulation than at L 1, so
 * the fold source is 3.37x MPB's width (269.7 against 80 um), not 3.53x, to keep ICTL at code 1 where it was
 * (326 uA at tt, vi_match).
 
@@ -68,9 +69,10 @@ XMC ND VBC XN XN sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.3
 * the first cut's W/L: Vov falls by about 25 mV at ss, -40 C. ND's pole: the mirror is drawn at L 0.75
 * with W at three quarters of the L 1 cut (same W/L, same densities and headroom), so ND carries 56 % of
 * the gate it had: the V-I's pole rose from 295 to 341 MHz at ff, 85 C and loop_stability from 45.0 to
-* 48.2 deg there (loop bench, scratch runs at L 1 and L 0.75); the supply sensitivity rose from 0.097 to
-* 0.108 (tt) and 0.158 to 0.180 (ss, -40 C), and the mirror's own share of ICTL's mismatch from about 0.5
-* to 0.7 %. Each device checked at ff, 85 C and ss, tt, -40 C with ngspice's model check on. Each series
+* 48.2 deg there (loop bench, scratch runs at L 1 and L 0.75). With the fold's rework, the supply
+* sensitivity went from 0.097 to 0.108 (tt) and 0.158 to 0.180 (ss, -40 C) (sig3 against the L 0.75 run);
+* the mirror's own share of ICTL's mismatch, about 0.5 % at L 1 (scratch), is estimated near 0.7 % at
+* 56 % of the gate area, not measured. Each device checked at ff, 85 C and ss, tt, -40 C with ngspice's model check on. Each series
 * switch is twice its leg's L 1 width (drop about 4 mV at the top code, ss, -40 C), the same multiple
 * everywhere so the drops still match; a switch of 5.5-7 um in two fingers at L 0.15 is avoided (BSIM4 bin
 * with negative u0 at ff, 85 C).
@@ -111,13 +113,15 @@ XCBC VBC VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF; bottom plate on V
 XRS XN VSS VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ about 80 kohm, 17 uA
 
 * supply-edge charge balance: on a fast VDD step VBP lags VDD by the charge its VSS-side capacitance
-* (MKP's drain and overlap, MQ3, wiring) takes, and MPS passes 3.53x that charge into the fold; the
+* (MKP's drain and overlap, MQ3, wiring) takes, and MPS passes 3.37x that charge into the fold; the
 * bias's IVI step adds the same sign. XN must rise with VDD too, so a capacitor from XN to VSS takes an
 * opposite charge out of the current that reaches ND. Sized on the supply_step deck (scratch runs,
 * 100 to 300 fF, tt, ss, -40 C and ff, 85 C): 200 fF brings ICTL's first-cycle kick from about 2 % to
 * 1.3 % at tt. It costs loop margin: 200 fF added 3.4 deg of lag at the crossover (loop bench, lp0
 * against lp1), so it is as small as the step allows at ss, -40 C: 9.5 deg with 175 fF against 10.1
-* with 150 fF (scratch v14, v12).
+* with 150 fF (scratch v14, v12). Checked again after the fold was drawn at four times its area (its
+* gates now hold VBP to VDD more firmly): 15.9 deg at ss, -40 C without the capacitor and 9.5 with 75 fF
+* (scratch x0, x75), 7.0 with 175 fF (sig4), so 175 fF stays.
 XCXN XN VSS sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35 $ about 175 fF; bottom plate on VSS
 
 * start-up: VBP carries about 0.8 pF (XCBP and the fold source's gate) from VDD and its own branch pulls

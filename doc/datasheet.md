@@ -36,11 +36,11 @@ complementary CMOS levels for the detector and into CLK for the next stage.
 | pd_gilbert | two Gilbert cores on shared res_high_po loads (1.3 kohm), REF on the lower pair of one core and LO on the lower pair of the other, 150 uA tail each. One shared 0.85 kohm resistor above both loads sets the output common mode. REF enters through 0.4 pF MIM capacitors, LO through a MIM divider to a similar gate swing. The
 detector takes 100 uA of bias, so its gate-bias network charges while the ring starts. |
 | loop_filter | R1 of 3.5 kohm in each leg (4.8 kohm with the detector load) and one floating R2-C-R2 branch (1.15 kohm, 2.6 pF, 1.15 kohm); no ripple capacitor, the V-I's input capacitance takes its place |
-| vi_conv | source-degenerated NMOS pair (1.95 kohm) folded through a PMOS cascode into an NMOS output mirror at L 0.75. BAND0 adds an output leg (x1.31) and BAND1 drops a diode leg (x1.57), so the four codes scale ICTL by 1/1.31 : 1 : 1.20 : 1.57 from code 0 to code 3, the end steps wider than the middle one. The devices that set the fold source's current are drawn at four times the first cut's area for matching. 175 fF from the fold node to VSS balances the charge that a supply edge puts through the fold source. |
+| vi_conv | source-degenerated NMOS pair (1.95 kohm) folded through a PMOS cascode into an NMOS output mirror at L 0.75. BAND0 adds an output leg (x1.31) and BAND1 drops a diode leg (x1.57), so the four codes scale ICTL by 1/1.31 : 1 : 1.20 : 1.57 from code 0 to code 3, the end steps wider than the middle one. The devices that set the fold source's current are drawn at four times the previous cut's area for matching. 175 fF from the fold node to VSS balances the charge that a supply edge puts through the fold source. |
 | csa_ring | wide-swing PMOS cascode master (ICTL is its drain) and three identical stages, each a PMOS cascode source into an NMOS input device and a diode-connected NMOS load. This is the drawn block (layout/csa_ring.tcl). |
 | csa_buf | each ring node MIM-coupled into a current-starved inverter self-biased through a poly resistor, then CMOS inverters. LOP/LON come from P1 and CLK from P2. The three front ends run from their own rail, VDDF, 1 kohm and 40 pF of MOS capacitance from VDD, shorted for the first 100 ns or so after a fast power-up. |
 
-The codes step 1.23-1.25, 1.14-1.16 and 1.23-1.24 in frequency from code 0 to code 3 (tt, ss_cold and
+The codes step 1.22-1.25, 1.14-1.16 and 1.23-1.24 in frequency from code 0 to code 3 (tt, ss_cold and
 ff_hot parts at 30 C, 1.98 V in design/population.csv, bands_run3, extracted). Code 0 is the slowest and
 code 3 the fastest, so a fast part (high f_test) takes a low code.
 
