@@ -241,7 +241,8 @@ Fourth review
        supplies; the end samples' free-running sweep is `make ends`, no row; the budget table of each
        bench's CPU minutes (`make budget`) in doc/runs.md; lock runs at a 20 ps step (a third less CPU).
      - Fixed. `make signoff` 21 min 57 s wall, 156 CPU min with the 60 added lock runs (sig4), against
-       about 185 CPU min before them; clean-clone CI exit 0 in 1419 s on 8 cores (ci_clean9, doc/runs.md).
+       about 185 CPU min before them; clean-clone CI exit 0 in 1419 to 1790 s on 8 cores (ci_clean9 to ci_clean11, doc/runs.md), near the
+       30 minutes aimed at and under 35.
    * - U6
      - `make demo` fails on a fresh clone.
      - medium

@@ -329,6 +329,7 @@ alone: each row says what was changed.
 | ci_clean9 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 55e8505 | exit 0 in 1419 s on 8 cores; pytest 247 passed, 1 xfailed (the listed miss); crossed SIGNOFF OPEN (band_fit_crossed, pending) in 788 s of spec; csa_ring SIGNOFF PASS; ends SIGNOFF OPEN (lock_mismatch_slow, pending) in 1079 s; nunloop SIGNOFF OPEN, spec 12 of 13 (f_free_mismatch, pending) in 1306 s, faults 2 of 2 |
 | ci_clean10 | as ci_clean9 | 6a2cf03 (comments and records only since 55e8505) | exit 0 in 1727 s on 8 cores, with demo5 beside it in another clone for its first minutes; pytest 247 passed, 1 xfailed; crossed, ends and nunloop SIGNOFF OPEN (their pending rows), csa_ring SIGNOFF PASS |
 | demo5 | `make demo` in a fresh clone of 6a2cf03, empty HOME | 6a2cf03 | exit 0; lock 88.03 ns, 5.85 mW, duty 48.73 %; build/demo/lock_tt.png written, the clone's tree left clean |
+| ci_clean11 | as ci_clean9 | 30195b6 (the review's comment mends; no device line changed) | exit 0 in 1790 s on 8 cores, alone on the machine; pytest 247 passed, 1 xfailed; crossed, ends and nunloop SIGNOFF OPEN (their pending rows), csa_ring SIGNOFF PASS. The three clean-clone runs of this work took 1419, 1727 and 1790 s |
 
 ### CPU budget of the sign-off runs
 
