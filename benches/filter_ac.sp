@@ -46,28 +46,22 @@ let tz = (b1 + x * w1 * a1 - y * w1 * w1 * b1) / w1
 let tp = (x + sqrt(x * x - 4 * y)) / 2
 let tr = (x - sqrt(x * x - 4 * y)) / 2
 
-* tau1 + tau2 is the low pole, tau2 the zero; the high pole is the ripple cap's
+* tau1 + tau2 is the low pole, tau2 the zero; the high pole is the V-I's input load on the filter's
+* output resistance (no ripple capacitor since the filter's rework)
 let tau2_ns = tz * 1e9
 let tau1_ns = (tp - tz) * 1e9
-let f_pole_mhz = 1e-6 / (2 * 3.14159265 * tp)
-let f_zero_mhz = 1e-6 / (2 * 3.14159265 * tz)
-let f_ripple_mhz = 1e-6 / (2 * 3.14159265 * tr)
+let ripple_ghz = 1e-9 / (2 * 3.14159265 * tr)
 let hf_ratio = tz / tp
-print tau1_ns tau2_ns f_pole_mhz f_zero_mhz f_ripple_mhz hf_ratio
 
-* |H| at 100 MHz against tau2 / (tau1 + tau2) of the fit and of the plan (0.2)
+* |H| at 100 MHz against the fitted tau2 / (tau1 + tau2)
 meas ac hf_100m find hmag at=100e6
 let hf_100m_rel = hf_100m / hf_ratio
-let hf_100m_rel_plan = hf_100m / 0.2
 meas ac dc_gain find hmag at=100e3
-print hf_100m_rel hf_100m_rel_plan
-
-* ripple pole cross-check: |H| 3 dB below the fitted lead-lag
-let wf = 2 * 3.14159265 * f
-let lead = sqrt((1 + (wf * tz)^2) / (1 + (wf * tp)^2))
-let excess = hmag / lead
-meas ac f_excess_3db find f when excess=0.70711
-let f_ripple_3db_mhz = f_excess_3db * 1e-6
-print f_ripple_3db_mhz
+echo "tau1_ns = $&tau1_ns"
+echo "tau2_ns = $&tau2_ns"
+echo "hf_ratio = $&hf_ratio"
+echo "ripple_ghz = $&ripple_ghz"
+echo "hf_100m_rel = $&hf_100m_rel"
+echo "dc_gain = $&dc_gain"
 .endc
 .end

@@ -232,8 +232,13 @@ Fourth review
    * - U4
      - The top's wire loads cannot pass LVS, and every bench includes the top's schematic.
      - high
-     - Planned: the estimated inter-block loads in a file of their own, included while the top is undrawn.
-     - Open: with the drawn blocks.
+     - The estimated inter-block loads are in benches/nunloop_wires.spice, which every deck that places the
+       top includes after ip/nunloop.spice (nunloop/deck.py); ip/nunloop.spice holds its six instances only
+       (tests/test_top.py). Every block is drawn and signed off on its own extraction; the whole-circuit
+       benches simulate the ring extracted and the other five on their schematics, whose inner estimated
+       wire loads the same file holds (signoff/pending, blocks_in_loop).
+     - In part: the top is not drawn yet, so its LVS and the rows on the whole extracted macro are still to
+       come (architecture, Order of work, item 7).
    * - U5
      - The yield rows overrun the CI budget before any block is drawn.
      - medium

@@ -40,7 +40,22 @@ XMPD PG PG SD SD sky130_fd_pr__pfet_01v8 W=25 L=0.5 ad=7.25 as=7.25 pd=50.58 ps=
 
 * PG held to VDD; with the unit gates this is the loop's dominant pole (about 4.7 pF against
 * MPD's 38 kohm): a 1 uA step into X settles to 5 % in 23-34 ns, overshoot 2.4 % at most
-XCPG PG VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ about 2.5 pF, bottom plate on VDD
+* drawn as four 17.5 um squares (the kit's MIM is 30 um at most a side): the same 1225 um2, about 2.5 pF
+XCPG1 PG VDD sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ bottom plates on VDD
+XCPG2 PG VDD sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCPG3 PG VDD sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCPG4 PG VDD sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+
+* each unit's source held to VDD by 60 fF: the drawn units' n-wells (body on source) put some 30 fF of
+* well capacitance from each source to the substrate, which held the sources back on a supply edge while
+* their gate PG followed VDD (IVI kicked 2.25 % on a 50 mV, 1 ns step at ss, -40 C; 1.36 % on the schematic
+* with 1 fF wire loads)
+XCS1 VDD S1 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=7.2 $ top plate on VDD
+XCS2 VDD S2 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=7.2
+XCSA VDD SA sky130_fd_pr__cap_mim_m3_1 w=4.2 l=7.2
+XCSA2 VDD SA2 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=7.2
+XCSB VDD SB sky130_fd_pr__cap_mim_m3_1 w=4.2 l=7.2
+XCSC VDD SC sky130_fd_pr__cap_mim_m3_1 w=4.2 l=7.2
 
 * clamp: with RB's top near VDD (MP2 in triode) MN1 cannot take MP1's current and a second,
 * high-current state holds (ff, 85 C, 1.62 V: 134 uA); the clamp pulls PG up there and is off
@@ -80,23 +95,4 @@ XRSL SENSE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=173 $ about 170 kohm
 XMSR S SENSE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSP PG S VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ kick
 
-* wire loads
-CW1 X VSS 1f
-CW2 D1 VSS 1f
-CW3 PG VSS 1f
-CW4 R1 VSS 1f
-CW5 R2 VSS 1f
-CW6 S1 VSS 1f
-CW7 S2 VSS 1f
-CW8 SD VSS 1f
-CW9 S VSS 1f
-CW10 SA VSS 1f
-CW10B SA2 VSS 1f
-CW11 SB VSS 1f
-CW12 SC VSS 1f
-CW13 SENSE VSS 1f
-CW14 K1 VSS 1f
-CW15 K2 VSS 1f
-CW16 KB VSS 1f
-CW17 KC VSS 1f
 .ends

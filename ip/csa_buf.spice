@@ -1,11 +1,13 @@
 * csa_buf: ring levels to CMOS through AC-coupled self-biased inverters
 .subckt csa_buf VDD VSS P1 P2 P3 IBIAS LOP LON CLK
 
+* The cell is drawn (layout/csa_buf.tcl); its extraction brings the wiring, so it carries no
+* estimated wire loads.
+
 * bias: own diode for the 50 uA from bias_gen, PMOS reference for the heads
 XBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.8 V at 50 uA
 XBM PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 into PMOS diode
 XBP PB PB VDDF VDDF sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ PMOS reference diode
-CPB PB VSS 1f
 
 * the front ends' own rail, VDDF, filtered from VDD: 1 kohm and 40 pF, 40 ns
 * The front end's self-biased input holds its mean through a 10 ns RC, and the inverter's trip point
@@ -30,17 +32,13 @@ XCF4 VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.5
 * 3 ns longer in the bias start-up bench (ss, -40 C: 50.4 against 47.8 ns, v11 and v12). The droop moves
 * the locked CLK by 0.2 deg (ss, -40 C) to 2 deg (tt) (v9, bypass held on, against the full run). On a
 * slow ramp GBY follows VDD and MBY never conducts; in use a 50 mV step does not reach the threshold.
-XMBY VDDF GBZ VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 50 ohm on
-XRBY VDD GBY VSS sky130_fd_pr__res_xhigh_po w=0.35 l=80 $ about 600 kohm
+XMBY VDDF GBZ VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 50 ohm on; drawn as eight W5 units
+XRBY VDD GBY VSS sky130_fd_pr__res_xhigh_po w=0.35 l=80 $ about 600 kohm; drawn as six L13.34 in series (L 80.04)
 XCBY GBY VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF: 120 ns
 XIP1 GBN GBY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverters:
 XIN1 GBN GBY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ GBY's slow rise
 XIP2 GBZ GBN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ made one edge
 XIN2 GBZ GBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-CVDDF VDDF VSS 5f
-CGBY GBY VSS 1f
-CGBN GBN VSS 1f
-CGBZ GBZ VSS 1f
 
 * front ends
 * Each ring node is coupled through a MIM cap onto a current-starved inverter whose output feeds its own
@@ -49,17 +47,13 @@ CGBZ GBZ VSS 1f
 * Bottom plates (c1) face the ring node. All three ring nodes get the same front end, so they carry
 * equal loads; the one on P3 drives only a copy of the next inverter.
 XC1 A1 P1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, 10x the inverter input
-XR1 B1 A1 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 95 kohm, RC near 10 ns
+XR1 B1 A1 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 95 kohm, RC near 10 ns; drawn as seven L14.29 in series (L 100.03)
 XH11 H1 PB VDDF VDDF sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
 XH12 H1 PB VDDF VDDF sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ head, 50 uA
-XF11 F1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
+XF11 F1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA; the feet drawn as one two-finger device
 XF12 F1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
 XP1 B1 A1 H1 VDDF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small input, light ring load
 XN1 B1 A1 F1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small input, light ring load
-CA1 A1 VSS 1f
-CB1 B1 VSS 1f
-CH1 H1 VSS 1f
-CF1 F1 VSS 1f
 
 XC2 A2 P2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as P1 side
 XR2 B2 A2 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ as P1 side
@@ -69,10 +63,6 @@ XF21 F2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58
 XF22 F2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
 XP2 B2 A2 H2 VDDF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as P1 side
 XN2 B2 A2 F2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as P1 side
-CA2 A2 VSS 1f
-CB2 B2 VSS 1f
-CH2 H2 VSS 1f
-CF2 F2 VSS 1f
 
 XC3 A3 P3 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ as P1 side
 XR3 B3 A3 VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ as P1 side
@@ -82,15 +72,10 @@ XF31 F3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58
 XF32 F3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ foot, 50 uA
 XP3 B3 A3 H3 VDDF sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as P1 side
 XN3 B3 A3 F3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as P1 side
-CA3 A3 VSS 1f
-CB3 B3 VSS 1f
-CH3 H3 VSS 1f
-CF3 F3 VSS 1f
 
 * P3 side: a copy of the next inverter, so P3 sees what P1 and P2 see
 XPE3 E3 B3 VDD VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ as E1 inverter
 XNE3 E3 B3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as E1 inverter
-CE3 E3 VSS 1f
 
 * LO pair from P1: LOP in phase with P1, LON its complement
 * The pass gate stands in for one inverter delay, so both outputs see two stages after E1.
@@ -104,14 +89,16 @@ XPLP LOP FP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 XNLP LOP FP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 15 fF wire and quad gates
 XPLN LON FN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as LOP driver
 XNLN LON FN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as LOP driver
-CE1 E1 VSS 1f
-CFP FP VSS 1f
-CFN FN VSS 1f
 
 * CLK from P2: inverted P2
-XPE2 E2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78 $ gate area as E1 inverter
-XNE2 E2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ ratio sets CLK duty near 50 %
+* The ratio was 3.1/1.6 on the schematic buffer. Drawn and extracted, with the ring's schematic as
+* source (row buffer_duty of the buffer's own configuration, 48-52 %), at tt, ss_cold, ff_hot:
+* 3.1/1.6 gave 48.7, 50.0, 47.9 %; 3.0/1.7 49.5, 51.7, 48.9 %; 3.06/1.64 gives 49.0, 50.7, 48.3 %.
+* With the ring extracted as well (a scratch run of the same bench) 3.02/1.68 gave 49.3, 52.5, 48.8 %
+* and 3.06/1.64 gives 49.0, 52.1, 48.5 %, ss_cold still above 52 %: the slower extracted ring widens
+* the spread, so the ratio sits nearer 3.1/1.6 than the buffer's own row alone would put it.
+XPE2 E2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 ad=0.887 as=0.887 pd=6.7 ps=6.7 $ gate area as E1 inverter
+XNE2 E2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ ratio sets CLK duty near 50 %
 XPCK CLK E2 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ drives inv_4 input
 XNCK CLK E2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives inv_4 input
-CE2 E2 VSS 1f
 .ends csa_buf

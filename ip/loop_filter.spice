@@ -17,11 +17,7 @@ XR1N INN OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=13.77
 XR2P OUTP ZP VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 XR2N OUTN ZN VSS sky130_fd_pr__res_high_po w=1.41 l=3.6
 
-* main C, 2.6 pF floating as two 1.3 pF halves, turned opposite ways
+* main C, 2.6 pF floating as two 1.3 pF halves, turned opposite ways (a top plate on each leg)
 XCA ZP ZN sky130_fd_pr__cap_mim_m3_1 w=25.46 l=25.46
 XCB ZN ZP sky130_fd_pr__cap_mim_m3_1 w=25.46 l=25.46
-
-* wire loads
-CWZP ZP VSS 1f
-CWZN ZN VSS 1f
 .ends

@@ -7,6 +7,9 @@
 * so the two delays enter the mean output with opposite signs. Both ports reach both cores
 * AC-coupled at the same gate swing (about 0.4 Vpp per pin), lower pairs biased near 1.0 V
 * from IBIAS, quads from TOP (VDD - 0.25 V), so the two cores switch alike.
+* The cell is drawn (layout/pd_gilbert.tcl), so it carries no estimated wire loads: its extraction
+* brings them (signoff run signoff/pd_gilbert.toml: 18.9 fF on each output, 26 to 37 fF on each gate
+* node). Devices are drawn as the units named below; LVS merges them back into these instances.
 .subckt pd_gilbert VDD VSS REFP REFN LOP LON IBIAS OUTP OUTN
 
 * bias diode under a level shift; IBIAS sits at the lower-pair gate bias (about 1.04 V at tt)
@@ -16,6 +19,8 @@
 XRSH IBIAS GB VSS sky130_fd_pr__res_high_po w=0.69 l=5.8
 XMD GB GB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
+* drawn with the tails as one interdigitated row of W20 L1 units between two dummy units on VSS:
+* XMD two units, each tail device one, in the order dummy, T1 T4 D T5 T2 D T6 T3, dummy
 * core A tail, 3 x 50 uA (each half the diode)
 XMT1 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMT2 TA GB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -53,44 +58,30 @@ XCEN GKN VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 XRKP TOP GKP VSS sky130_fd_pr__res_high_po w=0.35 l=19
 XRKN TOP GKN VSS sky130_fd_pr__res_high_po w=0.35 l=19
 
-* core A: REF pair, 2 um2, small drains
+* core A: REF pair, 2 um2, small drains; drawn as W5 halves in the order XM1 XM2 XM2 XM1
 XM1 SA GP TA VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM2 SB GN TA VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* core A: LO quad, 2 um2
+* core A: LO quad, 2 um2; drawn as W4 halves in the order XQ1 XQ2 XQ3 XQ4 XQ4 XQ3 XQ2 XQ1
 XQ1 OUTP GKP SA VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ2 OUTN GKN SA VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ3 OUTN GKP SB VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ4 OUTP GKN SB VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* core B: LO pair, as core A REF pair
+* core B: LO pair, as core A REF pair (XM3 XM4 XM4 XM3)
 XM3 SC GLP TB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM4 SD GLN TB VSS sky130_fd_pr__nfet_01v8 W=10 L=0.2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * core B: REF quad, as core A LO quad; OUTP takes REFP.LOP and REFN.LON in both cores
+* (drawn XQ5 XQ6 XQ7 XQ8 XQ8 XQ7 XQ6 XQ5)
 XQ5 OUTP GQP SC VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ6 OUTN GQN SC VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ7 OUTN GQP SD VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XQ8 OUTP GQN SD VSS sky130_fd_pr__nfet_01v8 W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * loads RL 1.3 kohm; RCM 0.85 kohm sets the output CM near VDD - 0.45 V
+* RLP and RLN are drawn side by side between two dummy resistors with both heads on VSS, which LVS
+* drops; one segment each, since a split would add a head of about 220 ohm
 XRLP TOP OUTP VSS sky130_fd_pr__res_high_po w=1.41 l=4.45
 XRLN TOP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=4.45
 XRCM VDD TOP VSS sky130_fd_pr__res_high_po w=2.85 l=6.2
 
-* wire loads
-CW1 GB VSS 1f
-CW2 TA VSS 1f
-CW3 TB VSS 1f
-CW4 GP VSS 1f
-CW5 GN VSS 1f
-CW6 GQP VSS 1f
-CW7 GQN VSS 1f
-CW8 GLP VSS 1f
-CW9 GLN VSS 1f
-CW10 GKP VSS 1f
-CW11 GKN VSS 1f
-CW12 SA VSS 1f
-CW13 SB VSS 1f
-CW14 SC VSS 1f
-CW15 SD VSS 1f
-CW16 TOP VSS 1f
 .ends

@@ -8,8 +8,8 @@
 * group alone at four times the area, the output mirror still at L 1: the NMOS mirror group took it to
 * 2.62 %, the fold PMOS to 2.54 %), and f_test's from 3.02 to 2.07 % (sig3 against sig4, the mirror at
 * L 0.75 in sig4). MQ4, the start-up pull-down on IBIAS, is off in use and keeps its size. At L 2 the sinks lose less to channel-length modulation than at L 1, so
-* the fold source is 3.37x MPB's width (269.7 against 80 um), not 3.53x, to keep ICTL at code 1 where it was
-* (326 uA at tt, vi_match).
+* the fold source was 3.37x MPB's width (269.7 against 80 um), not 3.53x, to keep ICTL at code 1 where it was
+* (326 uA at tt, vi_match). Drawn in equal units it is 3.30x (264 um, see MPS), which keeps it within 1 %.
 
 * bias diode, 50 uA in, 12.5 uA per 8 um
 XMB IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
@@ -23,10 +23,11 @@ XMNK NK NK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.
 * split tails, 75 uA each
 * The signal path runs at twice the current its gain needs: a supply edge couples a few fF into the fold
 * and the output diode, and the frequency kick that leaves in the locked phase falls with the current.
-XMT1 SP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-XMT2 SN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* drawn with XMB, XMBK, XMBP and XMBC as one interdigitated row of 8 um units (L 2), dummies at its ends
+XMT1 SP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ 6 units
+XMT2 SN IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ 6 units
 
-* input pair, VCP side drains to VDD
+* input pair, VCP side drains to VDD; drawn common-centroid as halves A B B A, XRD between the B halves
 XM1 VDD VCP SP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM2 XN VCN SN VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
@@ -39,12 +40,17 @@ XRD SP SN VSS sky130_fd_pr__res_high_po w=1.41 l=7.45
 * MPB's own cascode (gate VBC, as the fold's) puts its drain where the fold source's sits, about 0.45 V
 * below VDD, so the fold source's copy holds its ratio over temperature and supply
 XMKP VBP NK KBP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ cascode, MBP Vds about 0.25 V
-XMBP KBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMBP KBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ 6 units
 XMCP VBP VBC YB YB sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ fold cascode's density
-XMPB YB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+XMPB YB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48 $ 10 units of W 8
 
 * fold source: about 237 uA, MPB and MPS at the same 0.45 V drop; 17 uA of it feeds RS
-XMPS XN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=269.7 l=1 nf=24 ad=39.11 as=42.37 pd=276.7 ps=299.7
+* Drawn as 33 units of W 8 L 1 interdigitated with MPB's 10 in one n-well row, dummies at its ends: 264 um,
+* 3.30x. Equal fingers lose what MPB's 10 um and MPS's 11.2 um fingers made of the copy (27 units of W 10
+* alone moved ICTL at code 1 by +1.2 %), and the bias sinks' units (+2.5 %) and the output mirror's (+1.2 %)
+* moved it the same way: with them, 27 units of W 10 (3.375x) gave 339.9 uA, 26 (3.25x) 320.5 and 33 of W 8
+* 328.3, against 323.9 for the undrawn sizes (vi_match, tt, no mismatch; scratch runs)
+XMPS XN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=264 l=1 nf=33 ad=39.44 as=39.44 pd=281.9 ps=281.9
 
 * cascode bias, 25 uA: 0.45 V across RB (18 kohm) sets the fold source's drop
 XMBC VBC IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -77,25 +83,33 @@ XMC ND VBC XN XN sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.3
 * everywhere so the drops still match; a switch of 5.5-7 um in two fingers at L 0.15 is avoided (BSIM4 bin
 * with negative u0 at ff, 85 C).
 
+* Drawn units: the four mirror devices are one row of 2.14 um fingers at L 0.75 with dummies at each
+* diffusion's end, diode 7, diode leg 4, base 19, BAND0 leg 6 units, so the band ratios are ratios of units:
+* gB - 1 = 4/7 = 0.5714 (0.5705 sized), base 19/7 = 2.714 (2.69), gA - 1 = 6/19 = 0.3158 (0.31); code 1's
+* (19 + 6) / (7 + 4) = 2.273 against 2.242 before, +1.4 %. These are the nearest counts under 60 units; all
+* three within 1 % take 152 units or more (30, 17, 80, 25 of 0.5 um fingers).
+* Each switch is one 5.71 um finger (2.67x a unit) for each unit of its leg: two 2.86 um fingers at L 0.15
+* are the bin avoided above (ff, 85 C, 50 mV: 0.17 mA against one 5.71 um finger's 0.41 mA).
+
 * BAND1 inverted for the diode leg
 XBIP B1N BAND1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBIN B1N BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output mirror diode, 150 uA at mid control (75..225); dummy switch always on, 2x its L 1 width
-XMND ND ND NSD VSS sky130_fd_pr__nfet_01v8 w=15 l=0.75 nf=4 ad=2.175 as=3.262 pd=16.16 ps=24.24
-XMSD NSD VDD VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+XMND ND ND NSD VSS sky130_fd_pr__nfet_01v8 w=14.98 l=0.75 nf=7 ad=2.482 as=2.482 pd=19.44 ps=19.44 $ 7 units
+XMSD NSD VDD VSS VSS sky130_fd_pr__nfet_01v8 w=39.97 l=0.15 nf=7 ad=6.624 as=6.624 pd=48 ps=48
 
 * diode leg, gB - 1 = 0.5705 of the diode, on while BAND1 is low
-XMNX ND ND NSX VSS sky130_fd_pr__nfet_01v8 w=8.558 l=0.75 nf=2 ad=1.241 as=2.482 pd=9.138 ps=18.28
-XMSX NSX B1N VSS VSS sky130_fd_pr__nfet_01v8 w=22.82 l=0.15 nf=2 ad=3.309 as=6.618 pd=23.4 ps=46.8
+XMNX ND ND NSX VSS sky130_fd_pr__nfet_01v8 w=8.56 l=0.75 nf=4 ad=1.241 as=1.862 pd=9.72 ps=14.58 $ 4 units
+XMSX NSX B1N VSS VSS sky130_fd_pr__nfet_01v8 w=22.84 l=0.15 nf=4 ad=3.312 as=4.968 pd=24 ps=36
 
 * base leg, 2.69 x the diode; switch always on
-XMO0 ICTL ND NS0 VSS sky130_fd_pr__nfet_01v8 w=40.312 l=0.75 nf=10 ad=5.845 as=7.014 pd=43.21 ps=51.85
-XMS0 NS0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=107.5 l=0.15 nf=10 ad=15.59 as=18.7 pd=110.4 ps=132.5
+XMO0 ICTL ND NS0 VSS sky130_fd_pr__nfet_01v8 w=40.66 l=0.75 nf=19 ad=6.206 as=6.206 pd=48.6 ps=48.6 $ 19 units
+XMS0 NS0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=108.49 l=0.15 nf=19 ad=16.56 as=16.56 pd=120 ps=120
 
 * BAND0 leg, gA - 1 = 0.31 of the base
-XMO1 ICTL ND NS1 VSS sky130_fd_pr__nfet_01v8 w=12.495 l=0.75 nf=3 ad=2.416 as=2.416 pd=17.82 ps=17.82
-XMS1 NS1 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=33.32 l=0.15 nf=3 ad=6.442 as=6.442 pd=45.59 ps=45.59
+XMO1 ICTL ND NS1 VSS sky130_fd_pr__nfet_01v8 w=12.84 l=0.75 nf=6 ad=1.862 as=2.482 pd=14.58 ps=19.44 $ 6 units
+XMS1 NS1 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=34.26 l=0.15 nf=6 ad=4.968 as=6.624 pd=36 ps=48
 
 * PMOS gate nodes held to VDD, so a fast supply step leaves their Vsg alone
 XCBP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF; bottom plate on VDD
@@ -137,23 +151,4 @@ XMQ3 VBP Q QS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 XMQ5 ICTL Q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the ring master node down
 XMQ4 QS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ pull-down, a few times the 75 uA branch
 
-* wire loads
-CWSP SP VSS 1f
-CWSN SN VSS 1f
-CWXN XN VSS 1f
-CWVBP VBP VSS 1f
-CWVBC VBC VSS 1f
-CWXB XB VSS 1f
-CWND ND VSS 1f
-CWNSD NSD VSS 1f
-CWNS0 NS0 VSS 1f
-CWNS1 NS1 VSS 1f
-CWNSX NSX VSS 1f
-CWB1N B1N VSS 1f
-CWVPK VPK VSS 1f
-CWNK NK VSS 1f
-CWKBP KBP VSS 1f
-CWYB YB VSS 1f
-CWQ Q VSS 1f
-CWQS QS VSS 1f
 .ends

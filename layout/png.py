@@ -1,4 +1,4 @@
-# csa_ring layout picture: klayout -zz -r layout/png.py -rd gds=GDS -rd png=PNG
+# a drawn block's layout picture: klayout -zz -r layout/png.py -rd gds=GDS -rd png=PNG
 import pya
 
 view = pya.LayoutView()

@@ -18,7 +18,8 @@ import numpy as np
 
 from . import bands, deck, disturb, lockmeas, spice, waves
 
-TOP = os.path.join("ip", "nunloop.spice")
+# the top's netlist, then the wire loads that the benches add while the top is undrawn
+TOP = (os.path.join("ip", "nunloop.spice"), os.path.join("benches", "nunloop_wires.spice"))
 TABLE = os.path.join("design", "bands.csv")
 FREE_NS = 30.0
 FREE_FROM_NS = 15.0
@@ -53,7 +54,7 @@ def corner():
         "dir": env("DIR"),
         "vdd": env("VDD", float),
         "temp": env("TEMP", float),
-        "top": os.path.abspath(TOP),
+        "top": [os.path.abspath(path) for path in TOP],
         "cpu": 0.0,
     }
 

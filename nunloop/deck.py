@@ -116,10 +116,12 @@ def free_deck(header, netlist, top, vdd, code, tstop_ns=30.0, step_ps=5.0, wave=
 
 
 def _assemble(title, header, netlist, top, body, control, temp_c=None):
-    for path in (header, netlist, top):
+    """top: the files of the level above the blocks, the top's netlist and then its wire loads
+    (benches/nunloop_wires.spice, whose lines reach Xdut's inner nets), each included in that order."""
+    for path in (header, netlist, *top):
         if not os.path.exists(path):
             raise FileNotFoundError(path)
     # a second .temp after the header's overrides it; .options temp= would not
     conditions = [] if temp_c is None else [f".temp {temp_c:g}"]
     return "\n".join([f"* {title}", f".include {header}", *conditions, f".include {netlist}",
-                      f".include {top}", "", *body, "", *control, ".end", ""])
+                      *[f".include {path}" for path in top], "", *body, "", *control, ".end", ""])

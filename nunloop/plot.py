@@ -41,10 +41,16 @@ def header_of(folder):
             "sample": bool(sample) and float(sample.group(1)) != 0}
 
 
+# the IP's blocks, each drawn and extracted or a schematic in a run
+BLOCKS = ("bias_gen", "pd_gilbert", "loop_filter", "vi_conv", "csa_ring", "csa_buf")
+
+
 def views(folder):
     """Which blocks the run simulated from an extracted layout, from the cells.spice signoff wrote."""
     text = read_text(os.path.join(folder, "cells.spice"))
     extracted = re.findall(r"^\* (\S+), extracted", text, re.MULTILINE)
+    if set(extracted) >= set(BLOCKS):
+        return "every block extracted"
     if extracted == ["csa_ring"]:
         return "extracted ring, every other block schematic"
     if not extracted:

@@ -127,7 +127,7 @@ def test_leg_vector_name_is_the_combined_models_instance():
 def test_step_deck_saves_and_writes_every_probe_in_order(tmp_path):
     for name in ("h.spice", "n.spice", "t.spice"):
         (tmp_path / name).write_text("*\n")
-    text = deck.lock_deck(str(tmp_path / "h.spice"), str(tmp_path / "n.spice"), str(tmp_path / "t.spice"),
+    text = deck.lock_deck(str(tmp_path / "h.spice"), str(tmp_path / "n.spice"), [str(tmp_path / "t.spice")],
                           1.8, 1, 1e9, wave="step.txt", probes=disturb.edge_probes())
     wrdata = [line for line in text.splitlines() if line.startswith("wrdata")][0].split()
     names = disturb.edge_names()
@@ -138,7 +138,7 @@ def test_step_deck_saves_and_writes_every_probe_in_order(tmp_path):
         assert disturb.leg_current(leg) in save
     assert "let ileg1 = " + disturb.leg_current(disturb.ICTL_LEGS[1]) in text
     # the lock deck without probes is unchanged
-    plain = deck.lock_deck(str(tmp_path / "h.spice"), str(tmp_path / "n.spice"), str(tmp_path / "t.spice"),
+    plain = deck.lock_deck(str(tmp_path / "h.spice"), str(tmp_path / "n.spice"), [str(tmp_path / "t.spice")],
                            1.8, 1, 1e9, wave="lock.txt")
     assert "wrdata lock.txt vref v(clk) isup vsup vctl\n" in plain
 
@@ -217,3 +217,14 @@ def test_edge_plot_of_a_garbled_run_fails(tmp_path, capsys):
     assert edgeplot.main(["edgeplot", "r", str(tmp_path), str(tmp_path / "out.png")]) == 1
     assert "columns" in capsys.readouterr().err
     assert not (tmp_path / "out.png").exists()
+
+
+def test_views_names_a_run_with_every_block_extracted_and_one_with_some(tmp_path):
+    from nunloop import plot
+    blocks = ["bias_gen", "pd_gilbert", "loop_filter", "vi_conv", "csa_ring", "csa_buf"]
+    (tmp_path / "cells.spice").write_text("".join(f"* {b}, extracted by the project\n.subckt {b} A\n.ends\n"
+                                                  for b in blocks))
+    assert plot.views(str(tmp_path)) == "every block extracted"
+    (tmp_path / "cells.spice").write_text("* csa_ring, extracted by Magic\n* bias_gen, extracted by the project\n"
+                                          "* vi_conv\n")
+    assert plot.views(str(tmp_path)) == "extracted csa_ring, bias_gen, the rest schematic"

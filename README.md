@@ -22,43 +22,61 @@ supply current hardly switches.
 The datasheet, doc/datasheet.md, gives the IP's pins, conditions, every figure by corner, the band tables,
 the loop's dynamics and noise, and the plots.
 
-The ring (csa_ring) is drawn (layout/csa_ring.tcl, doc/csa_ring_layout.png) and every whole-circuit figure
-below (run sig4, `make signoff` at the commit that brought the yield-at-the-ends rework) comes from its
-extraction (capacitance only) with every other block on its schematic. The runs are listed in doc/runs.md.
+Every block is drawn by its own Magic script (layout/BLOCK.tcl, doc/BLOCK_layout.png) and signed off in a
+configuration of its own (signoff/BLOCK.toml: DRC in KLayout and Magic, LVS in netgen, one row on the
+extracted block). The whole-circuit figures below (run sig6, `make signoff` at the commit that drew the five
+blocks) come from the ring's extraction (capacitance only, its fingers merged by nunloop/extracted.py) with
+the other five blocks on their schematics and their estimated wire loads (benches/nunloop_wires.spice): with
+all six extracted the buffer's LO path fails at ss_cold (run sig5), so they stay schematic in the loop until
+that is mended (signoff/pending, blocks_in_loop). The runs are listed in doc/runs.md.
 Corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low);
 the ends' worst edges slow_edge (ss_cold's part and conditions) and fast_edge (ff, 1.98 V, -40 C, R and C
 low).
 
 | row | limit | figure | state |
 |---|---|---|---|
-| lock_typical | at most 200 ns | 102.1, 88.0, 85.5 ns at 0.97, 1.00, 1.03 GHz (sig4, extracted ring) | met |
-| lock_time | at most 200 ns | tt 85.5-102.1 ns, ss_cold 105.9-108.3 ns, ff_hot 84.5-89.0 ns (sig4, extracted ring) | met |
-| band_fit | at most 10 % | 3.05-8.80 %, worst ff_hot at 25 C, 1.62 V (sig4, extracted ring) | met |
-| supply_sensitivity | at most 0.3 | 0.108 tt, 0.180 ss_cold, 0.109 ff_hot (sig4, extracted ring) | met |
-| pd_offset | 3 sigma within 6 deg | 2.87 deg at tt, 30 samples (sig4, schematic) | met |
-| power | at most 7 mW | 5.85 mW at tt, 1.00 GHz (sig4, extracted ring) | met |
-| bias_startup | at most 50 ns | 35.6, 47.8, 29.9 ns, the outputs loaded by the blocks themselves (sig4, schematic) | met |
-| loop_stability | phase margin at least 45 deg | 52.1 tt, 55.5 ss_cold, 48.2 ff_hot, with the V-I's measured control-to-ring response in the loop (sig4, model from block runs with the extracted ring) | met |
-| model_agreement | at most 25 % | 6.8 % tt, 6.5 % ss_cold (sig4, model against the extracted ring) | met |
-| natural_frequency, damping (stretch) | 30-50 MHz; 0.5-0.9 | 39.5, 35.6, 40.0 MHz; 0.80, 0.88, 0.66 (sig4, model from block runs) | met |
-| phase_noise (stretch) | at most -95 dBc/Hz | -123.9, -123.9, -124.0 dBc/Hz at 1 MHz, an estimate from .noise (sig4, model) | met |
-| duty_cycle (stretch) | 45-55 % | 48.7, 50.4, 48.3 % (sig4, extracted ring) | met |
-| vi_headroom (project) | at least 0.1 V | 0.397, 0.120, 0.664 V (sig4, schematic) | met |
-| ring_free (csa_ring.toml) | sens at most 0.1 | 0.069-0.086 (sig4, extracted); DRC clean, LVS matched | met |
-| lock_crossed (project) | at most 200 ns | 78.4-111.4 ns, worst tt with R and C high at 0.97 GHz (sig4, extracted ring) | met |
-| band_fit_crossed (project) | at most 10 % | 12.62 % at tt, R and C high, 85 C, 1.98 V; 23 of 32 points within 10 % (sig4, extracted ring) | missed, pending |
-| bias_startup_crossings, vi_headroom_crossings (project) | 50 ns; 0.1 V | 33.4-43.6 ns at six crossings; 0.1195, 0.1201 V at ss, -40 C, 1.62 V (sig4, schematic) | met |
-| lock_mismatch (project) | at most 200 ns | 81.5-107.2 ns over 30 samples at tt, 0.97 GHz (sig4, extracted ring) | met |
-| lock_mismatch_slow (project, ends.toml) | every one of 30 samples at most 200 ns | 27 of 30 lock in 95.2-118.5 ns at slow_edge, 1.03 GHz; three have no code, below code 3's reach (sig4, extracted ring) | missed, pending |
-| lock_mismatch_fast (project, ends.toml) | every one of 30 samples at most 200 ns | 30 of 30 lock in 71.2-86.6 ns at fast_edge, 0.97 GHz (sig4, extracted ring) | met |
-| f_free_mismatch (project) | sigma/mean at most 0.008 | 0.0207 (sig4, extracted ring) | missed, pending |
-| supply_step (project) | at most 10 deg | 4.81 tt, 6.99 ss_cold, 4.50 ff_hot for 50 mV with a 1 ns edge (sig4, extracted ring) | met |
+| lock_typical | at most 200 ns | 92.8, 89.0, 85.5 ns at 0.97, 1.00, 1.03 GHz (sig6, extracted ring) | met |
+| lock_time | at most 200 ns | tt 85.5-92.8 ns, ss_cold 103.0-105.9 ns, ff_hot 83.5-88.0 ns (sig6, extracted ring) | met |
+| band_fit | at most 10 % | 3.04-9.07 %, worst ss_cold at 25 C, 1.98 V (sig6, extracted ring) | met |
+| supply_sensitivity | at most 0.3 | 0.134 tt, 0.219 ss_cold, 0.126 ff_hot (sig6, extracted ring) | met |
+| pd_offset | 3 sigma within 6 deg | -2.23 to +2.81 deg, 30 samples a corner (sig6, schematic detector); -0.69 to +4.10 deg on the extracted detector (pdoff1) | met |
+| power | at most 7 mW | 5.86 mW at tt, 1.00 GHz (sig6, extracted ring) | met |
+| bias_startup | at most 50 ns | 36.8, 48.6, 33.1 ns, the outputs loaded by the blocks themselves (sig6, schematic) | met |
+| loop_stability | phase margin at least 45 deg | 52.2 tt, 55.5 ss_cold, 48.2 ff_hot, with the V-I's measured control-to-ring response in the loop (sig6, model from block runs with the extracted ring) | met |
+| model_agreement | at most 25 % | 3.3 % tt, 10.7 % ss_cold (sig6, model against the extracted ring) | met |
+| natural_frequency (stretch) | 30-50 MHz | 39.2, 36.7, 40.4 MHz (sig6, model from block runs) | met |
+| damping (stretch) | 0.5-0.9 | 0.79 tt, 0.903 ss_cold, 0.67 ff_hot (sig6, model from block runs) | missed at ss_cold (stretch, gates nothing) |
+| phase_noise (stretch) | at most -95 dBc/Hz | -124.1 to -124.0 dBc/Hz at 1 MHz, an estimate from .noise (sig6, model) | met |
+| duty_cycle (stretch) | 45-55 % | 48.9, 50.7, 48.6 % (sig6, extracted ring) | met |
+| vi_headroom (project) | at least 0.1 V | 0.398, 0.117, 0.669 V (sig6, schematic) | met |
+| lock_crossed (project) | at most 200 ns | 79.0-113.0 ns, worst ff with R and C high at 1.00 GHz (sig6, extracted ring) | met |
+| band_fit_crossed (project) | at most 10 % | 13.41 % at tt, R and C high, 20 C, 1.98 V (sig6, extracted ring) | missed, pending |
+| bias_startup_crossings, vi_headroom_crossings (project) | 50 ns; 0.1 V | 35.8-45.0 ns at six crossings; 0.1167-0.1172 V (sig6, schematic) | met |
+| lock_mismatch (project) | at most 200 ns | 81.5-98.0 ns over 30 samples at tt, 0.97 GHz (sig6, extracted ring) | met |
+| lock_mismatch_slow (project, ends.toml) | every one of 30 samples at most 200 ns | 30 of 30 lock in 99.1-123.3 ns at slow_edge, 1.03 GHz (sig6, extracted ring) | met |
+| lock_mismatch_fast (project, ends.toml) | every one of 30 samples at most 200 ns | 30 of 30 lock in 73.2-88.7 ns at fast_edge, 0.97 GHz (sig6, extracted ring) | met |
+| f_free_mismatch (project) | sigma/mean at most 0.008 | 0.0145 (sig6, extracted ring) | missed, pending |
+| supply_step (project) | at most 10 deg | 5.24 tt, 8.15 ss_cold, 4.78 ff_hot for 50 mV with a 1 ns edge (sig6, extracted ring) | met |
+
+Each drawn block's own row, on its extraction (sig6):
+
+| block, configuration | row | limit | figure | area |
+|---|---|---|---|---|
+| csa_ring, csa_ring.toml | ring_free: supply sensitivity of the ring alone | at most 0.1 | 0.065, 0.079, 0.075 | 2173 um2 |
+| pd_gilbert, pd_gilbert.toml | pd_gain: Kpd at quadrature | 0.1875-0.375 V/rad | 0.222, 0.242, 0.195 V/rad | 4337 um2 |
+| loop_filter, loop_filter.toml | filter_ac: tau2 / (tau1 + tau2) | 0.17-0.21 | 0.188, 0.189, 0.188 | 3362 um2 |
+| vi_conv, vi_conv.toml | vi_gain: ICTL at code 3 over code 1 | 1.54-1.58 | 1.557, 1.557, 1.554 | 6956 um2 |
+| bias_gen, bias_gen.toml | bias_step: IVI's kick on a 50 mV, 1 ns step | at most 2 % | 1.36, 1.91, 1.21 % | 17628 um2 |
+| csa_buf, csa_buf.toml | buffer_duty: CLK's duty with the ring as source | 48-52 % | 49.05, 50.70, 48.33 % | 8011 um2 |
+
+The figures are at tt, ss_cold and ff_hot; every block passes DRC and LVS (SIGNOFF PASS in each).
 
 The phase noise is an estimate: ngspice has no periodic noise analysis and its devices are silent in
 transient, so the loop bench takes the control path's and the V-I's noise from .noise and the ring's own
 noise from a stated ring model, each through the VCO gain and shaped by the closed loop (doc/datasheet.md).
-The planted faults are startup_leg_cut (bias_startup), filter_zero_bypassed (loop_stability: the loop
-filter's zero resistors bypassed, caught in sig4) and ring_layout_crossed (LVS); each is caught.
+The planted faults are startup_leg_cut (bias_startup) and filter_zero_bypassed (loop_stability: the loop
+filter's zero resistors bypassed), each a patch to a drawn block's schematic and its layout script alike,
+and ring_layout_crossed (LVS); each is caught (sig6).
 
 Supply ripple is no row: 50 mV of ripple (100 mV peak to peak) while locked moves CLK by at most 12.2 deg
 at tt (100 MHz), 23.1 deg at ss_cold (50 MHz) and 8.2 deg at ff_hot (50 MHz), over 10 to 100 MHz (run
@@ -73,13 +91,14 @@ make demo     # the venv and the layout, then the lock at tt, 1.00 GHz, and buil
 make test     # what CI runs: pytest, then signoff run on each configuration in signoff/
 ```
 
-`make test` runs the four configurations side by side: nunloop.toml (the specification's rows), crossed.toml
+`make test` runs the nine configurations side by side: nunloop.toml (the specification's rows), crossed.toml
 (passives crossed against transistors), ends.toml (lock of 30 mismatch samples at each end's worst edge) and
-csa_ring.toml (the drawn ring's DRC, LVS and row). `make budget` prints each bench's runs and CPU minutes
+one for each drawn block (csa_ring, pd_gilbert, loop_filter, vi_conv, bias_gen, csa_buf: DRC, LVS and the
+block's row). `make budget` prints each bench's runs and CPU minutes
 from the last `make signoff`, and `make ends` records the free-running error of every mismatch sample at both
 ends' worst edges (no row; the datasheet states its worst).
 
-`make demo`, `make sim` and `make crossed` build the venv and the ring's layout first; the demo's plot
+`make demo`, `make sim` and `make crossed` build the venv, the layouts and the ring's merged extraction first; the demo's plot
 (control voltage and phase error) goes to build/demo. The committed plots are drawn from a named run folder
 in build/, whose name each prints in its title: `make lock-plot RUN=NAME` draws doc/lock_tt.png from the lock
 at tt, 1.00 GHz under build/NAME, `make edge-plot RUN=NAME` draws doc/supply_step.png (CLK's and the ring
@@ -92,7 +111,7 @@ row reads it, so `signoff run` leaves it out (RIPPLE_CORNERS and RIPPLE_MHZ narr
 `make model-study` runs the loop bench at the three corners and the model bench at tt and ss_cold, then
 records what CI has no time for: the model's acquisition from +-10 % at each corner's lowest loop gain, the
 phase-noise estimate from 100 kHz to 100 MHz and the reference spur. `make loop-plots` draws the datasheet's
-loop plots from its folders. `make layout` draws the ring into build/layout, `make bands` remakes design/bands.csv and design/population.csv (about 32 minutes on 8 jobs), `make crossings` runs each block bench at the crossings, `make crossed` runs the passives crossed against the transistors (a design
+loop plots from its folders. `make layout` draws the six blocks into build/layout (magic, one script a block), `make extracted` extracts the ring with signoff and merges its fingers (build/extracted), `make layout-png` draws doc/BLOCK_layout.png, `make bands` remakes design/bands.csv and design/population.csv (about 32 minutes on 8 jobs), `make crossings` runs each block bench at the crossings, `make crossed` runs the passives crossed against the transistors (a design
 study; it exits non-zero while a crossed corner does not lock), and `make sim BENCH=lock CORNER=tt AT=fref=1.03e9` runs one bench at one corner.
 
 The project needs ngspice 45, the SKY130 kit under `$PDK_ROOT`, Magic, netgen, KLayout, Python 3 with venv
@@ -123,16 +142,21 @@ against transistors and ten mismatch samples each at tt and at both ends' worst 
 the extracted ring, bands_run3). The outer thresholds are what the end codes reach: the lowest f_test at
 which code 3 still holds every tabled point within 10 %, and the highest for code 0. It prints each end's
 reach as an inequality, the nominal part's free-running error at its worst edge plus 3 sigma of f_test:
-slow 4.03 + 6.20 = 10.24 % (not met), fast 1.00 + 5.37 = 6.37 % (met).
+slow 4.03 + 6.20 = 10.24 % (not met), fast 1.00 + 5.37 = 6.37 % (met). The table predates the drawing of
+the five other blocks: drawing the V-I in equal units raised ICTL at code 1 by 1.4 % and f_test at tt from
+0.877 to 0.886 GHz (sig6), and every row that uses the table was met again on it in sig6, lock_mismatch_slow
+included. A table drawn on all six extracted blocks (bands4, 39 minutes on 7 jobs) is recorded in
+doc/runs.md and not committed, since the loop does not yet run on them.
 
 ## Files
 
 | path | what |
 |---|---|
 | ip/ | one hand-written SPICE subcircuit a block, and the top ip/nunloop.spice |
-| benches/ | ngspice decks of the block benches |
-| nunloop/ | the measurement and command benches (lock, band_fit, vco_supply, part, loop, model), the block decks of the loop bench (blocks.py), the loop's model (model.py), band table, the ends' record (ends.py), the CPU budget (budget.py), plots |
-| signoff/ | the sign-off configurations (nunloop, crossed, ends, csa_ring), the locked limits and the pending list |
+| benches/ | ngspice decks of the block benches, and the whole-circuit decks' estimated wire loads (nunloop_wires.spice) |
+| nunloop/ | the measurement and command benches (lock, band_fit, vco_supply, part, loop, model), the block decks of the loop bench (blocks.py), the loop's model (model.py), band table, the ends' record (ends.py), the CPU budget (budget.py), the drawn blocks' merged extraction (extracted.py), plots |
+| signoff/ | the sign-off configurations (nunloop, crossed, ends, and one for each drawn block), the locked limits and the pending list |
+| layout/ | one Magic script a block (the kit's device generators, wires by coordinates) and the layout picture's script |
 | design/ | the band table and free-running frequencies, generated by `make bands` |
 | doc/ | the datasheet, the design review table, design failures, run records, plots |
 | tests/ | pytest tests of the measurement scripts, their cases and the planted faults |

@@ -8,9 +8,11 @@ is the GaAs MESFET loop of *A Study on the Design of a 20 GHz Phase-Locked Loop 
 (ch. 3-5), carried to CMOS.
 
 Every figure below names the run that made it. The runs are listed in doc/runs.md. "Extracted" means the
-ring (csa_ring) from its layout with capacitance only and every other block on its schematic. "Schematic"
-means every block on its schematic with estimated wire loads. "Model" means the linear loop or the Python
-model built from block runs.
+ring (csa_ring) from its layout with capacitance only and every other block on its schematic with its
+estimated wire loads: the whole-circuit view of every run up to sig6, though since sig6 every block is drawn
+and each is signed off on its own extraction (Layout). "Extracted detector", "extracted V-I" and so on name a
+block run on its own extraction. "Schematic" means every block on its schematic with estimated wire loads.
+"Model" means the linear loop or the Python model built from block runs.
 
 ## Block diagram and operation
 
@@ -80,57 +82,86 @@ Lock time is counted from the start of the supply ramp until the phase error sta
 final value. Every code used below is the one the host's rule gives from the part's own production count.
 Rows marked stretch are printed and gate nothing.
 
+The whole-circuit rows below (run sig6) simulate the drawn ring from its extraction (capacitance only, its
+fingers merged, "extracted") and the other five blocks on their schematics with their estimated wire loads.
+The five are drawn too (Layout, below) and signed off on their own extractions, but with all six extracted
+the buffer's LO path fails at ss_cold (run sig5), so the loop keeps their schematics until that is mended
+(signoff/pending, blocks_in_loop).
+
 | row | limit | figure | run, view | state |
 |---|---|---|---|---|
-| lock_typical | at most 200 ns, tt | tt: 102.1, 88.0 and 85.5 ns at 0.97, 1.00 and 1.03 GHz | sig4, extracted | met |
-| lock_time | at most 200 ns, every corner | tt as lock_typical; ss_cold 108.3, 107.0 and 105.9 ns; ff_hot 86.6, 89.0 and 84.5 ns at 0.97, 1.00 and 1.03 GHz | sig4, extracted | met |
-| band_fit | at most 10 % | 3.05 to 8.80 % over the three corners, -40, 25 and 85 C and 1.62 and 1.98 V; worst ff_hot at 25 C, 1.62 V | sig4, extracted | met |
-| supply_sensitivity | at most 0.3 | tt 0.1084, ss_cold 0.1798, ff_hot 0.1086, on the 1.00 GHz code | sig4, extracted | met |
-| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | mean +- 3 sigma from -2.17 to +2.87 deg over 30 samples at tt; nominal devices +0.34 (tt), +0.07 (ss_cold), +0.76 deg (ff_hot) | sig4 (samples), pdo6 (nominal), schematic | met |
-| power | at most 7 mW, tt | tt 5.85 mW, locked at 1.00 GHz | sig4, extracted | met |
-| bias_startup | at most 50 ns | tt 35.6, ss_cold 47.8, ff_hot 29.9 ns, worst of the 20 ns and 10 us ramps, outputs loaded by the blocks themselves | sig4, schematic | met |
-| vi_headroom | at least 0.1 V | tt 0.397, ss_cold 0.120, ff_hot 0.664 V | sig4, schematic | met |
-| ring_free | at most 0.1 | 0.0689 to 0.0861, ring alone at 300 uA; DRC clean, LVS matched | sig4, extracted | met |
-| lock_mismatch | at most 200 ns, 30 samples, tt, 0.97 GHz | tt 81.5 to 107.2 ns | sig4, extracted | met |
-| f_free_mismatch | sigma/mean of f_test at most 0.008, 30 samples, tt | tt 0.0207 | sig4, extracted | missed, pending |
-| supply_step | at most 10 deg for a 50 mV step with a 1 ns edge | tt 4.81, ss_cold 6.99, ff_hot 4.50 deg (50 mV of 20 MHz ripple: 4.95, 14.12, 5.03 deg) | sig4, extracted | met |
-| duty_cycle (stretch) | 45 to 55 %, 1.00 GHz | tt 48.7, ss_cold 50.4, ff_hot 48.3 % | sig4, extracted | met |
-| loop_stability | phase margin at least 45 deg, worst reference | tt 52.1, ss_cold 55.5, ff_hot 48.2 deg, the V-I's measured control-to-ring response in the loop | sig4, model from block runs (extracted ring) | met |
-| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt 39.5, ss_cold 35.6, ff_hot 40.0 MHz | sig4, model from block runs | met |
-| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt 0.80, ss_cold 0.88, ff_hot 0.66 | sig4, model from block runs | met |
-| phase_noise (stretch) | at most -95 dBc/Hz at 1 MHz | tt -123.9, ss_cold -123.9, ff_hot -124.0 dBc/Hz | sig4, model estimate from .noise | met |
-| model_agreement | model lock time within 25 % of the transistors, 1.00 GHz | tt 6.8 %, ss_cold 6.5 % | sig4, model against the extracted lock run | met |
+| lock_typical | at most 200 ns, tt | tt: 92.8, 89.0 and 85.5 ns at 0.97, 1.00 and 1.03 GHz | sig6, extracted ring | met |
+| lock_time | at most 200 ns, every corner | tt as lock_typical; ss_cold 105.2, 103.0 and 105.9 ns; ff_hot 85.6, 88.0 and 83.5 ns at 0.97, 1.00 and 1.03 GHz | sig6, extracted ring | met |
+| band_fit | at most 10 % | 3.04 to 9.07 % over the three corners, -40, 25 and 85 C and 1.62 and 1.98 V; worst ss_cold at 25 C, 1.98 V | sig6, extracted ring | met |
+| supply_sensitivity | at most 0.3 | tt 0.134, ss_cold 0.219, ff_hot 0.126, on the 1.00 GHz code | sig6, extracted ring | met |
+| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | mean +- 3 sigma from -2.23 to +2.81 deg at tt on the schematic detector; on the extracted detector -0.69 to +4.10 deg (worst ff_hot) over 30 samples at each corner | sig6, schematic; pdoff1, extracted detector | met |
+| power | at most 7 mW, tt | tt 5.86 mW, locked at 1.00 GHz | sig6, extracted ring | met |
+| bias_startup | at most 50 ns | tt 36.8, ss_cold 48.6, ff_hot 33.1 ns, worst of the 20 ns and 10 us ramps, outputs loaded by the blocks themselves | sig6, schematic | met |
+| vi_headroom | at least 0.1 V | tt 0.398, ss_cold 0.117, ff_hot 0.669 V | sig6, schematic | met |
+| lock_mismatch | at most 200 ns, 30 samples, tt, 0.97 GHz | tt 81.5 to 98.0 ns | sig6, extracted ring | met |
+| f_free_mismatch | sigma/mean of f_test at most 0.008, 30 samples, tt | tt 0.0145 | sig6, extracted ring | missed, pending |
+| supply_step | at most 10 deg for a 50 mV step with a 1 ns edge | tt 5.24, ss_cold 8.15, ff_hot 4.78 deg (50 mV of 20 MHz ripple: 5.16, 14.92, 5.13 deg) | sig6, extracted ring | met |
+| duty_cycle (stretch) | 45 to 55 %, 1.00 GHz | tt 48.9, ss_cold 50.7, ff_hot 48.6 % | sig6, extracted ring | met |
+| loop_stability | phase margin at least 45 deg, worst reference | tt 52.2, ss_cold 55.5, ff_hot 48.2 deg, the V-I's measured control-to-ring response in the loop | sig6, model from block runs (extracted ring) | met |
+| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt 39.2, ss_cold 36.7, ff_hot 40.4 MHz | sig6, model from block runs | met |
+| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt 0.79, ss_cold 0.903, ff_hot 0.67 | sig6, model from block runs | missed at ss_cold (0.88 in sig4) |
+| phase_noise (stretch) | at most -95 dBc/Hz at 1 MHz | -124.1 to -124.0 dBc/Hz | sig6, model estimate from .noise | met |
+| model_agreement | model lock time within 25 % of the transistors, 1.00 GHz | tt 3.3 %, ss_cold 10.7 % | sig6, model against the extracted-ring lock run | met |
 
 With the passives crossed against the transistors, and at the block crossings:
 
 | row | limit | figure | run, view | state |
 |---|---|---|---|---|
-| lock_crossed | at most 200 ns | tt_rchi 111.4, 110.0, 102.9 ns; tt_rclo 86.6, 90.0, 95.2 ns; ss_rclo 78.4, 81.0, 82.6 ns; ff_rchi 89.7, 106.0, 95.2 ns at 0.97, 1.00, 1.03 GHz | sig4, extracted | met |
-| band_fit_crossed | at most 10 % | 3.13 to 12.62 %, worst tt_rchi at 85 C, 1.98 V on code 3; 23 of 32 points within 10 % | sig4, extracted | missed, pending |
-| bias_startup_crossings | at most 50 ns | 33.4 to 43.6 ns over the six crossings (ss_cold_rnom worst), outputs loaded by the blocks themselves | sig4, schematic | met |
-| vi_headroom_crossings | at least 0.1 V | ss_cold_rnom 0.1195 V, ss_rclo_cold 0.1201 V | sig4, schematic | met |
+| lock_crossed | at most 200 ns | tt_rchi 107.2, 99.0, 103.9 ns; tt_rclo 93.8, 87.0, 85.5 ns; ss_rclo 87.7, 79.0, 82.6 ns; ff_rchi 101.1, 113.0, 92.3 ns at 0.97, 1.00, 1.03 GHz | sig6, extracted ring | met |
+| band_fit_crossed | at most 10 % | 3.06 to 13.41 %, worst tt_rchi at 20 C, 1.98 V; 21 of 32 points within 10 % | sig6, extracted ring | missed, pending |
+| bias_startup_crossings | at most 50 ns | 35.8 to 45.0 ns over the six crossings (ss_cold_rnom worst), outputs loaded by the blocks themselves | sig6, schematic | met |
+| vi_headroom_crossings | at least 0.1 V | ss_cold_rnom 0.1167 V, ss_rclo_cold 0.1172 V | sig6, schematic | met |
 
 At the ends' worst edges (signoff/ends.toml), each sample counted and coded by the host's rule:
 
 | row | limit | figure | run, view | state |
 |---|---|---|---|---|
-| lock_mismatch_slow | at most 200 ns, every one of 30 samples at slow_edge, 1.03 GHz | 27 of 30 lock, in 95.2 to 118.5 ns; samples 7, 23 and 27 (f_test 0.7015, 0.6972, 0.6907 GHz) lie below code 3's reach, 0.7034 GHz, and have no code | sig4, extracted | missed, pending |
-| lock_mismatch_fast | at most 200 ns, every one of 30 samples at fast_edge, 0.97 GHz | 30 of 30 lock, in 71.2 to 86.6 ns | sig4, extracted | met |
+| lock_mismatch_slow | at most 200 ns, every one of 30 samples at slow_edge, 1.03 GHz | 30 of 30 lock, in 99.1 to 123.3 ns | sig6, extracted ring | met |
+| lock_mismatch_fast | at most 200 ns, every one of 30 samples at fast_edge, 0.97 GHz | 30 of 30 lock, in 73.2 to 88.7 ns | sig6, extracted ring | met |
 
-Three rows are missed and stand in signoff/pending with their best figures.
+Two rows are missed and stand in signoff/pending with their best figures, beside the drawn blocks' place in
+the loop (blocks_in_loop).
 
-- **lock_mismatch_slow, 27 of 30 (sig4).** The slow end's reach is 4.03 % + 3 x 2.07 % = 10.24 % against
-  10 % (bands_run3). Code 3's reach in the cold range is set by the window's low edge, ss with R and C low
-  at -40 C and 1.62 V, where the ring master's Vsg at 614 uA leaves ICTL compressed by 3.6 %
-  (doc/failures.md, Yield at the ends). The end span, the fold side's matching and a wider output mirror
-  were tried; the ring master's Vsg at high current is the next step.
-- **band_fit_crossed, 12.62 % (sig4; 11.72 % in sig3).** A crossed part that sits at the threshold next to
-  an end code errs by the threshold's window error, which the end codes' wider span raised (t01 and t23
-  16.3 and 15.1 % in the cold range, bands_run3). A third temperature range, a common temperature slope,
-  the larger 1.16 step and the end codes' reach were tried.
-- **f_free_mismatch, 0.0207 (sig4; 0.0302 in sig3).** The V-I's fold side at four times the area took
-  ICTL's spread from 3.25 to 1.76 % (scratch mm); the ring's own 1.3 % alone is above the 0.8 % row. Every
-  part is counted, so this spread moves the code the host picks; at the ends it sets the reach.
+- **band_fit_crossed, 13.41 % (sig6; 12.62 % in sig4, 11.72 % in sig3).** A crossed part that sits at the
+  threshold next to an end code errs by the threshold's window error, which the end codes' wider span
+  raised (t01 and t23 16.3 and 15.1 % in the cold range, bands_run3). A third temperature range, a common
+  temperature slope, the larger 1.16 step and the end codes' reach were tried.
+- **f_free_mismatch, 0.0145 (sig6; 0.0207 in sig4, 0.0302 in sig3).** The V-I's fold side at four times the
+  area took ICTL's spread from 3.25 to 1.76 % (scratch mm); drawing the V-I in equal units with dummies took
+  f_test's from 2.07 to 1.45 %. The ring's own 1.3 % alone is above the 0.8 % row. Every part is counted, so
+  this spread moves the code the host picks; at the ends it sets the reach.
+- lock_mismatch_slow, missed in sig4 (27 of 30), is met in sig6: the V-I's units raised ICTL at every code
+  by about 1 %, which lifted the three slow samples into code 3's reach of the unchanged table.
+
+## Layout
+
+Each block is drawn by its own short Magic script in layout/ (the kit's device generators, wires placed by
+coordinates, no router) and signed off in its own configuration, signoff/BLOCK.toml: DRC in KLayout and in
+Magic's full rules, LVS in netgen, and one row on the extracted block with its neighbours as schematics.
+Areas are signoff's (CELL.area_um2); the rows' figures are at tt, ss_cold and ff_hot (run sig6).
+
+| block | area | matching as drawn | row on the extracted block |
+|---|---|---|---|
+| csa_ring | 2173 um2 | the master and the three stages' PMOS sources one common-centroid array with dummies; three identical stage columns; ring tracks of one length | ring_free, supply sensitivity of the ring alone: 0.065, 0.079, 0.075 (at most 0.1) |
+| pd_gilbert | 4337 um2 | lower pairs ABBA, quads 1-2-3-4-4-3-2-1, tails and bias diode one row of W20 L1 units between dummies, RL interdigitated between dummy resistors, REF and LO coupling MIMs as mirrored pairs, OUTP and OUTN side by side (18.9 and 19.0 fF) | pd_gain, Kpd at quadrature: 0.222, 0.242, 0.195 V/rad (0.1875 to 0.375) |
+| loop_filter | 3362 um2 | R1 and R2 legs as columns side by side between dummy columns, the floating C as two halves turned opposite ways | filter_ac, tau2 / (tau1 + tau2): 0.188, 0.189, 0.188 (0.17 to 0.21); tau1 and tau2 about 5 % above the schematic's from the plates' wiring |
+| vi_conv | 6956 um2 | input pair ABBA; output mirror one row of 2.14 um units at L 0.75 (diode 7, diode leg 4, base 19, BAND0 leg 6) with dummies, so the band ratios are ratios of units; IBIAS group of 8 um units at L 2; fold PMOS 10 : 33 units of W 8 in one n-well | vi_gain, ICTL at code 3 over code 1: 1.557, 1.557, 1.554 (1.54 to 1.58) |
+| bias_gen | 17628 um2 | the six units as halves in the order A B 1 2 C A2 A2 C 2 1 B A, each unit's centroid at the row's centre; their source resistors side by side between dummies in an n-well on VDD; the core's NMOS ratio A B A between dummies; the start-up sensor's resistor beside its transistors | bias_step, IVI's kick on a 50 mV, 1 ns supply step: 1.36, 1.91, 1.21 % (at most 2) |
+| csa_buf | 8011 um2 | three identical front-end columns at one pitch, one on each ring node (each ring node 7.96 to 7.98 fF of wiring); four MOS capacitors of the VDDF rail below | buffer_duty, CLK's duty with the ring as source: 49.05, 50.70, 48.33 % (48 to 52) |
+
+The six blocks take 42,470 um2 before the top is drawn. Drawing changed three schematics beyond their wire
+loads: the V-I's mirrors and fold source became equal units (ICTL at code 1 +1.4 %, vi_match 328.3 uA at
+tt), the bias gained a 60 fF MIM from each unit's source to VDD (its drawn n-wells' capacitance held the
+sources back on a supply edge) and its PG MIM became four 17.5 um squares, and the buffer's CLK inverter
+was trimmed to 3.06/1.64 um. The whole-circuit benches simulate the ring's extraction with its fingers merged
+(nunloop/extracted.py): signoff checks the merged netlist against the schematic wherever a configuration
+names it, and a lock run gave the same lock time, a final phase within 0.12 deg and the power within 0.04 %
+for 40 % of the CPU time (runs run_o and run_m).
 
 ## Supply edges
 
@@ -406,10 +437,14 @@ a device or a limit that the MESFET process did not.
 - The loop bench's figures (phase margin, natural frequency, damping) come from the linear loop built on
   each corner's block runs. The model's lock time is compared with the transistors at tt and ss_cold only,
   as the specification asks.
-- pd_offset is judged on the schematic detector, as the specification asks.
-- Only the ring (csa_ring) is drawn. The other blocks are schematics with estimated wire loads, and the
-  top-level wiring is estimated.
-- band_fit_crossed, f_free_mismatch and lock_mismatch_slow are missed and listed in signoff/pending.
+- pd_offset is judged on the schematic detector in sign-off, as the specification asks; its 30 samples on
+  the extracted detector were run once (pdoff1).
+- Every block is drawn and signed off on its own extraction, but the whole-circuit rows simulate only the
+  ring extracted: with all six extracted (run sig5) the buffer's LO path stops at ss_cold once its VDDF
+  bypass lets go (signoff/pending, blocks_in_loop). The top is not drawn; its wiring is estimated
+  (benches/nunloop_wires.spice).
+- band_fit_crossed and f_free_mismatch are missed and listed in signoff/pending; damping (stretch) is
+  0.903 at ss_cold against 0.9 (sig6).
 - A fast part with its mismatch that is counted just below t01 errs up to 12.8 % at 1.03 GHz on code 1 at
   -40 C and 1.98 V (run ends1); no row judges the fast edge at 1.03 GHz.
 - Supply ripple is characterised by `make ripple-sweep` at the three corners, 10 to 100 MHz, and gates nothing.
@@ -439,3 +474,16 @@ model_study4, `make loop-plots`, nunloop/plotloop.py).
 The drawn ring, 55.6 x 39.0 um (layout1), generated by layout/png.py (`make layout-png`) from the GDS that
 layout/csa_ring.tcl builds. The script is unchanged since layout1 (commit c8e2f64), and `make layout-png`
 at commit 8d72126 wrote the same picture (run layout_png).
+
+The five blocks drawn since, each generated by layout/png.py (`make layout-png`) from the GDS its script
+builds (run png6, at the commit that drew them; areas in Layout):
+
+![pd_gilbert layout](pd_gilbert_layout.png)
+
+![loop_filter layout](loop_filter_layout.png)
+
+![vi_conv layout](vi_conv_layout.png)
+
+![bias_gen layout](bias_gen_layout.png)
+
+![csa_buf layout](csa_buf_layout.png)

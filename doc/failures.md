@@ -550,3 +550,89 @@ off with signoff/csa_ring.toml.
   that sit near t23 and t01 err more: 12.62 % at tt with R and C high, 85 C, 1.98 V on code 3 (sig4),
   against 11.72 % before. The windows at -40 C still part by process and passives (cold code 0 15.7 %
   peak to peak, bands_run3), which the span cannot help.
+
+## Drawn blocks (detector, filter, V-I, bias, buffer)
+
+Each block was drawn by its own script in layout/ and signed off in its own configuration
+(signoff/BLOCK.toml: DRC in KLayout and Magic, LVS in netgen, one row on the extracted block).
+
+- **pd_gilbert: MIMs too close.** capm.2b, capm.2b_a and capm.11 with MIMs 1.0 um apart and a resistor's
+  metal 3 1.07 um from an LO plate. Fix: MIMs 1.6 um apart, other metal 3 at least 1.34 um from a MIM.
+- **pd_gilbert: metal-3 notch** (m3.2) where a via-3 pad on a 0.3 um line sat 0.12 um from a via-2 pad. Fix:
+  the channel lines 0.42 um wide at a 0.8 um pitch.
+- **pd_gilbert: LVS short in the LO feeds**, interleaved in x with the channel lines' metal 4 once the LO
+  MIMs moved above the wiring street. Fix: every LO feed left of the channel lines.
+- **pd_gilbert: outputs unequal**, OUTN 17.8 against OUTP 16.6 fF, OUTN running between a source line and
+  OUTP. Fix: line order SL, OUTP, OUTN, SR: 18.0 and 18.0 fF. The REF and LO gate nodes' P and N lines drawn
+  the same length (29.9 against 32.9 fF before, within 1 fF after).
+- **pd_gilbert: the drawn detector's offset.** Estimated from pd_gain's output at 90 deg, +1.51, +1.24 and
+  +1.98 deg at tt, ss_cold and ff_hot against +0.29, +0.02 and +0.70 on the schematic; with the REF gate
+  nodes' couplings to everything but the REF pins taken out of the extraction (scratch) it returns. Not
+  trimmed: pd_offset on the extracted detector is -0.69 to +4.10 deg at 3 sigma against +-6 (pdoff1).
+- **vi_conv: ICTL moved when drawn in units.** With equal fingers everywhere code 1's ICTL came to 339.9 uA
+  (+4.3 %): the old unequal fingers had carried per-finger model differences (the IBIAS units +2.5 %, the
+  mirror +1.2 %, the PMOS copy +1.2 %). Fix: the fold PMOS as 10 : 33 units of W 8 (3.30x), 328.3 uA.
+- **vi_conv: switch finger bins.** Two 2.86 um fingers at L 0.15 gave 0.17 mA against 0.41 mA for one 5.71 um
+  finger at ff, 85 C, and fingers of 1.9 um or less fail ngspice's model check (negative u0). Fix: one
+  5.71 um switch finger for each unit of its leg.
+- **vi_conv: split resistors.** LVS compares the merged length, and each leg adds a contact resistance, so
+  equal straight legs moved R by 4.6-12.9 %. Fix: the generator's folded resistor, its leg length set so
+  Magic extracts 7.45, 37.61 and 80.03 um.
+- **vi_conv: MIM via spacing** (capm.11, capm.2b_a; vias 0.39 um from a plate) and **latch-up** (LU.2: the
+  IBIAS row's n-diffusion over 15 um from a p-tap). Fix: vias 1.6 um out; p-tap lines between the bands.
+- **csa_buf: VSS only through the substrate** (LVS): the NMOS row's rail reached the port only through the
+  substrate. Fix: tap strips joined on metal 1. **LU.2** at the middle of each 60 um MOS capacitor: a tap
+  beside every capacitor. **capm.8** (via 2 under a MIM): XCBY's bottom plate carried out on metal 3.
+- **csa_buf: the duty row passed on crosstalk.** CLK's duty was 48.9 % at ff_hot only while E2's metal-4
+  track ran beside E1's (2.9 fF); with the tracks apart it fell to 47.91 % against the row's 48. The CLK
+  inverter ratio was trimmed over four tries (3.1/1.6, 3.0/1.7, 3.02/1.68, 3.06/1.64 um): 3.06/1.64 keeps
+  49.05, 50.70, 48.33 % with the ring as a schematic; with the ring extracted too ss_cold reaches 52.13 %
+  (scratch), which no tried ratio brings inside 48-52 at every corner.
+- **bias_gen: the supply step on the drawn units.** The row bias_step (IVI's kick on a 50 mV, 1 ns step, at
+  most 2 %) read 2.69, 3.84 and 1.61 % at tt, ss_cold and ff_hot on the first cut, against 1.30, 1.36 and
+  1.33 on the schematic. Removing groups of capacitance from the extraction (scratch dbg runs at ss_cold)
+  found it: without the units' sources' capacitance 2.1 %, without any 1.5 %. Attempt 1: the reference node
+  X between quiet nets (VSS, D1) in the lanes and channels, its run short: 3.89 %, no change. Attempt 2: the
+  source resistors in an n-well on VDD, so their poly's capacitance follows the supply: 2.25 %. Attempt 3:
+  each unit's source held to VDD by a 60 fF MIM, against its two halves' n-well capacitance (some 30 fF)
+  to the substrate: 1.36, 1.91, 1.20 %, met.
+- **bias_gen: metal-1 notches and gate bars.** A stub's jog narrower than its via's pad, and gate bars as
+  tall as the pads' reach, came under 0.14 um from the rows (m1.2); the li body tie of a 0.42 um device
+  reached its gate contact (li.3). Fix: jogs as tall as the pads, bars 0.055 um above the pads' centre,
+  body ties within the row.
+- **The drawn buffer slowed the ring by 5.5 %.** With every block drawn, f_test at tt fell from 0.889 to
+  0.842 GHz; with each block in turn back on its schematic only the buffer's return restored it (scratch
+  runs nob): each ring node carries the front end's input through its coupling MIM, and the input node's
+  own wiring and bottom plates (about 6 fF) add some 7 fF a node. IVI's unit 6.5 % wider (213 um, its
+  resistor 64.8 um) brought f_test back to 0.884, 0.731 and 1.169 GHz at tt, ss_cold and ff_hot (ff2), and
+  the table was redrawn on the six extracted blocks (bands4: both ends' reach met, 7.35 and 3.71 %, with
+  two ss_cold samples outside the table). Not kept: the loop failed with the buffer extracted (below), so
+  the configurations went back to the schematics and IVI's unit to 202 um.
+- **The bias's start-up on the extracted layout.** bias_startup read 84.7, 96.4 and 78.3 ns at tt, ss_cold
+  and ff_hot (limit 50) against 38.1 ns with the same bias on its schematic (scratch su1, su0). Taking
+  groups of capacitance out of the extraction (su_dbg) found SENSE, the start-up sensor's node: 46 fF of
+  wiring through the lanes, some 20 fF of it to SD and PG, which move while the kick acts, held the sensor
+  back and the kick ran past the operating point (IPD 57 % over). Attempt 1: SENSE between quiet nets in the
+  lanes (36 fF): unchanged. Attempt 2: the sensor's resistor RSL moved beside MSK and MSR at the rows' right
+  end, SENSE and S on short buses of their own (9 fF): 86.4, 44.6 and 39.7 ns (su4). What is left at tt is a
+  5.05 % dip of IPD at 104 ns, when the drawn buffer's VDDF bypass lets go and LO's common mode steps
+  through the detector's gate-bias network; the bias alone settles in about 42 ns (su5).
+- **The drawn buffer's LO path at ss_cold.** With all six blocks extracted (sig5, IVI at 213 um), ss_cold
+  locked only at 1.00 GHz (186 ns, CLK duty 43.7 %); at 0.97 and 1.03 GHz LOP stops toggling once the
+  bypass lets go (about 128 ns) and VDDF droops 80 mV: B1, the front end's output on VDDF, swings 0.26 to
+  1.05 V about a mean that falls with VDDF, and E1, on VDD, stops crossing its threshold; LOP reached only
+  1.17 to 1.36 V before it. The loop and model benches found the ring's CLK not running at +0.3 V of
+  control at ss_cold. Tried in scratch runs on the extracted deck at ss_cold, 1.03 GHz: E1's inverter 1.5
+  times wider (vddf2/a) and E1's extracted wiring taken out (vddf2/b); LOP still stops in both. Open: the
+  buffer needs more swing at B or E1's threshold set to B's mean (both on one rail), and then the table
+  redrawn; until then the whole-circuit configurations simulate the five blocks on their schematics with
+  their estimated wire loads (benches/nunloop_wires.spice) and only the ring extracted.
+- **Probes that name schematic devices.** supply_step's ICTL probe (@m.xdut.xvi.xmo0...) and vi_headroom's
+  device vectors failed on the extracted V-I (sig5), whose devices carry Magic's names. Open with the
+  integration above.
+- **Run time.** Magic extracts every finger as a transistor, two to four times the schematic's count: a lock
+  run with the ring and the bias drawn took 58.9 CPU s. nunloop/extracted.py merges parallel fingers into one
+  multi-finger device, each finger's junction areas on the net it touches (a first cut that summed them
+  onto the first finger's drain moved the final phase by 3.6 deg and the power by 1.3 %): 23.5 CPU s, the
+  same lock time, the final phase within 0.12 deg, the power within 0.04 % (run_o against run_m). signoff
+  checks each merged netlist against its schematic wherever a configuration names it.

@@ -369,3 +369,26 @@ and 1.8 min of system CPU (`time make signoff`, which also counts DRC, LVS, extr
 181.9 CPU minutes by this count, of which 38.8 are deck runs' wall time. The lock runs are the largest
 share (89.6 CPU min over 111 runs); at the 20 ps step (st10, st20) each costs about two thirds of its CPU
 time at 10 ps, which paid for the 60 runs of the ends.
+
+## The drawn blocks
+
+Commit of this section's runs: the tree that drew pd_gilbert, loop_filter, vi_conv, bias_gen and csa_buf
+(the commit named "Five blocks drawn", whose parent is 34df4cd); scratch runs in trees outside the project.
+
+| run | what | tree | result |
+|---|---|---|---|
+| base | `signoff sim signoff/nunloop.toml` pd_gain, vi_gain, filter_ac at the three corners | 34df4cd | schematic figures for the block rows: Kpd 0.228 / 0.247 / 0.202 V/rad; ratio3 1.5577 / 1.5561 / 1.5572; filter_ac failed (its excess-pole measure found nothing since the ripple capacitor went), rewritten as fac0 |
+| fac0 | the rewritten filter_ac deck on the schematic filter | this work | tau2 / (tau1 + tau2) 0.1883 / 0.1887 / 0.1880; tau1 25.1 / 30.9 / 19.7 ns; tau2 5.81 / 7.19 / 4.55 ns |
+| b0 | `signoff sim signoff/nunloop.toml bias` on the schematic bias | 34df4cd's bias | ivi_step 1.30 / 1.36 / 1.33 %; IVI 50.77 / 45.07 / 60.05 uA |
+| dbg | scratch: bias_gen.toml's step deck at ss_cold with groups of extracted capacitance left out | first bias cut | all 3.70 %, none 1.48 %, without the sources' 2.13 %, without the K nodes' 3.12 % (then 2.12, 1.38 and 1.52 % with the resistors in their well; with 60 fF from each source to VDD 1.83 %) |
+| run_o, run_m | scratch: one lock deck at tt, 1.00 GHz (ring and bias extracted) with Magic's netlist and with the fingers merged, signoff's start-up file | this work | 58.9 against 23.5 CPU s; lock 143.03 ns both, final phase 105.09 / 105.20 deg, power 5.8265 / 5.8285 mW, duty 48.74 / 48.74 % |
+| pdoff1 | `signoff sim signoff/nunloop.toml pd_offset` with pd_gilbert extracted, 30 samples at each corner | this work | 3 sigma bounds -0.69 to +4.10 deg (worst ff_hot); sigma 0.67, 0.66, 0.68 deg |
+| nob | scratch: f_free at tt with every block extracted and with each in turn on its schematic | this work | 0.8424 GHz all extracted; 0.8888 with the buffer's schematic; 0.842-0.843 with any other block's |
+| ff2 | f_free at the three corners, every block extracted, IVI's unit at 213 um | this work | 0.8844 / 0.7309 / 1.1686 GHz |
+| bands4 | `make bands BAND_JOBS=7` on the six extracted blocks, IVI at 213 um | this work | 37 parts, 235.8 CPU min, 38.9 min wall; reach slow 2.61 + 4.74 = 7.35 % (met), fast 0.30 + 3.41 = 3.71 % (met); worst coded error 13.73 % (ff_hot_sample_6); two ss_cold samples outside the table; not committed |
+| sig5 | `make signoff` with the six blocks extracted and bands4's table | this work | 30 min 51 s wall, 214.5 CPU min user; the blocks' configurations PASS; nunloop FAIL: ss_cold no lock at 0.97 and 1.03 GHz, duty 43.69 %; bias_startup 78.3-96.4 ns; loop and model found no CLK at ss_cold; supply_step's and vi_headroom's probes failed on the extracted V-I; crossed bias_startup_crossings to 132.5 ns |
+| su0-su5 | scratch: the startup bench with the bias extracted, and its deck with capacitance left out | this work | schematic bias 38.1 ns (su0); first cut 84.7 / 96.4 / 78.3 ns (su1); SENSE's wiring out 36-37 ns; SENSE and S local 86.4 / 44.6 / 39.7 ns (su4), the tt figure set by a 5.05 % dip of IPD at 104 ns as the buffer's bypass lets go (su5) |
+| lk5, vddf2 | scratch: lock at the three corners and references, six blocks extracted, the bias's start-up mended; then ss_cold at 1.03 GHz with LO saved, and with E1's inverter 1.5 times wider (a) or E1's wiring left out (b) | this work | tt 103.9-104.2 ns, ff_hot 78.0-89.4 ns; ss_cold no lock at 0.97 and 1.03 GHz: LOP stops toggling about 140 ns, after the bypass lets go at 128 ns; a and b also stop |
+| sig6 | `make signoff`, the ring extracted (fingers merged) and the other five on their schematics with their wire loads, bands_run3's table | this work | 17 min 18 s wall, 121.6 min user and 1.7 min system CPU; the six blocks' configurations SIGNOFF PASS; nunloop OPEN (f_free_mismatch 0.0145, pending; damping 0.903 at ss_cold, stretch); crossed OPEN (band_fit_crossed 13.41 %, pending); ends: both rows met (slow 30 of 30 in 99.1-123.3 ns), so its pending row was taken out; faults caught; figures in the datasheet |
+| budget6 | `make budget` after sig6 | this work | 175.7 CPU min over the nine configurations, the deck benches counted by their wall time (upper bounds, as make signoff runs nine configurations side by side) |
+| png6 | `make layout-png` | this work | doc/pd_gilbert_layout.png, loop_filter, vi_conv, bias_gen and csa_buf pictures |
