@@ -247,7 +247,9 @@ Fourth review
        bench's CPU minutes (`make budget`) in doc/runs.md; lock runs at a 20 ps step (a third less CPU).
      - Fixed. `make signoff` 21 min 57 s wall, 156 CPU min with the 60 added lock runs (sig4), against
        about 185 CPU min before them; clean-clone CI exit 0 in 1419 to 1790 s on 8 cores (ci_clean9 to ci_clean11, doc/runs.md), near the
-       30 minutes aimed at and under 35.
+       30 minutes aimed at and under 35. With the five other blocks drawn and their configurations added,
+       and the ring's fingers merged for the whole-circuit benches, `make signoff` took 17 min 18 s wall and
+       121.6 CPU min (sig6) and clean-clone CI 1211 s (ci_clean12).
    * - U6
      - `make demo` fails on a fresh clone.
      - medium

@@ -627,6 +627,16 @@ Each block was drawn by its own script in layout/ and signed off in its own conf
   buffer needs more swing at B or E1's threshold set to B's mean (both on one rail), and then the table
   redrawn; until then the whole-circuit configurations simulate the five blocks on their schematics with
   their estimated wire loads (benches/nunloop_wires.spice) and only the ring extracted.
+  Narrowed down afterwards on the same deck (scratch vddf2, groups of the buffer's extracted capacitance
+  left out, or devices rescaled in the merged netlist): without the buffer's capacitance LO holds (B1 0.09
+  to 1.21 V); without only the three B nodes' it holds too (B1 0.14 to 1.16 V at 220 ns), though LOP
+  reaches only 1.42 V; without the A nodes', the H and F nodes', or the detector's, it stops; without E1, E2,
+  FP, FN, LOP, LON and CLK's it stops at about 200 ns. B1 carries some 5 fF of wiring (1.9 to VSS, 0.6 to
+  A1 and 0.5 to E1, both Miller-multiplied). The front ends' current 1.5 times (heads and feet), the E
+  inverters at two thirds of their width, or the E inverters' PMOS on VDDF (so their threshold follows B's
+  mean) did not hold it: B1's own swing falls with VDDF, to 0.30-0.97 V. So the front end has no margin at ss_cold for a
+  few fF at its output: the next cut needs its gain at 1 GHz raised (or its output's load cut in the
+  drawing) with margin checked at ss_cold with the bypass released, not only at ring_free's 300 uA.
 - **Probes that name schematic devices.** supply_step's ICTL probe (@m.xdut.xvi.xmo0...) and vi_headroom's
   device vectors failed on the extracted V-I (sig5), whose devices carry Magic's names. Open with the
   integration above.
