@@ -128,7 +128,7 @@ DRAWN := csa_ring pd_gilbert loop_filter vi_conv bias_gen csa_buf
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # magic exits 0 after a script error, so its log is read too
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< \

@@ -30,24 +30,7 @@ set y_jog 71.8                  ;# metal-2 jogs between neighbouring stacks
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
 # ---- helpers -------------------------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-# wire of width w between two points on one axis
-proc wire {layer x1 y1 x2 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1,$x2) - ($x1 == $x2 ? $h : 0)}] [expr {min($y1,$y2) - ($y1 == $y2 ? $h : 0)}] \
-        [expr {max($x1,$x2) + ($x1 == $x2 ? $h : 0)}] [expr {max($y1,$y2) + ($y1 == $y2 ? $h : 0)}]
-}
-# vias with the metal enclosure of the kit rules on every side
-proc via1 {x y} { square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26 }
-proc via2 {x y} { square m2 $x $y 0.38; square m3 $x $y 0.34; square via2 $x $y 0.28 }
-proc via3 {x y} { square m3 $x $y 0.42; square m4 $x $y 0.34; square via3 $x $y 0.32 }
+source [file join [file dirname [info script]] draw.tcl]
 proc via12 {x y} { via1 $x $y; via2 $x $y }
 proc via123 {x y} { via1 $x $y; via2 $x $y; via3 $x $y }
 # a generator's cell; the drawing goes on in csa_buf
@@ -55,11 +38,6 @@ proc device {gen params args} {
     set cell [magic::gencell_makecell sky130::$gen {*}$params {*}$args]
     load csa_buf
     return $cell
-}
-# place a generated cell with its origin at (x, y)
-proc place {cell x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0 parent ${x}um ${y}um
 }
 # tap strip along y from x1 to x2 (kind p: substrate, n: n-well), with metal 1 over it
 proc strip {kind x1 x2 y} {
@@ -82,11 +60,6 @@ proc vstrip {kind x y1 y2} {
     paint [expr {$kind eq "p" ? "psd" : "nsd"}]
     rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.5}] [expr {$x + 0.085}] [expr {$y2 - 0.5}]
     rect m1 [expr {$x - 0.17}] [expr {$y1 + 0.4}] [expr {$x + 0.17}] [expr {$y2 - 0.4}]
-}
-proc label_port {name layer x y index} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
 }
 
 # Transistors (one finger unless nf says), placed by the bottom of their diffusion (yb) and their

@@ -23,33 +23,9 @@ set mim_gap 2.08                    ;# bottom plate to bottom plate
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
 # ---- helpers (as layout/csa_ring.tcl) ------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc wire {layer x1 y1 x2 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1,$x2) - ($x1 == $x2 ? $h : 0)}] [expr {min($y1,$y2) - ($y1 == $y2 ? $h : 0)}] \
-        [expr {max($x1,$x2) + ($x1 == $x2 ? $h : 0)}] [expr {max($y1,$y2) + ($y1 == $y2 ? $h : 0)}]
-}
-proc via1 {x y} { square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26 }
-proc via2 {x y} { square m2 $x $y 0.38; square m3 $x $y 0.34; square via2 $x $y 0.28 }
-proc via3 {x y} { square m3 $x $y 0.42; square m4 $x $y 0.34; square via3 $x $y 0.32 }
+source [file join [file dirname [info script]] draw.tcl]
 # a via 2 and 3 stack, its metal-3 pad at the minimum area
 proc via23 {x y} { via2 $x $y; via3 $x $y; square m3 $x $y 0.5 }
-proc place {cell x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-proc label_port {name layer x y index} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
-}
 
 # ---- cells ---------------------------------------------------------------------------------------
 set cell_r1  [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $r1_length guard 0]

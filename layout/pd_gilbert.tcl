@@ -21,22 +21,7 @@ set mim_shunt 8.5                ;# XCDP/N, XCEP/N
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
 # ---- helpers (as layout/csa_ring.tcl) ---------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-proc wire {layer x1 y1 x2 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    rect $layer [expr {min($x1,$x2) - ($x1 == $x2 ? $h : 0)}] [expr {min($y1,$y2) - ($y1 == $y2 ? $h : 0)}] \
-        [expr {max($x1,$x2) + ($x1 == $x2 ? $h : 0)}] [expr {max($y1,$y2) + ($y1 == $y2 ? $h : 0)}]
-}
-proc via1 {x y} { square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26 }
-proc via2 {x y} { square m2 $x $y 0.38; square m3 $x $y 0.34; square via2 $x $y 0.28 }
-proc via3 {x y} { square m3 $x $y 0.42; square m4 $x $y 0.34; square via3 $x $y 0.32 }
+source [file join [file dirname [info script]] draw.tcl]
 proc via12 {x y} { via1 $x $y; via2 $x $y }
 proc device {gen params args} {
     return [magic::gencell_makecell sky130::$gen {*}$params {*}$args]
@@ -61,11 +46,6 @@ proc gate_up {params x y y_line} {
 }
 # a resistor's head centres: the contact region is 2 um long and ends 0.13 inside the poly
 proc head_offset {l} { return [expr {$l / 2.0 + 1.0}] }
-proc label_port {name layer x y index} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
-}
 
 # ---- cells ---------------------------------------------------------------------------------------
 set cell_tail    [device sky130_fd_pr__nfet_01v8 $tail guard 0 topc 1 botc 0]

@@ -19,15 +19,8 @@
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
 # ---- helpers -------------------------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-# wires and vias name their net (for the reader; nothing reads it back)
+source [file join [file dirname [info script]] draw.tcl]
+# wires and vias here name their net (for the reader; nothing reads it back)
 proc wire {layer x1 y1 x2 y2 {w 0.3} {net ""}} {
     set h [expr {$w / 2.0}]
     set a [expr {min($x1,$x2) - ($x1 == $x2 ? $h : 0)}]
@@ -40,10 +33,6 @@ proc via1 {x y {net ""}} { square m1 $x $y 0.32; square m2 $x $y 0.32; square vi
 proc via2 {x y {net ""}} { square m2 $x $y 0.38; square m3 $x $y 0.34; square via2 $x $y 0.28 }
 proc via3 {x y {net ""}} { square m3 $x $y 0.42; square m4 $x $y 0.34; square via3 $x $y 0.32 }
 proc via12 {x y net} { via1 $x $y $net; via2 $x $y $net }
-proc place {cell x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
 # a resistor as the kit's generator folds it (legs in series through poly bends, both heads at the
 # bottom): the leg length is set so that Magic extracts the schematic's length (Magic's length for the
 # bends checked on this generator: 7.45, 37.61 and 80.03 um for the three below)
@@ -65,11 +54,6 @@ proc snake {gen l nx x y} {
         lappend heads $xh $yh
     }
     return $heads
-}
-proc label_port {name layer x y index} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
 }
 
 # ---- transistors ---------------------------------------------------------------------------------
