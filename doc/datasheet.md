@@ -318,13 +318,17 @@ output against the lag of LO behind REF from 0 to 180 deg, the free-running freq
 the differential control from -0.4 to +0.4 V, the filter's AC response from the detector's load resistors
 into the V-I (fitted to F(s) with the ripple pole), the V-I's control-to-ring AC response, and .noise. At
 each reference it takes the code the host's rule gives, finds the control and phase at which the loop
-settles, and reads Kpd and Kvco there. These are the figures of run sig4 (schematic blocks, extracted ring):
+settles, and reads Kpd and Kvco there. These are the figures of run sig6 (extracted ring, every other block
+on its schematic):
 
 | corner | tau1, tau2, ripple pole | K / 2 pi at 0.97, 1.00, 1.03 GHz | phase margin (worst) | fn, zeta at 1.00 GHz | K / 2 pi, codes 0 to 3 (mid control) |
 |---|---|---|---|---|---|
-| tt | 25.2 ns, 5.91 ns, 3.0 GHz | 305, 305, 282 MHz (code 2) | 52.1 deg | 39.5 MHz, 0.80 | 217, 264, 305, 364 MHz |
-| ss_cold | 31.1 ns, 7.35 ns, 2.6 GHz | 322, 306, 306 MHz (code 3) | 55.5 deg | 35.6 MHz, 0.88 | 173, 227, 248, 322 MHz |
-| ff_hot | 19.7 ns, 4.60 ns, 3.4 GHz | 245, 245, 245 MHz (code 0) | 48.2 deg | 40.0 MHz, 0.66 | 251, 315, 354, 427 MHz |
+| tt | 25.2 ns, 5.91 ns, 3.0 GHz | 300, 300, 287 MHz (code 2) | 52.2 deg | 39.2 MHz, 0.79 | 212, 263, 300, 374 MHz |
+| ss_cold | 31.1 ns, 7.35 ns, 2.6 GHz | 325, 325, 305 MHz (code 3) | 55.5 deg | 36.7 MHz, 0.90 | 199, 227, 264, 325 MHz |
+| ff_hot | 19.7 ns, 4.60 ns, 3.4 GHz | 250, 250, 250 MHz (code 0) | 48.2 deg | 40.4 MHz, 0.67 | 255, 315, 358, 439 MHz |
+
+Against sig4 the V-I drawn in equal units raised K on code 3 by about 3 % at tt and 1 % at ss_cold, where
+the damping rose from 0.88 to 0.903, above the stretch row's 0.9; the phase margin did not move.
 
 The VCO curves give Kvco at DC only; between the control and the ring's stages lie the V-I's output-mirror
 pole at ND and the ring master's node. The loop bench now also runs the V-I's control-to-ICTL AC response

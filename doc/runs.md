@@ -395,3 +395,4 @@ Commit of this section's runs: the tree that drew pd_gilbert, loop_filter, vi_co
 | vddf2 v1-v7, m1, m2 | scratch: vddf2's deck (six blocks extracted, ss_cold, 1.03 GHz) with the extracted capacitance of a group of the buffer's or the detector's nets left out (v1 detector, v2 whole buffer, v3 A, B, H, F nodes, v4 E, FP, FN, LO, CLK, v5 A, v6 B, v7 H and F), or the front ends' heads and feet 1.5 times wider (m1), or the E inverters at two thirds (m2) | this work | LOP holds in v2 and v6 (and toggles at reduced swing in v3); it stops in v1, v4 (at about 200 ns), v5, v7, m1 and m2 |
 | vddf2 e_vddf | scratch: as vddf2 with the three E inverters' PMOS on VDDF, the front ends' rail | this work | LOP stops at about 180 ns (stuck low); B1 0.30 to 0.97 V at 220 ns: the front end's own swing falls with VDDF |
 | ci_clean12 | `bash .ci/run` in a fresh clone, empty HOME (`env -i` with PATH and the kit's variables) | 1cdc60f | exit 0 in 1211 s on 8 cores, with scratch runs of vddf2 (one to three ngspice at a time) beside it for its first half; pytest 262 passed, 1 xfailed (the listed miss); the six blocks' configurations and ends SIGNOFF PASS; crossed and nunloop SIGNOFF OPEN (their pending rows) |
+| ci_clean13 | as ci_clean12 | 7a6c6c2 (the layout scripts' shared primitives; the same geometry) | exit 0 in 1131 s on 8 cores, alone on the machine; pytest 262 passed, 1 xfailed; the six blocks' configurations and ends SIGNOFF PASS; crossed and nunloop SIGNOFF OPEN (their pending rows) |
