@@ -637,6 +637,11 @@ Each block was drawn by its own script in layout/ and signed off in its own conf
   mean) did not hold it: B1's own swing falls with VDDF, to 0.30-0.97 V. So the front end has no margin at ss_cold for a
   few fF at its output: the next cut needs its gain at 1 GHz raised (or its output's load cut in the
   drawing) with margin checked at ss_cold with the bypass released, not only at ring_free's 300 uA.
+  Sizes tried on the same deck (scratch vddf2 t1-t4): the input pair twice as wide (XPk 4, XNk 2 um) gave B1
+  0.11-1.12 V but LOP still stopped; the coupling MIMs at 10 um, alone or with it, stopped too; the input
+  pair twice as wide with heads and feet 1.5 times (150 uA a front end) held: lock 105.9 ns at 1.03 GHz,
+  duty 47.7 %, 5.64 mW at ss_cold. That is the next cut's starting point, to be drawn and then checked at
+  every corner, with the ring's extra input load and the table redrawn.
 - **Probes that name schematic devices.** supply_step's ICTL probe (@m.xdut.xvi.xmo0...) and vi_headroom's
   device vectors failed on the extracted V-I (sig5), whose devices carry Magic's names. Open with the
   integration above.
