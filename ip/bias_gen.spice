@@ -1,6 +1,10 @@
 * bias_gen: Vgs/R reference, I = Vgs(MN1) / RB, with a ratioed NMOS loop and source-degenerated PMOS units
 .subckt bias_gen VDD VSS IPD IVI IBUF
 
+* Drawn (layout/bias_gen.tcl): no wire loads here, since its extraction brings them and LVS refuses ideal
+* elements; while the whole-circuit decks run it as a schematic they add its estimated ones from
+* benches/nunloop_wires.spice.
+
 * reference: MN1's Vgs across RB sets the RB branch (MP2) at 50 uA
 * a Vt offset in MN1 moves I by dVt / Vgs1 (about 0.95 V); 7 um2 gives about 0.25 % sigma
 * slope knob: MN1's W/L (1.75 at L 2); at 37 uA it sits just above its zero-temperature-coefficient
@@ -49,7 +53,8 @@ XCPG4 PG VDD sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 * each unit's source held to VDD by 60 fF: the drawn units' n-wells (body on source) put some 30 fF of
 * well capacitance from each source to the substrate, which held the sources back on a supply edge while
 * their gate PG followed VDD (IVI kicked 2.25 % on a 50 mV, 1 ns step at ss, -40 C; 1.36 % on the schematic
-* with 1 fF wire loads)
+* with 1 fF wire loads); with them 1.36, 1.91 and 1.21 % at tt, ss, -40 C and ff, 85 C, drawn and
+* extracted (bias_gen.toml, sig6)
 XCS1 VDD S1 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=7.2 $ top plate on VDD
 XCS2 VDD S2 sky130_fd_pr__cap_mim_m3_1 w=4.2 l=7.2
 XCSA VDD SA sky130_fd_pr__cap_mim_m3_1 w=4.2 l=7.2

@@ -2,7 +2,8 @@
 .subckt csa_buf VDD VSS P1 P2 P3 IBIAS LOP LON CLK
 
 * The cell is drawn (layout/csa_buf.tcl); its extraction brings the wiring, so it carries no
-* estimated wire loads.
+* estimated wire loads; while the whole-circuit decks run it as a schematic they add its estimated ones
+* from benches/nunloop_wires.spice.
 
 * bias: own diode for the 50 uA from bias_gen, PMOS reference for the heads
 XBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.8 V at 50 uA

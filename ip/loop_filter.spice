@@ -1,6 +1,10 @@
 * loop_filter: differential lead-lag, R1 per leg, floating R2-C-R2
 .subckt loop_filter INP INN OUTP OUTN VSS
 
+* Drawn (layout/loop_filter.tcl): no wire loads here, since its extraction brings them and LVS refuses
+* ideal elements; while the whole-circuit decks run it as a schematic they add its estimated ones from
+* benches/nunloop_wires.spice.
+
 * With the V-I's measured response in the loop (its ND pole and the ring master's lag, 17-22 deg at the
 * crossover), the first cut's ripple cap and its tau2 left 39-44 deg of phase margin. The ripple cap is
 * gone: the V-I's input capacitance alone puts the ripple pole near 3.6 GHz, and the 2 GHz detector ripple

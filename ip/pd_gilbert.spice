@@ -8,8 +8,10 @@
 * AC-coupled at the same gate swing (about 0.4 Vpp per pin), lower pairs biased near 1.0 V
 * from IBIAS, quads from TOP (VDD - 0.25 V), so the two cores switch alike.
 * The cell is drawn (layout/pd_gilbert.tcl), so it carries no estimated wire loads: its extraction
-* brings them (signoff run signoff/pd_gilbert.toml: 18.9 fF on each output, 26 to 37 fF on each gate
-* node). Devices are drawn as the units named below; LVS merges them back into these instances.
+* brings them (signoff/pd_gilbert.toml, sig6: 18.9 fF on each output, 26 to 37 fF on each gate node),
+* and while the whole-circuit decks run it as a schematic they add its estimated ones from
+* benches/nunloop_wires.spice. Devices are drawn as the units named below; LVS merges them back into
+* these instances.
 .subckt pd_gilbert VDD VSS REFP REFN LOP LON IBIAS OUTP OUTN
 
 * bias diode under a level shift; IBIAS sits at the lower-pair gate bias (about 1.04 V at tt)

@@ -1,6 +1,10 @@
 * vi_conv: degenerated NMOS pair, folded cascode, band-switched NMOS output mirror
 .subckt vi_conv VDD VSS VCP VCN BAND0 BAND1 IBIAS ICTL
 
+* Drawn (layout/vi_conv.tcl): no wire loads here, since its extraction brings them and LVS refuses ideal
+* elements; while the whole-circuit decks run it as a schematic they add its estimated ones from
+* benches/nunloop_wires.spice.
+
 * Matching: every device whose gate is IBIAS or VBP sets the fold source's current, and ICTL carries that
 * current's error 1.58 times over (237 uA less the pair's 75 and RS's 17 leaves 150 uA). These devices are
 * drawn at four times the area of the previous cut (W and L doubled, so each ratio and density stays):
@@ -99,15 +103,15 @@ XBIN B1N BAND1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 XMND ND ND NSD VSS sky130_fd_pr__nfet_01v8 w=14.98 l=0.75 nf=7 ad=2.482 as=2.482 pd=19.44 ps=19.44 $ 7 units
 XMSD NSD VDD VSS VSS sky130_fd_pr__nfet_01v8 w=39.97 l=0.15 nf=7 ad=6.624 as=6.624 pd=48 ps=48
 
-* diode leg, gB - 1 = 0.5705 of the diode, on while BAND1 is low
+* diode leg, gB - 1 = 4/7 = 0.571 of the diode (0.5705 sized), on while BAND1 is low
 XMNX ND ND NSX VSS sky130_fd_pr__nfet_01v8 w=8.56 l=0.75 nf=4 ad=1.241 as=1.862 pd=9.72 ps=14.58 $ 4 units
 XMSX NSX B1N VSS VSS sky130_fd_pr__nfet_01v8 w=22.84 l=0.15 nf=4 ad=3.312 as=4.968 pd=24 ps=36
 
-* base leg, 2.69 x the diode; switch always on
+* base leg, 19/7 = 2.71 x the diode (2.69 sized); switch always on
 XMO0 ICTL ND NS0 VSS sky130_fd_pr__nfet_01v8 w=40.66 l=0.75 nf=19 ad=6.206 as=6.206 pd=48.6 ps=48.6 $ 19 units
 XMS0 NS0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=108.49 l=0.15 nf=19 ad=16.56 as=16.56 pd=120 ps=120
 
-* BAND0 leg, gA - 1 = 0.31 of the base
+* BAND0 leg, gA - 1 = 6/19 = 0.316 of the base (0.31 sized)
 XMO1 ICTL ND NS1 VSS sky130_fd_pr__nfet_01v8 w=12.84 l=0.75 nf=6 ad=1.862 as=2.482 pd=14.58 ps=19.44 $ 6 units
 XMS1 NS1 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 w=34.26 l=0.15 nf=6 ad=4.968 as=6.624 pd=36 ps=48
 

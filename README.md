@@ -39,7 +39,7 @@ low).
 | lock_time | at most 200 ns | tt 85.5-92.8 ns, ss_cold 103.0-105.9 ns, ff_hot 83.5-88.0 ns (sig6, extracted ring) | met |
 | band_fit | at most 10 % | 3.04-9.07 %, worst ss_cold at 25 C, 1.98 V (sig6, extracted ring) | met |
 | supply_sensitivity | at most 0.3 | 0.134 tt, 0.219 ss_cold, 0.126 ff_hot (sig6, extracted ring) | met |
-| pd_offset | 3 sigma within 6 deg | -2.23 to +2.81 deg, 30 samples a corner (sig6, schematic detector); -0.69 to +4.10 deg on the extracted detector (pdoff1) | met |
+| pd_offset | 3 sigma within 6 deg | -2.23 to +2.81 deg, 30 samples at tt (sig6, schematic detector); -0.69 to +4.10 deg on the extracted detector, 30 samples at each corner (pdoff1) | met |
 | power | at most 7 mW | 5.86 mW at tt, 1.00 GHz (sig6, extracted ring) | met |
 | bias_startup | at most 50 ns | 36.8, 48.6, 33.1 ns, the outputs loaded by the blocks themselves (sig6, schematic) | met |
 | loop_stability | phase margin at least 45 deg | 52.2 tt, 55.5 ss_cold, 48.2 ff_hot, with the V-I's measured control-to-ring response in the loop (sig6, model from block runs with the extracted ring) | met |

@@ -152,7 +152,7 @@ Areas are signoff's (CELL.area_um2); the rows' figures are at tt, ss_cold and ff
 | loop_filter | 3362 um2 | R1 and R2 legs as columns side by side between dummy columns, the floating C as two halves turned opposite ways | filter_ac, tau2 / (tau1 + tau2): 0.188, 0.189, 0.188 (0.17 to 0.21); tau1 and tau2 about 5 % above the schematic's from the plates' wiring |
 | vi_conv | 6956 um2 | input pair ABBA; output mirror one row of 2.14 um units at L 0.75 (diode 7, diode leg 4, base 19, BAND0 leg 6) with dummies, so the band ratios are ratios of units; IBIAS group of 8 um units at L 2; fold PMOS 10 : 33 units of W 8 in one n-well | vi_gain, ICTL at code 3 over code 1: 1.557, 1.557, 1.554 (1.54 to 1.58) |
 | bias_gen | 17628 um2 | the six units as halves in the order A B 1 2 C A2 A2 C 2 1 B A, each unit's centroid at the row's centre; their source resistors side by side between dummies in an n-well on VDD; the core's NMOS ratio A B A between dummies; the start-up sensor's resistor beside its transistors | bias_step, IVI's kick on a 50 mV, 1 ns supply step: 1.36, 1.91, 1.21 % (at most 2) |
-| csa_buf | 8011 um2 | three identical front-end columns at one pitch, one on each ring node (each ring node 7.96 to 7.98 fF of wiring); four MOS capacitors of the VDDF rail below | buffer_duty, CLK's duty with the ring as source: 49.05, 50.70, 48.33 % (48 to 52) |
+| csa_buf | 8011 um2 | three identical front-end columns at one pitch, one on each ring node (each ring node 7.95 to 7.98 fF of wiring, sig6); four MOS capacitors of the VDDF rail below | buffer_duty, CLK's duty with the ring as source: 49.05, 50.70, 48.33 % (48 to 52) |
 
 The six blocks take 42,470 um2 before the top is drawn. Drawing changed three schematics beyond their wire
 loads: the V-I's mirrors and fold source became equal units (ICTL at code 1 +1.4 %, vi_match 328.3 uA at

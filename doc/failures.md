@@ -595,7 +595,7 @@ Each block was drawn by its own script in layout/ and signed off in its own conf
   X between quiet nets (VSS, D1) in the lanes and channels, its run short: 3.89 %, no change. Attempt 2: the
   source resistors in an n-well on VDD, so their poly's capacitance follows the supply: 2.25 %. Attempt 3:
   each unit's source held to VDD by a 60 fF MIM, against its two halves' n-well capacitance (some 30 fF)
-  to the substrate: 1.36, 1.91, 1.20 %, met.
+  to the substrate: 1.36, 1.91, 1.21 %, met (sig6).
 - **bias_gen: metal-1 notches and gate bars.** A stub's jog narrower than its via's pad, and gate bars as
   tall as the pads' reach, came under 0.14 um from the rows (m1.2); the li body tie of a 0.42 um device
   reached its gate contact (li.3). Fix: jogs as tall as the pads, bars 0.055 um above the pads' centre,
