@@ -256,3 +256,9 @@ Fourth review
      - demo, sim and crossed build the layout first; the demo writes its plot under build/demo; the
        committed plots have their own targets (lock-plot, edge-plot) that name their run.
      - Fixed. `make demo` on a fresh clone: exit 0 in 90 s (demo3), and again after the supply-edge rework (demo4, doc/runs.md).
+   * - U7
+     - All six blocks extracted, the loop fails beyond ss_cold; the transistor loop rings more than its
+       linear margin says; the buffer's LO drive moves pd_offset.
+     - high
+     - Redo in blocks_in_loop; margin and LO drive stated beside their figures.
+     - Open (signoff/pending).

@@ -85,8 +85,23 @@ Rows marked stretch are printed and gate nothing.
 The whole-circuit rows below (run sig6) simulate the drawn ring from its extraction (capacitance only, its
 fingers merged, "extracted") and the other five blocks on their schematics with their estimated wire loads.
 The five are drawn too (Layout, below) and signed off on their own extractions, but with all six extracted
-the buffer's LO path fails at ss_cold (run sig5), so the loop keeps their schematics until that is mended
-(signoff/pending, blocks_in_loop).
+the loop fails in several places, so it keeps their schematics (signoff/pending, blocks_in_loop).
+
+- The buffer's LO path stops toggling at ss_cold once its VDDF bypass lets go (runs sig5, lk5). Its LO swing
+  also falls at other cold points at 1.62 V, on slow transistors with typical R and C and on typical
+  transistors with R and C high, both at -40 C. On the first of these the loop does not lock at 1.00 GHz.
+  With the buffer on its schematic LO toggles fully at each of these points.
+- Every part counts lower, because the drawn buffer loads the ring nodes (f_test at tt 0.842 against
+  0.889 GHz, run nob). The committed table, drawn on the schematics, then fails band_fit and lock for the
+  tt part at -40 C, 1.62 V and 1.03 GHz. The ss_cold part falls below the cold table at 1.03 GHz and has no
+  code, and a fast mismatch sample counted just above the hot range's step to code 0 at 1.00 GHz does not
+  lock at ff with R and C low, 25 C, 1.62 V.
+- supply_step fails its 10 deg at tt and ff_hot. With only the V-I back on its schematic it is met, so the
+  rise comes from the drawn V-I.
+
+Before the drawn blocks enter the loop, the buffer's front end must be redrawn with LO margin at every cold
+point, the band table drawn again on the drawn blocks, and the drawn V-I's supply step brought back within
+its row.
 
 | row | limit | figure | run, view | state |
 |---|---|---|---|---|
@@ -94,7 +109,7 @@ the buffer's LO path fails at ss_cold (run sig5), so the loop keeps their schema
 | lock_time | at most 200 ns, every corner | tt as lock_typical; ss_cold 105.2, 103.0 and 105.9 ns; ff_hot 85.6, 88.0 and 83.5 ns at 0.97, 1.00 and 1.03 GHz | sig6, extracted ring | met |
 | band_fit | at most 10 % | 3.04 to 9.07 % over the three corners, -40, 25 and 85 C and 1.62 and 1.98 V; worst ss_cold at 25 C, 1.98 V | sig6, extracted ring | met |
 | supply_sensitivity | at most 0.3 | tt 0.134, ss_cold 0.219, ff_hot 0.126, on the 1.00 GHz code | sig6, extracted ring | met |
-| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | mean +- 3 sigma from -2.23 to +2.81 deg at tt on the schematic detector; on the extracted detector -0.69 to +4.10 deg (worst ff_hot) over 30 samples at each corner | sig6, schematic; pdoff1, extracted detector | met |
+| pd_offset | -6 to +6 deg, 3 sigma, 30 samples | mean +- 3 sigma from -2.23 to +2.81 deg at tt on the schematic detector; on the extracted detector -0.69 to +4.10 deg (worst ff_hot) over 30 samples at each corner; LO driven as 50 ps edges through 50 ohm (with the buffer's drivers, What is not covered) | sig6, schematic; pdoff1, extracted detector | met |
 | power | at most 7 mW, tt | tt 5.86 mW, locked at 1.00 GHz | sig6, extracted ring | met |
 | bias_startup | at most 50 ns | tt 36.8, ss_cold 48.6, ff_hot 33.1 ns, worst of the 20 ns and 10 us ramps, outputs loaded by the blocks themselves | sig6, schematic | met |
 | vi_headroom | at least 0.1 V | tt 0.398, ss_cold 0.117, ff_hot 0.669 V | sig6, schematic | met |
@@ -102,9 +117,9 @@ the buffer's LO path fails at ss_cold (run sig5), so the loop keeps their schema
 | f_free_mismatch | sigma/mean of f_test at most 0.008, 30 samples, tt | tt 0.0145 | sig6, extracted ring | missed, pending |
 | supply_step | at most 10 deg for a 50 mV step with a 1 ns edge | tt 5.24, ss_cold 8.15, ff_hot 4.78 deg (50 mV of 20 MHz ripple: 5.16, 14.92, 5.13 deg) | sig6, extracted ring | met |
 | duty_cycle (stretch) | 45 to 55 %, 1.00 GHz | tt 48.9, ss_cold 50.7, ff_hot 48.6 % | sig6, extracted ring | met |
-| loop_stability | phase margin at least 45 deg, worst reference | tt 52.2, ss_cold 55.5, ff_hot 48.2 deg, the V-I's measured control-to-ring response in the loop | sig6, model from block runs (extracted ring) | met |
-| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt 39.2, ss_cold 36.7, ff_hot 40.4 MHz | sig6, model from block runs | met |
-| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt 0.79, ss_cold 0.903, ff_hot 0.67 | sig6, model from block runs | missed at ss_cold (0.88 in sig4) |
+| loop_stability | phase margin at least 45 deg, worst reference | tt 52.2, ss_cold 55.5, ff_hot 48.2 deg, the V-I's measured control-to-ring response in the loop | sig6, linear model from block runs (extracted ring); lower on transistors (Loop dynamics) | met |
+| natural_frequency (stretch) | 30 to 50 MHz, 1.00 GHz | tt 39.2, ss_cold 36.7, ff_hot 40.4 MHz | sig6, linear model from block runs | met |
+| damping (stretch) | 0.5 to 0.9, 1.00 GHz | tt 0.79, ss_cold 0.903, ff_hot 0.67 | sig6, linear model from block runs; lower on transistors (Loop dynamics) | missed at ss_cold (0.88 in sig4) |
 | phase_noise (stretch) | at most -95 dBc/Hz at 1 MHz | -124.1 to -124.0 dBc/Hz | sig6, model estimate from .noise | met |
 | model_agreement | model lock time within 25 % of the transistors, 1.00 GHz | tt 3.3 %, ss_cold 10.7 % | sig6, model against the extracted-ring lock run | met |
 
@@ -355,6 +370,11 @@ slips cycles where the phase runs through them. At each corner's lowest K (code 
 frequency 10 % below or above the reference, from eight starting phases, it locks within 38.0 ns (tt),
 34.3 ns (ss_cold) and 42.1 ns (ff_hot) of the ring's start (`make model-study`, run model_study4, model).
 
+The phase margin, fn and zeta above are the linear model's figures. On transistors a step of the
+reference's phase overshoots more than a loop with 45 deg of margin does, at CLK and at LO's phase at the
+detector alike, so the transistor loop's margin and damping are lower than these. The linear loop leaves
+out lag that the transistor loop has. The step settles, so the loop is stable.
+
 ### Phase noise and reference spur
 
 The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis and its devices
@@ -439,13 +459,16 @@ a device or a limit that the MESFET process did not.
 - The phase noise is an estimate from .noise and a stated ring model, never a transient noise simulation,
   and leaves out the reference's own noise. The spur is estimated from the control ripple by narrow-band FM.
 - The loop bench's figures (phase margin, natural frequency, damping) come from the linear loop built on
-  each corner's block runs. The model's lock time is compared with the transistors at tt and ss_cold only,
-  as the specification asks.
-- pd_offset is judged on the schematic detector in sign-off, as the specification asks; its 30 samples on
-  the extracted detector were run once (pdoff1).
+  each corner's block runs and overstate the transistor loop's margin and damping (Loop dynamics). The
+  model's lock time is compared with the transistors at tt and ss_cold only, as the specification asks.
+- pd_offset is judged on the schematic detector in sign-off, as the specification asks, and its 30 samples
+  on the extracted detector were run once (pdoff1). Both drive LO as 50 ps edges through 50 ohm. With LO
+  from the buffer's own CMOS drivers the zero moves later by a few degrees, and the extracted detector's
+  +3 sigma end then exceeds 6 deg.
 - Every block is drawn and signed off on its own extraction, but the whole-circuit rows simulate only the
-  ring extracted: with all six extracted (run sig5) the buffer's LO path stops at ss_cold once its VDDF
-  bypass lets go (signoff/pending, blocks_in_loop). The top is not drawn; its wiring is estimated
+  ring extracted. With all six extracted the buffer's LO path fails at cold points at 1.62 V, the
+  committed band table no longer fits and supply_step fails at tt and ff_hot (Results,
+  signoff/pending, blocks_in_loop). The top is not drawn; its wiring is estimated
   (benches/nunloop_wires.spice).
 - band_fit_crossed and f_free_mismatch are missed and listed in signoff/pending; damping (stretch) is
   0.903 at ss_cold against 0.9 (sig6).
