@@ -399,3 +399,4 @@ Commit of this section's runs: the tree that drew pd_gilbert, loop_filter, vi_co
 | vddf2 t1-t4 | scratch: vddf2's deck with the front ends' input pair twice as wide (t1), the coupling MIMs at 10 um (t2), the input pair twice as wide and the heads and feet 1.5 times (t3), the input pair and the MIMs (t4) | this work | t1, t2, t4: LOP stops, no lock; t3: lock 105.9 ns at 1.03 GHz, final phase 68.8 deg, duty 47.7 %, 5.64 mW |
 | demo6 | `make demo` in a fresh clone, empty HOME | de8e5a9 | exit 0 in 56 s; lock 89.03 ns, 5.859 mW, duty 48.94 %; build/demo/lock_tt.png written, the clone's tree left clean |
 | ci_clean14 | as ci_clean12 | de8e5a9 (comments and records since 7a6c6c2) | exit 0 in 1061 s on 8 cores, alone on the machine; pytest 262 passed, 1 xfailed; the six blocks' configurations and ends SIGNOFF PASS; crossed and nunloop SIGNOFF OPEN (their pending rows) |
+| ci_clean15 | as ci_clean12 | 93b1e94 (documents and the pending row's text since de8e5a9) | exit 0 in 1105 s on 8 cores, alone on the machine; pytest 262 passed, 1 xfailed; the six blocks' configurations and ends SIGNOFF PASS; crossed and nunloop SIGNOFF OPEN (their pending rows) |
