@@ -31,9 +31,9 @@ all six extracted the buffer's LO path stops at ss_cold (run sig5), and the loop
 -40 C and 1.62 V the buffer's LO swing falls beyond ss_cold as well, and slow transistors with typical R and
 C do not lock there at 1.00 GHz. Every part counts lower (f_test at tt 0.842 against 0.889 GHz, run nob),
 so the committed band table fails band_fit and lock at tt, -40 C, 1.62 V, 1.03 GHz and leaves the slow part
-without a code at 1.03 GHz. supply_step fails its 10 deg at tt and ff_hot. The five blocks therefore stay schematic in the
-loop until three things are redone: the buffer's front end, the band table on the drawn blocks and the
-drawn V-I's supply step (signoff/pending, blocks_in_loop). The runs are listed in doc/runs.md.
+without a code at 1.03 GHz. supply_step fails its 10 deg at tt and ff_hot. The five blocks therefore stay
+schematic in the loop until three things are redone: the buffer's front end, the band table on the drawn
+blocks and the drawn V-I's supply step (signoff/pending, blocks_in_loop). The runs are listed in doc/runs.md.
 Corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, R and C high) and ff_hot (1.98 V, 85 C, R and C low);
 the ends' worst edges slow_edge (ss_cold's part and conditions) and fast_edge (ff, 1.98 V, -40 C, R and C
 low).
