@@ -400,3 +400,5 @@ Commit of this section's runs: the tree that drew pd_gilbert, loop_filter, vi_co
 | demo6 | `make demo` in a fresh clone, empty HOME | de8e5a9 | exit 0 in 56 s; lock 89.03 ns, 5.859 mW, duty 48.94 %; build/demo/lock_tt.png written, the clone's tree left clean |
 | ci_clean14 | as ci_clean12 | de8e5a9 (comments and records since 7a6c6c2) | exit 0 in 1061 s on 8 cores, alone on the machine; pytest 262 passed, 1 xfailed; the six blocks' configurations and ends SIGNOFF PASS; crossed and nunloop SIGNOFF OPEN (their pending rows) |
 | ci_clean15 | as ci_clean12 | 93b1e94 (documents and the pending row's text since de8e5a9) | exit 0 in 1105 s on 8 cores, alone on the machine; pytest 262 passed, 1 xfailed; the six blocks' configurations and ends SIGNOFF PASS; crossed and nunloop SIGNOFF OPEN (their pending rows) |
+| demo7 | `make demo` in a fresh clone, empty HOME | ef4f03c | exit 0 in 56 s; lock 89.03 ns, 5.859 mW, duty 48.94 %; build/demo/lock_tt.png written, the clone's tree left clean |
+| ci_clean16 | as ci_clean12 | ef4f03c (the pending row macro_layout added) | exit 0 in 1227 s on 8 cores, alone on the machine for all but its first minute; pytest 262 passed, 1 xfailed; the six blocks' configurations and ends SIGNOFF PASS; crossed and nunloop SIGNOFF OPEN (their pending rows) |
